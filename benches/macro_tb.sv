@@ -1,0 +1,56 @@
+`timescale 1ns/1ps
+
+module macro_tb (
+    input  logic        clk,
+    input  logic        pattern,
+    input  logic [15:0] dout,
+    input  logic        flag,
+    output logic        rst_n,
+    output logic        ready,
+    output logic        fail,
+    output logic [2:0]  code,
+    output logic [3:0]  addr,
+    output logic        we,
+    output logic [15:0] din,
+    output logic        wl_en
+);
+
+    localparam int rows = 16;
+
+    logic [3:0]  user_addr;
+    logic        user_we;
+    logic [15:0] user_din;
+    logic        user_wl_en;
+    logic [3:0]  data_row;
+    logic [5:0]  request = '0;
+    logic [1:0]  reset_edges = '0;
+
+    alsrep_cal cal (
+        .clk, .rst_n,
+        .addr(user_addr), .we(user_we), .din(user_din), .wl_en(user_wl_en),
+        .ready, .fail, .code,
+        .core_addr(addr), .core_we(we), .core_din(din), .core_wl_en(wl_en),
+        .core_dout(dout), .core_flag(flag)
+    );
+
+    // rst_n starts unknown so that its first fall resets alsrep_cal at time zero
+    initial #0 rst_n = 1'b0;
+
+    // reset for two cycles, then one request each time ready was high at the edge
+    always @(posedge clk) begin
+        if (reset_edges != 2'd2)
+            reset_edges <= reset_edges + 2'd1;
+        if (reset_edges == 2'd1)
+            rst_n <= 1'b1;
+        if (ready && request != 6'(2 * rows))
+            request <= request + 6'd1;
+    end
+
+    // writes of the pattern to every row, reads of every row, then idle with din held
+    assign user_addr  = request[3:0];
+    assign user_we    = request < 6'(rows);
+    assign user_wl_en = request < 6'(2 * rows);
+    assign data_row   = request < 6'(rows) ? request[3:0] : 4'd15;
+    assign user_din   = (data_row[0] ^ pattern) ? 16'hAAAA : 16'h5555;
+
+endmodule

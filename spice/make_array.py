@@ -1,0 +1,94 @@
+"""Types the regular netlists of the array: column tile, replica column and array."""
+
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+SWITCHED = 8
+HERE = Path(__file__).resolve().parent
+
+# wire estimates, metal 1 at about 0.15 fF/um
+BITLINE_WIRE_FF = 10      # 16 cells of 4 um
+WORDLINE_WIRE_FF = 9      # 17 columns of 3.5 um
+
+# access width of the cell, for the replica word line loads
+ACCESS_W = 0.42
+
+
+def words(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+def nfet(name, drain, gate, source, width):
+    return (f"{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8 w={width:g} l=0.15 "
+            f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
+
+
+def column():
+    lines = [
+        "* typed by spice/make_array.py; edit the script, not this file",
+        "* column tile: sixteen cells on one bitline pair with its precharge",
+        f".subckt alsrep_column bl blb {words('wl', ROWS)} pch_b vdd vss",
+    ]
+    lines += [f"xr{row} bl blb wl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(ROWS)]
+    lines += [
+        "xpch bl blb pch_b vdd alsrep_precharge",
+        "c_bl bl vss {}f".format(BITLINE_WIRE_FF),
+        "c_blb blb vss {}f".format(BITLINE_WIRE_FF),
+        ".ends alsrep_column",
+    ]
+    return lines
+
+
+def replica_column():
+    lines = [
+        "* typed by spice/make_array.py; edit the script, not this file",
+        "* replica column: eight cells switched by rwl0 to rwl7 and eight with the word",
+        "* line tied low, so rbl carries a bitline's load. blb is held at vdd, so the",
+        "* dummy driver can write 0 into every switched cell.",
+        f".subckt alsrep_replica_column rbl {words('rwl', SWITCHED)} pch_b vdd vss",
+    ]
+    lines += [f"xr{row} rbl vdd rwl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED)]
+    lines += [f"xr{row} rbl vdd vss q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED, ROWS)]
+    lines += [
+        "xpch rbl vdd pch_b vdd alsrep_precharge",
+        "c_rbl rbl vss {}f".format(BITLINE_WIRE_FF),
+        ".ends alsrep_replica_column",
+    ]
+    return lines
+
+
+def array():
+    ports = f"{words('bl', COLUMNS)} {words('blb', COLUMNS)} rbl {words('wl', ROWS)} {words('rwl', SWITCHED)} pch_b vdd vss"
+    lines = [
+        "* typed by spice/make_array.py; edit the script, not this file",
+        "* sixteen column tiles and the replica column on the far side from the decoder",
+        f".subckt alsrep_array {ports}",
+    ]
+    for index in range(COLUMNS):
+        lines.append(f"xcol{index} bl{index} blb{index} {words('wl', ROWS)} pch_b vdd vss alsrep_column")
+    lines.append(f"xrep rbl {words('rwl', SWITCHED)} pch_b vdd vss alsrep_replica_column")
+
+    lines.append("* row word line wires")
+    lines += [f"c_wl{row} wl{row} vss {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+
+    # A replica word line reaches one replica cell. The other 15 cells of a row
+    # are stood in for by two wide access devices, one with its channel on (the
+    # side storing 0) and one held off (the side storing 1), as in a real row.
+    lines.append("* replica word lines, each loaded as a row")
+    dummy = round(ACCESS_W * (COLUMNS - 1), 4)
+    for line in range(SWITCHED):
+        lines.append(f"c_rwl{line} rwl{line} vss {WORDLINE_WIRE_FF}f")
+        lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
+        lines.append(nfet(f"xload_off{line}", "vdd", f"rwl{line}", "vdd", dummy))
+    lines.append(".ends alsrep_array")
+    return lines
+
+
+def main():
+    for name, lines in (("alsrep_column", column()), ("alsrep_replica_column", replica_column()), ("alsrep_array", array())):
+        (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
