@@ -156,6 +156,17 @@ def bitline_split(waves, reads):
     return worst
 
 
+def sense_delay(waves, reads):
+    """Mean delay from the rising clock edge to SAE over the reads."""
+    delays = []
+    for cycle in reads:
+        sense = waves.first_crossing("v(xcore.sae)", "rise", cycle.rise, cycle.end)
+        if sense is None:
+            raise WaveformError(f"{waves.source}: SAE never rises in the read at {cycle.rise * 1e9:.2f} ns")
+        delays.append(sense - cycle.rise)
+    return float(np.mean(delays))
+
+
 def read_energy(waves, reads):
     power = waves["v(vdd)"] * -waves["i(vcore)"]
     return float(np.mean([waves.integral(power, cycle.rise, cycle.end) for cycle in reads]))
@@ -204,6 +215,7 @@ def measure(waves):
         "split_mv": f"{bitline_split(waves, reads) * 1e3:.2f}",
         "energy_pj": f"{read_energy(waves, reads) * 1e12:.4f}",
         "dt_wl_ps": f"{wordline_lead(waves, runs, ready) * 1e12:.2f}",
+        "sae_ns": f"{sense_delay(waves, reads) * 1e9:.4f}",
         "reads": len(reads),
         "code": waves.word(CODE, waves.stop),
     }

@@ -19,6 +19,8 @@ def read_curves(path):
             values = [float(word) for word in words]
         except ValueError:
             raise ValueError(f"{path}:{number}: not a row of numbers: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: not a finite number: {line!r}")
         if len(values) != 4:
             raise ValueError(f"{path}:{number}: expected 4 columns, found {len(values)}")
         rows.append(values)

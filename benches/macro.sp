@@ -1,5 +1,5 @@
 alsrep macro bench with the calibration controller in Icarus
-.param pattern=0 period_ns=10
+.param pattern=0 period_ns=10 replica_start=1 cycles=41
 .include ../spice/alsrep_core.spice
 .include preset.inc
 
@@ -78,7 +78,7 @@ adrive [code2_d code1_d code0_d addr3_d addr2_d addr1_d addr0_d we_d din15_d din
 astatus [rst_n_d ready_d fail_d] [rst_n ready fail] drive
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
 .model constant adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)
-.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/macro_tb.vvp"] delay=10p)
+.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/macro_tb.vvp"] delay=200p)
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * request pins through the bench buffers
@@ -128,7 +128,7 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 + v(xcore.xarray.xrep.q3) v(xcore.xarray.xrep.q4) v(xcore.xarray.xrep.q5) v(xcore.xarray.xrep.q6)
 + v(xcore.xarray.xrep.q7)
 
-.tran 20p {41*period_ns*1e-9}
+.tran 50p {cycles*period_ns*1e-9} uic
 
 .control
 run

@@ -44,7 +44,14 @@ module alsrep_cal (
     assign core_addr  = ready ? addr  : search_addr;
     assign core_we    = ready ? we    : search_we;
     assign core_din   = ready ? din   : search_din;
-    assign core_wl_en = ready ? wl_en : search_wl_en;
+
+    // The core gates its wordlines with the live wl_en pin as well as the latched one, so
+    // wl_en may change only while clk is low. It is launched on the falling edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            core_wl_en <= 1'b0;
+        else
+            core_wl_en <= ready ? wl_en : search_wl_en;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -14,6 +14,7 @@ NOMINAL = {
     "split_mv": 200.0,
     "energy_pj": 4.5,
     "dt_wl_ps": 5.0,
+    "sae_ns": 1.5,
     "reads": 16,
     "code": 6,
 }
@@ -104,6 +105,19 @@ def test_split_taken_at_sense_enable(measure):
     run.cycles[run.first_read + 3]["sae"] = 1.0 * NANO
     run.cycles[run.first_read + 3]["split"] = 0.2 * 0.5 / 1.0
     assert measure(run)["split_mv"] == pytest.approx(100.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.8), (1.8, 1.2)])
+def test_sense_delay_mean_over_reads(measure, first, second):
+    run = MacroRun.standard()
+    run.cycles[run.first_read + 2]["sae"] = first * NANO
+    run.cycles[run.first_read + 9]["sae"] = second * NANO
+    run.cycles[4]["sae"] = 4.0 * NANO
+    assert measure(run)["sae_ns"] == pytest.approx(1.5, abs=1e-4)
+
+    run = MacroRun.standard()
+    run.cycles[run.first_read + 2]["sae"] = first * NANO
+    assert measure(run)["sae_ns"] == pytest.approx(1.5 + (first - 1.5) / 16, abs=1e-4)
 
 
 def test_split_ignores_reads_before_ready(measure):

@@ -68,7 +68,6 @@ def test_garbled_curves_raise(signoff_dir, kind):
         snm.main()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: snm.read_curves accepts nan, and the figure is printed as nan")
 def test_not_a_number_raises(signoff_dir):
     path = write_curves(signoff_dir / "snm_curves.txt", *step_curves(1.8, 0.9, 0.9))
     lines = path.read_text().splitlines()

@@ -1,0 +1,54 @@
+# alsrep: make runs the typical macro bench, make check is what CI runs
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/alsrep.toml
+
+GENERATED := benches/preset.inc benches/wlen_save.inc spice/alsrep_array.spice \
+	spice/alsrep_column.spice spice/alsrep_replica_column.spice
+
+.PHONY: all generated macro check test signoff replica_start column_against_macro pilot clean
+
+all: macro
+
+include benches/cosim.mk
+
+# typed netlists and includes, committed beside their scripts
+generated:
+	$(PYTHON) spice/make_array.py
+	$(PYTHON) benches/make_preset.py
+	git diff --exit-code -- $(GENERATED)
+
+macro: cosim
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@mkdir -p build
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq "SIGNOFF (PASS|OPEN)"
+
+# recorded runs outside CI, results kept in doc/recorded_runs.rst
+
+# the switched replica cells start at 1 in every bench; this runs them from 0 as well
+replica_start: cosim
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=0 --out build/replica_start_0 | tee build/replica_start_0.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=1 --out build/replica_start_1 | tee build/replica_start_1.log
+
+# column bench against the macro bench, typical and without mismatch
+column_against_macro: cosim
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 --out build/column_tt | tee build/column_tt.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/macro_tt | tee build/macro_tt.log
+
+# 20 ns of the macro deck at ss_cold, for the cycle counts and CPU budget
+pilot: cosim
+	-$(SIGNOFF) sim $(CONFIG) macro --corner ss_cold --at cycles=2 --out build/pilot | tee build/pilot.log
+
+clean:
+	rm -rf build

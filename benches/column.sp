@@ -1,0 +1,286 @@
+alsrep column bench, calibration search and bitline split of the critical column
+.param period_ns=10 code=7 stored=1
+.param t_start=1n t_request={t_start+0.45n}
+.include ../spice/alsrep_column.spice
+.include ../spice/alsrep_replica_column.spice
+
+* supplies, the bench's own io supply apart from the core's
+vcore vdd 0 {vdd}
+vio vio 0 {vdd}
+
+* clock through the bench buffers. The first edge comes after 1 ns, because the operating
+* point already holds a finished precharge.
+vclk clk_source 0 pulse(0 {vdd} {t_start} 100p 100p {period_ns*0.5n-100p} {period_ns*1n})
+xclk1 clk_source 0 0 vio vio clk_buffered sky130_fd_sc_hd__buf_2
+xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+
+* requests, row 0 then row 15
+* the address passes one buffer less than the clock. It leaves 0.45 ns after the clock
+* source, so it reaches the pins at least 0.3 ns after the clock at every corner.
+vaddr addr_source 0 pwl(0 0 {t_request} 0 {t_request+100p} {vdd})
+vwe we_source 0 0
+vwl_en wl_en_source 0 {vdd}
+vdin din_source 0 0
+vcode0 code0_source 0 {vdd*(code-2*floor(code/2))}
+vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_source 0 {vdd*floor(code/4)}
+xbuf_addr0 addr_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
+xbuf_addr1 addr_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
+xbuf_addr2 addr_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
+xbuf_addr3 addr_source 0 0 vio vio addr3 sky130_fd_sc_hd__buf_2
+xbuf_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
+xbuf_wl_en wl_en_source 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
+xbuf_din15 din_source 0 0 vio vio din15 sky130_fd_sc_hd__buf_2
+xbuf_code0 code0_source 0 0 vio vio code0 sky130_fd_sc_hd__buf_2
+xbuf_code1 code1_source 0 0 vio vio code1 sky130_fd_sc_hd__buf_2
+xbuf_code2 code2_source 0 0 vio vio code2 sky130_fd_sc_hd__buf_2
+
+* request latches
+xlat_addr0 addr0 lat_open a_l0 vdd 0 alsrep_input_latch
+xlat_addr1 addr1 lat_open a_l1 vdd 0 alsrep_input_latch
+xlat_addr2 addr2 lat_open a_l2 vdd 0 alsrep_input_latch
+xlat_addr3 addr3 lat_open a_l3 vdd 0 alsrep_input_latch
+xlat_we we lat_open we_l vdd 0 alsrep_input_latch
+xlat_wl_en wl_en lat_open wlen_l vdd 0 alsrep_input_latch
+xlat_code0 code0 lat_open code_l0 vdd 0 alsrep_input_latch
+xlat_code1 code1 lat_open code_l1 vdd 0 alsrep_input_latch
+xlat_code2 code2 lat_open code_l2 vdd 0 alsrep_input_latch
+xlat_din15 din15 lat_open din_l15 vdd 0 alsrep_input_latch
+c_lat_open lat_open 0 15f
+
+* timing and enables
+xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
+
+* enable inputs of the 15 columns left out, at 1.4 fF per um of gate width (hd inv_1 pin)
+c_lat_open_columns lat_open 0 35f
+c_wen_columns wen 0 22f
+c_oen_columns oen 0 26f
+
+* precharge gates of the 15 columns left out, as one device, because pch_b times the predecode clock
+xload_pch_b vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 ad=12.35 as=12.35 pd=85.78 ps=85.78
+
+* row decoder
+xpredecode pd_clk a_l0 a_l1 a_l2 a_l3 pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 alsrep_predecode
+xrow0 pa0 pb0 wl_en_eff wl0 vdd 0 alsrep_wordline_driver
+xrow1 pa1 pb0 wl_en_eff wl1 vdd 0 alsrep_wordline_driver
+xrow2 pa2 pb0 wl_en_eff wl2 vdd 0 alsrep_wordline_driver
+xrow3 pa3 pb0 wl_en_eff wl3 vdd 0 alsrep_wordline_driver
+xrow4 pa0 pb1 wl_en_eff wl4 vdd 0 alsrep_wordline_driver
+xrow5 pa1 pb1 wl_en_eff wl5 vdd 0 alsrep_wordline_driver
+xrow6 pa2 pb1 wl_en_eff wl6 vdd 0 alsrep_wordline_driver
+xrow7 pa3 pb1 wl_en_eff wl7 vdd 0 alsrep_wordline_driver
+xrow8 pa0 pb2 wl_en_eff wl8 vdd 0 alsrep_wordline_driver
+xrow9 pa1 pb2 wl_en_eff wl9 vdd 0 alsrep_wordline_driver
+xrow10 pa2 pb2 wl_en_eff wl10 vdd 0 alsrep_wordline_driver
+xrow11 pa3 pb2 wl_en_eff wl11 vdd 0 alsrep_wordline_driver
+xrow12 pa0 pb3 wl_en_eff wl12 vdd 0 alsrep_wordline_driver
+xrow13 pa1 pb3 wl_en_eff wl13 vdd 0 alsrep_wordline_driver
+xrow14 pa2 pb3 wl_en_eff wl14 vdd 0 alsrep_wordline_driver
+xrow15 pa3 pb3 wl_en_eff wl15 vdd 0 alsrep_wordline_driver
+
+* replica timing
+xreplica_select pd_clk code_l0 code_l1 code_l2 wl_en_eff rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 vdd 0 alsrep_replica_select
+xdummy wen rbl vdd 0 alsrep_dummy_driver
+xbuffer rbl sae vdd 0 alsrep_replica_buffer
+
+* critical column 15, at the far end of the word lines, so its cells open last
+xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b vdd 0 alsrep_column
+xwrite15 din_l15 wen bl15 blb15 vdd 0 alsrep_write_driver
+xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
+xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
+xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
+c_dout15 dout15 0 10f
+
+* row word line wires
+c_wl0 wl0 0 9f
+c_wl1 wl1 0 9f
+c_wl2 wl2 0 9f
+c_wl3 wl3 0 9f
+c_wl4 wl4 0 9f
+c_wl5 wl5 0 9f
+c_wl6 wl6 0 9f
+c_wl7 wl7 0 9f
+c_wl8 wl8 0 9f
+c_wl9 wl9 0 9f
+c_wl10 wl10 0 9f
+c_wl11 wl11 0 9f
+c_wl12 wl12 0 9f
+c_wl13 wl13 0 9f
+c_wl14 wl14 0 9f
+c_wl15 wl15 0 9f
+
+* the other 15 columns on the rows that are read, loaded as the array loads a replica word line
+xload_on_wl0 0 wl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off_wl0 vdd wl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_on_wl15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off_wl15 vdd wl15 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+
+* replica column and its word line loads
+xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd 0 alsrep_replica_column
+c_rwl0 rwl0 0 9f
+xload_on0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off0 vdd rwl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl1 rwl1 0 9f
+xload_on1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off1 vdd rwl1 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl2 rwl2 0 9f
+xload_on2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off2 vdd rwl2 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl3 rwl3 0 9f
+xload_on3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off3 vdd rwl3 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl4 rwl4 0 9f
+xload_on4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off4 vdd rwl4 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl5 rwl5 0 9f
+xload_on5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off5 vdd rwl5 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl6 rwl6 0 9f
+xload_on6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off6 vdd rwl6 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl7 rwl7 0 9f
+xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+
+* the other 15 amplifiers on sae, inputs at the precharge level
+xsense0 vdd vdd sae sa0 sab0 vdd 0 alsrep_sense_amp
+xsense1 vdd vdd sae sa1 sab1 vdd 0 alsrep_sense_amp
+xsense2 vdd vdd sae sa2 sab2 vdd 0 alsrep_sense_amp
+xsense3 vdd vdd sae sa3 sab3 vdd 0 alsrep_sense_amp
+xsense4 vdd vdd sae sa4 sab4 vdd 0 alsrep_sense_amp
+xsense5 vdd vdd sae sa5 sab5 vdd 0 alsrep_sense_amp
+xsense6 vdd vdd sae sa6 sab6 vdd 0 alsrep_sense_amp
+xsense7 vdd vdd sae sa7 sab7 vdd 0 alsrep_sense_amp
+xsense8 vdd vdd sae sa8 sab8 vdd 0 alsrep_sense_amp
+xsense9 vdd vdd sae sa9 sab9 vdd 0 alsrep_sense_amp
+xsense10 vdd vdd sae sa10 sab10 vdd 0 alsrep_sense_amp
+xsense11 vdd vdd sae sa11 sab11 vdd 0 alsrep_sense_amp
+xsense12 vdd vdd sae sa12 sab12 vdd 0 alsrep_sense_amp
+xsense13 vdd vdd sae sa13 sab13 vdd 0 alsrep_sense_amp
+xsense14 vdd vdd sae sa14 sab14 vdd 0 alsrep_sense_amp
+
+* error flag
+xerror sae clk arm flag vdd 0 alsrep_error_gate
+xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
+c_flag flag 0 10f
+
+* storage as the search's writes leave it. Row 15 holds stored (bit 15 of 0xAAAA in the search)
+* and row 0 its inverse, and every replica cell holds 0. Presets stand in for the two writes,
+* which would double the cycles of each run.
+.ic v(xcol15.q0)={vdd*(1-stored)} v(xcol15.qb0)={vdd*stored}
+.ic v(xcol15.q1)={vdd} v(xcol15.qb1)=0
+.ic v(xcol15.q2)=0 v(xcol15.qb2)={vdd}
+.ic v(xcol15.q3)={vdd} v(xcol15.qb3)=0
+.ic v(xcol15.q4)=0 v(xcol15.qb4)={vdd}
+.ic v(xcol15.q5)={vdd} v(xcol15.qb5)=0
+.ic v(xcol15.q6)=0 v(xcol15.qb6)={vdd}
+.ic v(xcol15.q7)={vdd} v(xcol15.qb7)=0
+.ic v(xcol15.q8)=0 v(xcol15.qb8)={vdd}
+.ic v(xcol15.q9)={vdd} v(xcol15.qb9)=0
+.ic v(xcol15.q10)=0 v(xcol15.qb10)={vdd}
+.ic v(xcol15.q11)={vdd} v(xcol15.qb11)=0
+.ic v(xcol15.q12)=0 v(xcol15.qb12)={vdd}
+.ic v(xcol15.q13)={vdd} v(xcol15.qb13)=0
+.ic v(xcol15.q14)=0 v(xcol15.qb14)={vdd}
+.ic v(xcol15.q15)={vdd*stored} v(xcol15.qb15)={vdd*(1-stored)}
+.ic v(xrep.q0)=0 v(xrep.qb0)={vdd} v(xrep.q1)=0 v(xrep.qb1)={vdd} v(xrep.q2)=0 v(xrep.qb2)={vdd}
+.ic v(xrep.q3)=0 v(xrep.qb3)={vdd} v(xrep.q4)=0 v(xrep.qb4)={vdd} v(xrep.q5)=0 v(xrep.qb5)={vdd}
+.ic v(xrep.q6)=0 v(xrep.qb6)={vdd} v(xrep.q7)=0 v(xrep.qb7)={vdd} v(xrep.q8)=0 v(xrep.qb8)={vdd}
+.ic v(xrep.q9)=0 v(xrep.qb9)={vdd} v(xrep.q10)=0 v(xrep.qb10)={vdd} v(xrep.q11)=0 v(xrep.qb11)={vdd}
+.ic v(xrep.q12)=0 v(xrep.qb12)={vdd} v(xrep.q13)=0 v(xrep.qb13)={vdd} v(xrep.q14)=0 v(xrep.qb14)={vdd}
+.ic v(xrep.q15)=0 v(xrep.qb15)={vdd}
+* dout starts opposite to the first read, so each read must move it
+.ic v(dout15)={vdd*stored}
+
+.save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
+
+.tran 50p {t_start+1.5*period_ns*1n+1n}
+
+.control
+let code_now = 7
+let stored_now = 1
+let searching = 1
+let calibrated = 0
+let failed = 0
+let finals = 0
+let split_worst = 1e9
+let sae_worst = -1
+
+* search down from eight cells, then read row 15 in both polarities at the calibrated code
+while finals lt 2
+  alterparam code=$&code_now
+  alterparam stored=$&stored_now
+  reset
+  run
+
+  let half = 0.5*v(vdd)[0]
+  let stop = time[length(time)-1]
+  meas tran rise1 when v(clk)=$&half rise=1
+  meas tran fall1 when v(clk)=$&half fall=1
+  meas tran rise2 when v(clk)=$&half rise=2
+  meas tran fall2 when v(clk)=$&half fall=2
+  meas tran sae_start1 find v(sae) at=$&rise1
+  meas tran sae_peak1 max v(sae) from=$&rise1 to=$&fall1
+  meas tran sae_start2 find v(sae) at=$&rise2
+  meas tran sae_peak2 max v(sae) from=$&rise2 to=$&fall2
+  meas tran sae_after2 max v(sae) from=$&rise2 to=$&stop
+  let sample1 = fall1 + 0.3e-9
+  let sample2 = fall2 + 0.3e-9
+  meas tran dout1 find v(dout15) at=$&sample1
+  meas tran dout2 find v(dout15) at=$&sample2
+
+  let fired1 = (sae_start1 lt half) and (sae_peak1 gt half)
+  let fired2 = (sae_start2 lt half) and (sae_peak2 gt half)
+  let right = ((dout1 gt half) ne stored_now) and ((dout2 gt half) eq stored_now)
+
+  if searching
+    if fired1 and fired2 and right
+      let searching = 0
+      if code_now gt 0
+        let code_now = code_now - 1
+      end
+      let calibrated = code_now
+    else
+      if code_now gt 0
+        let code_now = code_now - 1
+      else
+        let searching = 0
+        let failed = 1
+      end
+    end
+  else
+    if (sae_start2 lt half) and (sae_after2 gt half)
+      meas tran sense when v(sae)=$&half rise=1 td=$&rise2
+      meas tran bl_sense find v(bl15) at=$&sense
+      meas tran blb_sense find v(blb15) at=$&sense
+      let split_now = 1e3*abs(bl_sense - blb_sense)
+      let sae_now = 1e9*(sense - rise2)
+      if split_now lt split_worst
+        let split_worst = split_now
+      end
+      if sae_now gt sae_worst
+        let sae_worst = sae_now
+      end
+    end
+    if not fired2
+      let failed = 1
+    end
+    let finals = finals + 1
+    let stored_now = 0
+  end
+end
+
+* no passing code, or a late sae at the calibrated code, reads as no split
+if failed
+  let split_worst = 0
+end
+echo "split_mv = $&split_worst"
+if sae_worst lt 0
+  echo "sae_ns = nan"
+else
+  echo "sae_ns = $&sae_worst"
+end
+echo "code = $&calibrated"
+echo "fail = $&failed"
+.endc
+.end

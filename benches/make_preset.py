@@ -1,0 +1,47 @@
+"""Types benches/preset.inc, the power-up state of the array, and benches/wlen_save.inc."""
+
+import sys
+
+ROWS = 16
+COLUMNS = 16
+SWITCHED_REPLICAS = 8
+
+
+def storage_saves():
+    lines = [
+        "* typed by benches/make_preset.py; edit the script, not this file",
+        ".save v(clk) v(vdd) v(addr0) v(addr1) v(addr2) v(addr3) v(we) v(wl_en) v(xcore.sae)",
+        ".save " + " ".join(f"v(xcore.wl{row})" for row in range(ROWS)),
+    ]
+    for column in range(COLUMNS):
+        lines.append(".save " + " ".join(f"v(xcore.xarray.xcol{column}.q{row})" for row in range(ROWS)))
+    return lines
+
+
+def main(path):
+    lines = [
+        "* typed by benches/make_preset.py; edit the script, not this file",
+        "* array at the inverse of the pattern that the bench writes, so every write flips its cells",
+    ]
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            # pattern 0 writes 0x5555 to even rows; this is the inverse bit
+            level = "(1-pattern)" if (column + row) % 2 else "pattern"
+            node = f"xcore.xarray.xcol{column}"
+            lines.append(f".ic v({node}.q{row})={{vdd*{level}}} v({node}.qb{row})={{vdd*(1-{level})}}")
+
+    lines.append("* switched replica cells at replica_start, 1 unless a run sets it, so the dummy driver")
+    lines.append("* must overwrite them; the other eight hold 0")
+    for row in range(ROWS):
+        stored = "vdd*replica_start" if row < SWITCHED_REPLICAS else "0"
+        inverse = "vdd*(1-replica_start)" if row < SWITCHED_REPLICAS else "vdd"
+        lines.append(f".ic v(xcore.xarray.xrep.q{row})={{{stored}}} v(xcore.xarray.xrep.qb{row})={{{inverse}}}")
+
+    with open(path, "w") as output:
+        output.write("\n".join(lines) + "\n")
+    with open(path.replace("preset.inc", "wlen_save.inc"), "w") as output:
+        output.write("\n".join(storage_saves()) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "benches/preset.inc")

@@ -1,0 +1,132 @@
+alsrep wordline enable bench, blocked writes and wl_en edges around the falling clock edge
+.param pattern=0 period_ns=10 replica_start=1
+.include ../spice/alsrep_core.spice
+.include preset.inc
+
+* supplies, the bench's own io supply apart from the core's
+vcore vdd 0 {vdd}
+vio vio 0 {vdd}
+
+* clock rises at 5.05 ns + k periods; each request changes 0.3 ns after the rising edge
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {period_ns*0.5e-9-1e-10} {period_ns*1e-9})
+xclk clk_source 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+
+* cycles: 0 write row 3, 1 write row 5, 2 write row 10, 3 read row 0, 4 write row 12,
+* 5 read row 1, 6 write row 6, 7 write row 9, 8 write row 7, 9 idle read of row 0
+.param t1=5.35n t2={t1+period_ns*1n} t3={t2+period_ns*1n} t4={t3+period_ns*1n}
+.param t5={t4+period_ns*1n} t6={t5+period_ns*1n} t7={t6+period_ns*1n} t8={t7+period_ns*1n}
+.param t9={t8+period_ns*1n}
+.param edge=100p
+
+* address, one source a bit
+vaddr0 addr0_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} 0
++ {t4} 0 {t4+edge} 0 {t5} 0 {t5+edge} {vdd} {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd} {t8} {vdd} {t8+edge} {vdd}
++ {t9} {vdd} {t9+edge} 0)
+vaddr1 addr1_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
++ {t4} 0 {t4+edge} 0 {t5} 0 {t5+edge} 0 {t6} 0 {t6+edge} {vdd} {t7} {vdd} {t7+edge} 0 {t8} 0 {t8+edge} {vdd}
++ {t9} {vdd} {t9+edge} 0)
+vaddr2 addr2_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} 0
++ {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} {vdd} {t7} {vdd} {t7+edge} 0 {t8} 0 {t8+edge} {vdd}
++ {t9} {vdd} {t9+edge} 0)
+vaddr3 addr3_source 0 pwl(0 0 {t1} 0 {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
++ {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} 0 {t7} 0 {t7+edge} {vdd} {t8} {vdd} {t8+edge} 0
++ {t9} 0 {t9+edge} 0)
+vwe we_source 0 pwl(0 {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0
++ {t6} 0 {t6+edge} {vdd} {t9} {vdd} {t9+edge} 0)
+
+* write data flips every cell it reaches: pattern p puts 0x5555 on rows where row + p is even
+.param even_odd_row={vdd*pattern} even_even_row={vdd*(1-pattern)}
+vdin_even din_even_source 0 pwl(0 {even_odd_row} {t2} {even_odd_row} {t2+edge} {even_even_row}
++ {t7} {even_even_row} {t7+edge} {even_odd_row})
+vdin_odd din_odd_source 0 pwl(0 {vdd-even_odd_row} {t2} {vdd-even_odd_row} {t2+edge} {vdd-even_even_row}
++ {t7} {vdd-even_even_row} {t7+edge} {vdd-even_odd_row})
+
+* wl_en: up at clk fall + 0, 50 and 100 ps after blocked writes 2, 4 and 6, held through
+* the read that follows; up through the rising edge of write 7 and down 0.15 ns after it;
+* up for the enabled write 8
+.param fall2={5.05n+2.5*period_ns*1n} fall3={fall2+period_ns*1n} fall4={fall3+period_ns*1n}
+.param fall5={fall4+period_ns*1n} fall6={fall5+period_ns*1n} fall7={fall6+period_ns*1n}
+.param fall8={fall7+period_ns*1n} rise7={fall6+0.5*period_ns*1n}
+vwl_en wl_en_source 0 pwl(0 0 {fall2-50p} 0 {fall2+50p} {vdd} {fall3+250p} {vdd} {fall3+350p} 0
++ {fall4} 0 {fall4+100p} {vdd} {fall5+250p} {vdd} {fall5+350p} 0
++ {fall6+50p} 0 {fall6+150p} {vdd} {rise7+100p} {vdd} {rise7+200p} 0
++ {fall7+250p} 0 {fall7+350p} {vdd} {fall8+250p} {vdd} {fall8+350p} 0)
+
+* request pins through the bench buffers, as the clock
+xbuf_addr0 addr0_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
+xbuf_addr1 addr1_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
+xbuf_addr2 addr2_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
+xbuf_addr3 addr3_source 0 0 vio vio addr3 sky130_fd_sc_hd__buf_2
+xbuf_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
+xbuf_wl_en wl_en_source 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
+xbuf_din0 din_even_source 0 0 vio vio din0 sky130_fd_sc_hd__buf_2
+xbuf_din1 din_odd_source 0 0 vio vio din1 sky130_fd_sc_hd__buf_2
+xbuf_din2 din_even_source 0 0 vio vio din2 sky130_fd_sc_hd__buf_2
+xbuf_din3 din_odd_source 0 0 vio vio din3 sky130_fd_sc_hd__buf_2
+xbuf_din4 din_even_source 0 0 vio vio din4 sky130_fd_sc_hd__buf_2
+xbuf_din5 din_odd_source 0 0 vio vio din5 sky130_fd_sc_hd__buf_2
+xbuf_din6 din_even_source 0 0 vio vio din6 sky130_fd_sc_hd__buf_2
+xbuf_din7 din_odd_source 0 0 vio vio din7 sky130_fd_sc_hd__buf_2
+xbuf_din8 din_even_source 0 0 vio vio din8 sky130_fd_sc_hd__buf_2
+xbuf_din9 din_odd_source 0 0 vio vio din9 sky130_fd_sc_hd__buf_2
+xbuf_din10 din_even_source 0 0 vio vio din10 sky130_fd_sc_hd__buf_2
+xbuf_din11 din_odd_source 0 0 vio vio din11 sky130_fd_sc_hd__buf_2
+xbuf_din12 din_even_source 0 0 vio vio din12 sky130_fd_sc_hd__buf_2
+xbuf_din13 din_odd_source 0 0 vio vio din13 sky130_fd_sc_hd__buf_2
+xbuf_din14 din_even_source 0 0 vio vio din14 sky130_fd_sc_hd__buf_2
+xbuf_din15 din_odd_source 0 0 vio vio din15 sky130_fd_sc_hd__buf_2
+* code tied at 7
+xbuf_code0 vio 0 0 vio vio code0 sky130_fd_sc_hd__buf_2
+xbuf_code1 vio 0 0 vio vio code1 sky130_fd_sc_hd__buf_2
+xbuf_code2 vio 0 0 vio vio code2 sky130_fd_sc_hd__buf_2
+
+* core
+xcore clk addr0 addr1 addr2 addr3 we din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
++ din12 din13 din14 din15 wl_en code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd 0 alsrep_core
+
+* next stage on every output
+xload_dout0 dout0 0 0 vio vio dout0_next sky130_fd_sc_hd__inv_1
+xload_dout1 dout1 0 0 vio vio dout1_next sky130_fd_sc_hd__inv_1
+xload_dout2 dout2 0 0 vio vio dout2_next sky130_fd_sc_hd__inv_1
+xload_dout3 dout3 0 0 vio vio dout3_next sky130_fd_sc_hd__inv_1
+xload_dout4 dout4 0 0 vio vio dout4_next sky130_fd_sc_hd__inv_1
+xload_dout5 dout5 0 0 vio vio dout5_next sky130_fd_sc_hd__inv_1
+xload_dout6 dout6 0 0 vio vio dout6_next sky130_fd_sc_hd__inv_1
+xload_dout7 dout7 0 0 vio vio dout7_next sky130_fd_sc_hd__inv_1
+xload_dout8 dout8 0 0 vio vio dout8_next sky130_fd_sc_hd__inv_1
+xload_dout9 dout9 0 0 vio vio dout9_next sky130_fd_sc_hd__inv_1
+xload_dout10 dout10 0 0 vio vio dout10_next sky130_fd_sc_hd__inv_1
+xload_dout11 dout11 0 0 vio vio dout11_next sky130_fd_sc_hd__inv_1
+xload_dout12 dout12 0 0 vio vio dout12_next sky130_fd_sc_hd__inv_1
+xload_dout13 dout13 0 0 vio vio dout13_next sky130_fd_sc_hd__inv_1
+xload_dout14 dout14 0 0 vio vio dout14_next sky130_fd_sc_hd__inv_1
+xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
+xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
+c_dout0 dout0 0 10f
+c_dout1 dout1 0 10f
+c_dout2 dout2 0 10f
+c_dout3 dout3 0 10f
+c_dout4 dout4 0 10f
+c_dout5 dout5 0 10f
+c_dout6 dout6 0 10f
+c_dout7 dout7 0 10f
+c_dout8 dout8 0 10f
+c_dout9 dout9 0 10f
+c_dout10 dout10 0 10f
+c_dout11 dout11 0 10f
+c_dout12 dout12 0 10f
+c_dout13 dout13 0 10f
+c_dout14 dout14 0 10f
+c_dout15 dout15 0 10f
+c_flag flag 0 10f
+
+.include wlen_save.inc
+.tran 50p {10*period_ns*1n+5n} uic
+
+.control
+run
+set filetype=binary
+write wlen.raw
+.endc
+.end

@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Findings R1 to R13 came from that review and S1 to S5 from a second reading of
+the plan and the specification. Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. Status
+names the run that last showed it, or says plainly that it has not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Input latches reopened at the falling edge while the old wordline was
+       still high, and wl_en reached the NAND3 unlatched, so a request
+       presented in the high phase could write the wrong row, and a blocked
+       write whose wl_en rose at clk fall pulsed its wordline.
+     - high
+     - Fixed low-phase order in ``alsrep_clock_gen``: gate sample, enables
+       off, wordlines down (``rwl0`` low), then four long-channel gates of
+       margin before the latches open and precharge turns on. wl_en is
+       latched with the request and the error gate's arm is taken in the
+       high phase.
+     - macro bench with requests 0.3 ns after each edge, wlen bench with
+       wl_en rising at clk fall +0, +50 and +100 ps, flag bench with a cut
+       read followed by a write and by a wl_en-low cycle
+     - wlen met at tt and ss_cold; macro and flag: see the results table
+   * - R2
+     - With the code register reset to 0 the search's writes refreshed one
+       replica cell, and the code-7 trial ran on power-up cells.
+     - high
+     - Code register resets to 7 and the search writes at code 7. Every
+       bench starts the eight switched replica cells at 1.
+     - reset test and logic bench (not built yet), macro bench with the
+       replica cells from 1 and from 0 (``make replica_start``)
+     - replica_start recorded in ``doc/recorded_runs.rst``
+   * - R3
+     - A replica wordline carried a tenth of a row's load and led the row by
+       80 to 130 ps, costing split.
+     - medium
+     - Each replica wordline carries a row's load: its own cell and two
+       6.3 um access-gate loads for the other fifteen columns.
+     - macro bench prints ``dt_wl_ps`` at every corner
+     - printed by each macro run
+   * - R4
+     - The output latch window ran into the low phase, so a write's late SAE
+       changed dout.
+     - medium
+     - ``oen`` is the AND of SAE, clk and the latched read arm.
+     - macro errors count dout changes outside read cycles
+     - function_tt
+   * - R5
+     - The column bench left fifteen sense amplifiers off SAE, so its SAE
+       came 80 ps early.
+     - medium
+     - Column bench has the full SAE load (sixteen sense amplifiers and the
+       error gate) and the other columns as wordline and enable loads.
+     - ``make column_against_macro``: SAE within 5 ps and split within 3 mV
+       at tt without mismatch
+     - recorded in ``doc/recorded_runs.rst``
+   * - R6
+     - The CPU budget was set from 1.5 s per simulated ns where this machine
+       measured 3.8.
+     - high
+     - Pilot of 20 ns at ss_cold first, KLU, 50 ps TSTEP, no operating point
+       (``uic`` with presets), reduced column bench, wlen on the core alone.
+     - ``make pilot``, each run's time in its log, CI time in the README
+     - pilot recorded in ``doc/recorded_runs.rst``
+   * - R7
+     - A 115 mV split cannot survive the kit's mismatch geometry factor.
+     - high
+     - The first cut gives far more split than the 160 mV target, because
+       SAE is set by the replica buffer delay (design notes).
+     - split_mismatch on the schematic column bench, 50 samples at ss_cold
+     - split_mismatch in CI
+   * - R8
+     - The kit's sf and fs sections are the reverse of their names.
+     - high
+     - Corners sf_hot (read SNM) and fs_cold (writes) in the locked limits.
+     - read_snm at every corner, function and wl_en_enabled_write at fs_cold
+     - read_snm and wlen in CI
+   * - R9
+     - The sense amplifier sizing left out the geometry factor and the latch
+       devices.
+     - medium
+     - Input pair 2/0.5 um (1 um2 each), latch nfets 2/0.3 um and pfets
+       1/0.3 um.
+     - offset_sigma, 50 samples at tt
+     - 9.94 mV, ``signoff sim signoff/alsrep.toml offset --corner tt``
+   * - R10
+     - Standby leakage per bit is expected over the stretch limit.
+     - low
+     - None. The leak bench prints the array's share beside the macro's.
+     - leakage (stretch) at ff_hot
+     - leakage in CI, stretch
+   * - R11
+     - The error gate decides on its own late clock, so an SAE within its
+       lag counts as a miss yet sets the fired latch, and fixed cuts miss
+       that window.
+     - medium
+     - Four long-channel gates of guard on SAE into the fired latch, longer
+       than the flag register's clock lag and aperture. Cuts are placed
+       against the SAE time measured in the same run. A read whose SAE never
+       rises is a miss.
+     - flag rows at every corner, a unit test of the miss counter with an SAE
+       that never rises
+     - flag in CI; unit test in ``tests/test_flag.py``
+   * - R12
+     - Calibrated rows passed with a failed calibration.
+     - medium
+     - ``macro.errors`` counts a raised fail and a ready later than 20 cycles
+       after reset release.
+     - macro errors, logic bench (not built yet), model access over every
+       code (not built yet)
+     - unit tests in ``tests/test_macro.py``
+   * - R13
+     - The array's analog configuration was said to fail the lock check.
+     - none
+     - No change, because the lock check only notes a configuration without
+       a locked limits file of its own.
+     - ``signoff run signoff/alsrep_array.toml --only lock``
+     - not run, the array configuration is not built yet
+   * - S1
+     - A decoder that maps two addresses to one row passes a checkerboard,
+       because aliased rows hold the same word.
+     - high
+     - ``macro.errors`` counts every access in which the wordlines that rise
+       are not exactly the addressed row, from the saved wordlines.
+     - macro errors
+     - unit tests in ``tests/test_macro.py``, function_tt
+   * - S2
+     - Split and access are judged without the replica wordline and
+       bitline-coupling capacitance that exists only in the assembled array.
+     - high
+     - Not built yet. The macro bench must use the extracted array, and the
+       column bench its replica wordline and inter-column capacitances with
+       the neighbours switching against the sensed line.
+     - split, split_mismatch and access on extracted transistors
+     - pending, the layout is not drawn yet
+   * - S3
+     - An SAE still high from the previous read, after a short low phase,
+       set the fired latch at once and hid a miss.
+     - medium
+     - The fired latch sets only after SAE was seen low in the high phase
+       (``low_seen`` in ``alsrep_error_gate``). The flag bench adds two
+       consecutive reads with both phases at 1.2 ns.
+     - flag_on_miss with the short reads
+     - flag in CI
+   * - S4
+     - No bench made the dummy driver flip the replica cells, because they
+       started at 0.
+     - high
+     - All eight switched replica cells start at 1 in the macro, flag and
+       wlen benches, and ``macro.errors`` counts any not at 0 after the
+       search's two writes and at the end. The dummy driver pull-down is
+       4 um against eight pull-ups.
+     - macro errors at every corner (fs_cold is the hard one)
+     - function_tt; function at the other corners in CI
+   * - S5
+     - A wordline could rise, and a write complete, after the wl_en pin fell
+       just after the edge, because only the latched wl_en gated the rows.
+     - high
+     - ``wl_en_eff`` is the AND of the latched wl_en and the live pin, so
+       wl_en may change only while clk is low, and the controller launches
+       it on the falling edge. The wlen bench adds a write whose wl_en falls
+       0.15 ns after the rising edge.
+     - wl_en_blocks
+     - met at tt and ss_cold (wlen runs named above)
