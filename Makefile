@@ -38,8 +38,8 @@ signoff: cosim
 
 # the switched replica cells start at 1 in every bench; this runs them from 0 as well
 replica_start: cosim
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=0 --out build/replica_start_0 | tee build/replica_start_0.log
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=1 --out build/replica_start_1 | tee build/replica_start_1.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=0 --at pattern=0 --out build/replica_start_0 | tee build/replica_start_0.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=1 --at pattern=0 --out build/replica_start_1 | tee build/replica_start_1.log
 
 # column bench against the macro bench, typical and without mismatch
 column_against_macro: cosim

@@ -194,7 +194,7 @@ c_flag flag 0 10f
 
 .save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
 
-.tran 50p {t_start+1.5*period_ns*1n+1n}
+.tran 100p {t_start+1.5*period_ns*1n+1n}
 
 .control
 let code_now = 7
@@ -282,5 +282,6 @@ else
 end
 echo "code = $&calibrated"
 echo "fail = $&failed"
+rusage totalcputime
 .endc
 .end

@@ -146,11 +146,12 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 + v(xcore.xarray.xrep.q3) v(xcore.xarray.xrep.q4) v(xcore.xarray.xrep.q5) v(xcore.xarray.xrep.q6)
 + v(xcore.xarray.xrep.q7)
 
-.tran 50p {(23*period_ns+25)*1e-9} uic
+.tran 100p {(23*period_ns+25)*1e-9} uic
 
 .control
 run
 set filetype=binary
 write flag.raw
+rusage totalcputime
 .endc
 .end

@@ -47,15 +47,16 @@ xarray abl0 abl1 abl2 abl3 abl4 abl5 abl6 abl7 abl8 abl9 abl10 abl11 abl12 abl13
 + ablb0 ablb1 ablb2 ablb3 ablb4 ablb5 ablb6 ablb7 ablb8 ablb9 ablb10 ablb11 ablb12 ablb13 ablb14 ablb15
 + arbl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_array 0 alsrep_array
 
-* the transient settles the latches that a failed operating point would leave undecided
+* no operating point: storage is preset and the periphery settles within the first 15 ns
 .tran 100p 20n uic
-.meas tran core_current avg i(vcore) from=15n to=20n
-.meas tran array_current avg i(varray) from=15n to=20n
 .control
 run
+meas tran core_current avg i(vcore) from=15n to=20n
+meas tran array_current avg i(varray) from=15n to=20n
 let leak_na_per_bit = -1e9 * core_current / 256
 let array_leak_na_per_bit = -1e9 * array_current / 256
 echo "leak_na_per_bit = $&leak_na_per_bit"
 echo "array_leak_na_per_bit = $&array_leak_na_per_bit"
+rusage totalcputime
 .endc
 .end

@@ -74,5 +74,6 @@ if bracket = 2
 else
   echo "offset outside +-100 mV, no figure"
 end
+rusage totalcputime
 .endc
 .end

@@ -14,5 +14,6 @@ xright bl blb wl qr qbr vdd 0 alsrep_bitcell
 .control
 run
 wrdata snm_curves.txt v(ql) v(qbr)
+rusage totalcputime
 .endc
 .end

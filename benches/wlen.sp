@@ -122,11 +122,12 @@ c_dout15 dout15 0 10f
 c_flag flag 0 10f
 
 .include wlen_save.inc
-.tran 50p {10*period_ns*1n+5n} uic
+.tran 100p {10*period_ns*1n+5n} uic
 
 .control
 run
 set filetype=binary
 write wlen.raw
+rusage totalcputime
 .endc
 .end
