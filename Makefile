@@ -4,6 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alsrep.toml
 
+# a core run holds about 2.7 GB, so parallel runs are bounded by memory as well as cores
+JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
+
 GENERATED := benches/preset.inc benches/wlen_save.inc spice/alsrep_array.spice \
 	spice/alsrep_column.spice spice/alsrep_replica_column.spice
 
@@ -29,7 +32,7 @@ test:
 
 signoff: cosim
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "SIGNOFF (PASS|OPEN)"

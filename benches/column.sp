@@ -51,13 +51,74 @@ c_lat_open lat_open 0 15f
 * timing and enables
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
 
+* write data latches of the 15 columns left out, on lat_open as in the core
+xlat_din0 0 lat_open din_l0 vdd 0 alsrep_input_latch
+xlat_din1 0 lat_open din_l1 vdd 0 alsrep_input_latch
+xlat_din2 0 lat_open din_l2 vdd 0 alsrep_input_latch
+xlat_din3 0 lat_open din_l3 vdd 0 alsrep_input_latch
+xlat_din4 0 lat_open din_l4 vdd 0 alsrep_input_latch
+xlat_din5 0 lat_open din_l5 vdd 0 alsrep_input_latch
+xlat_din6 0 lat_open din_l6 vdd 0 alsrep_input_latch
+xlat_din7 0 lat_open din_l7 vdd 0 alsrep_input_latch
+xlat_din8 0 lat_open din_l8 vdd 0 alsrep_input_latch
+xlat_din9 0 lat_open din_l9 vdd 0 alsrep_input_latch
+xlat_din10 0 lat_open din_l10 vdd 0 alsrep_input_latch
+xlat_din11 0 lat_open din_l11 vdd 0 alsrep_input_latch
+xlat_din12 0 lat_open din_l12 vdd 0 alsrep_input_latch
+xlat_din13 0 lat_open din_l13 vdd 0 alsrep_input_latch
+xlat_din14 0 lat_open din_l14 vdd 0 alsrep_input_latch
+
 * enable inputs of the 15 columns left out, at 1.4 fF per um of gate width (hd inv_1 pin)
-c_lat_open_columns lat_open 0 35f
 c_wen_columns wen 0 22f
 c_oen_columns oen 0 26f
 
-* precharge gates of the 15 columns left out, as one device, because pch_b times the predecode clock
-xload_pch_b vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 ad=12.35 as=12.35 pd=85.78 ps=85.78
+* precharge of the 15 columns left out, each on a bitline pair of its own, because pch_b times
+* the predecode clock
+xpch0 bl0 blb0 pch_b vdd alsrep_precharge
+c_bl0 bl0 0 30f
+c_blb0 blb0 0 30f
+xpch1 bl1 blb1 pch_b vdd alsrep_precharge
+c_bl1 bl1 0 30f
+c_blb1 blb1 0 30f
+xpch2 bl2 blb2 pch_b vdd alsrep_precharge
+c_bl2 bl2 0 30f
+c_blb2 blb2 0 30f
+xpch3 bl3 blb3 pch_b vdd alsrep_precharge
+c_bl3 bl3 0 30f
+c_blb3 blb3 0 30f
+xpch4 bl4 blb4 pch_b vdd alsrep_precharge
+c_bl4 bl4 0 30f
+c_blb4 blb4 0 30f
+xpch5 bl5 blb5 pch_b vdd alsrep_precharge
+c_bl5 bl5 0 30f
+c_blb5 blb5 0 30f
+xpch6 bl6 blb6 pch_b vdd alsrep_precharge
+c_bl6 bl6 0 30f
+c_blb6 blb6 0 30f
+xpch7 bl7 blb7 pch_b vdd alsrep_precharge
+c_bl7 bl7 0 30f
+c_blb7 blb7 0 30f
+xpch8 bl8 blb8 pch_b vdd alsrep_precharge
+c_bl8 bl8 0 30f
+c_blb8 blb8 0 30f
+xpch9 bl9 blb9 pch_b vdd alsrep_precharge
+c_bl9 bl9 0 30f
+c_blb9 blb9 0 30f
+xpch10 bl10 blb10 pch_b vdd alsrep_precharge
+c_bl10 bl10 0 30f
+c_blb10 blb10 0 30f
+xpch11 bl11 blb11 pch_b vdd alsrep_precharge
+c_bl11 bl11 0 30f
+c_blb11 blb11 0 30f
+xpch12 bl12 blb12 pch_b vdd alsrep_precharge
+c_bl12 bl12 0 30f
+c_blb12 blb12 0 30f
+xpch13 bl13 blb13 pch_b vdd alsrep_precharge
+c_bl13 bl13 0 30f
+c_blb13 blb13 0 30f
+xpch14 bl14 blb14 pch_b vdd alsrep_precharge
+c_bl14 bl14 0 30f
+c_blb14 blb14 0 30f
 
 * row decoder
 xpredecode pd_clk a_l0 a_l1 a_l2 a_l3 pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 alsrep_predecode
@@ -142,22 +203,23 @@ c_rwl7 rwl7 0 9f
 xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
-* the other 15 amplifiers on sae, inputs at the precharge level
-xsense0 vdd vdd sae sa0 sab0 vdd 0 alsrep_sense_amp
-xsense1 vdd vdd sae sa1 sab1 vdd 0 alsrep_sense_amp
-xsense2 vdd vdd sae sa2 sab2 vdd 0 alsrep_sense_amp
-xsense3 vdd vdd sae sa3 sab3 vdd 0 alsrep_sense_amp
-xsense4 vdd vdd sae sa4 sab4 vdd 0 alsrep_sense_amp
-xsense5 vdd vdd sae sa5 sab5 vdd 0 alsrep_sense_amp
-xsense6 vdd vdd sae sa6 sab6 vdd 0 alsrep_sense_amp
-xsense7 vdd vdd sae sa7 sab7 vdd 0 alsrep_sense_amp
-xsense8 vdd vdd sae sa8 sab8 vdd 0 alsrep_sense_amp
-xsense9 vdd vdd sae sa9 sab9 vdd 0 alsrep_sense_amp
-xsense10 vdd vdd sae sa10 sab10 vdd 0 alsrep_sense_amp
-xsense11 vdd vdd sae sa11 sab11 vdd 0 alsrep_sense_amp
-xsense12 vdd vdd sae sa12 sab12 vdd 0 alsrep_sense_amp
-xsense13 vdd vdd sae sa13 sab13 vdd 0 alsrep_sense_amp
-xsense14 vdd vdd sae sa14 sab14 vdd 0 alsrep_sense_amp
+* the other 15 amplifiers on sae, with one input at the precharge level and the other at a
+* discharged bitline, as in a read, because both inputs high load sae harder through the tails
+xsense0 vdd 0 sae sa0 sab0 vdd 0 alsrep_sense_amp
+xsense1 0 vdd sae sa1 sab1 vdd 0 alsrep_sense_amp
+xsense2 vdd 0 sae sa2 sab2 vdd 0 alsrep_sense_amp
+xsense3 0 vdd sae sa3 sab3 vdd 0 alsrep_sense_amp
+xsense4 vdd 0 sae sa4 sab4 vdd 0 alsrep_sense_amp
+xsense5 0 vdd sae sa5 sab5 vdd 0 alsrep_sense_amp
+xsense6 vdd 0 sae sa6 sab6 vdd 0 alsrep_sense_amp
+xsense7 0 vdd sae sa7 sab7 vdd 0 alsrep_sense_amp
+xsense8 vdd 0 sae sa8 sab8 vdd 0 alsrep_sense_amp
+xsense9 0 vdd sae sa9 sab9 vdd 0 alsrep_sense_amp
+xsense10 vdd 0 sae sa10 sab10 vdd 0 alsrep_sense_amp
+xsense11 0 vdd sae sa11 sab11 vdd 0 alsrep_sense_amp
+xsense12 vdd 0 sae sa12 sab12 vdd 0 alsrep_sense_amp
+xsense13 0 vdd sae sa13 sab13 vdd 0 alsrep_sense_amp
+xsense14 vdd 0 sae sa14 sab14 vdd 0 alsrep_sense_amp
 
 * error flag
 xerror sae clk arm flag vdd 0 alsrep_error_gate
@@ -194,7 +256,7 @@ c_flag flag 0 10f
 
 .save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
 
-.tran 100p {t_start+1.5*period_ns*1n+1n}
+.tran 20p {t_start+1.5*period_ns*1n+1n}
 
 .control
 let code_now = 7

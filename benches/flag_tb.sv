@@ -144,8 +144,12 @@ module flag_tb (
         if (step >= 0 && kind(step) == cut_read) begin
             high = (step == no_wordline_cut ? no_wordline_ns : sae_ns + cut_offset_ns(step)) - skew_ns;
         end else if (step >= 0 && kind(step) == short_read) begin
+            // the low phase after the last short read stays nominal: a request needs a full
+            // low phase to reach the latches, so the idle cycle after it would otherwise
+            // repeat the short read
             high = short_phase_ns - skew_ns;
-            low = short_phase_ns + skew_ns;
+            if (kind(step + 1) == short_read)
+                low = short_phase_ns + skew_ns;
         end
     endtask
 

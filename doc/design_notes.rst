@@ -45,3 +45,50 @@ Non-numbers accepted by the noise margin measure
 ``alsrep.snm`` read ``nan`` in the butterfly curves as a number and printed a
 noise margin of ``nan``. It now rejects every value that is not finite, and its
 test on a curve with one ``nan`` passes.
+
+Idle cycle after two short reads flagged
+----------------------------------------
+
+At ss_cold, sf_hot and fs_cold the flag bench counted a false flag in the idle
+cycle that follows the two reads with both phases at 1.2 ns. The low phase
+between the second short read and that cycle was also 1.2 ns, which is shorter
+than the low-phase order takes at those corners (wordlines down, margin,
+latches open, then precharge), so the latches never opened and the core
+repeated the short read, whose SAE could not rise. The flag was right for
+what the core did, but the request was lost, which is outside the specified
+minimum low phase. The flag bench now keeps the low phase after the last
+short read nominal, and the stale-SAE case between the two short reads is
+unchanged.
+
+Out of memory with eight parallel core runs
+-------------------------------------------
+
+One flag run at ff_hot was killed by the kernel when ten core simulations ran
+at once, because each holds about 2.7 GB. The Makefile bounds the parallel
+runs of ``signoff run`` by memory as well as by cores (one run per 3.2 GB).
+
+Narrower sense amplifier latch raised the offset
+------------------------------------------------
+
+To bring the read energy under 7 pJ at tt, the cross-coupled nfets of the
+sense amplifier were narrowed from 2/0.3 um to 1/0.3 um. The offset sigma over
+50 samples at tt rose from 9.94 mV to 15.26 mV, over the 15 mV limit
+(``signoff sim signoff/alsrep.toml offset --corner tt``), so the latch devices
+set most of the offset at this size. The read energy fell to 6.92 pJ (macro bench, tt,
+pattern 1). The change was taken back, and the read energy stays on the
+pending list, because the sense nodes and the fully discharged bitlines need
+a different fix (a shorter wordline pulse or a lighter sense amplifier with
+its offset held).
+
+Column bench SAE 40 ps late at a 100 ps step
+--------------------------------------------
+
+The column bench at tt without mismatch put SAE at 1.0149 ns, where the macro
+bench put it at 0.9745 ns. The clock edge at the core pin had a 10 to 90%
+rise of 114 ps in the column bench and 93 ps in the macro bench, from the
+same buffers and load. The column deck has few breakpoints, so a 100 ps TSTEP
+left the steps across the edge coarse. At 20 ps the column bench gives SAE at
+0.976 ns. The macro deck at 20 ps and at 100 ps agrees within 2 ps over its
+first six cycles, so it keeps 100 ps and the column bench runs at 20 ps. The
+column bench also takes real input latches and precharge circuits for the
+fifteen columns that it leaves out, in place of lumped estimates.

@@ -59,30 +59,36 @@ Column bench against the macro bench
 
 ``make column_against_macro`` runs the column bench at tt without mismatch
 and the macro bench at tt. At the same code their SAE time and split must
-agree within 5 ps and 3 mV.
+agree within 5 ps and 3 mV. The macro figures below are taken from the read of
+row 15 in ``signoff sim signoff/alsrep.toml macro --corner tt --at
+replica_start=1 --at pattern=0``, column 15, so that both benches look at the
+same cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - code
-     - SAE after clk (ns)
-     - split (mV)
-   * - column, row 15 of column 15
+     - SAE after clk (ps)
+     - split of column 15 (mV)
+   * - column, 20 ps TSTEP
      - 6
-     - 1.0097
-     - 1435.3
-   * - macro, mean SAE and worst split of 16 reads
+     - 976.3
+     - 1501.1
+   * - macro, 100 ps TSTEP
      - 6
-     - 0.9745
-     - 1481.5
+     - 974.5
+     - 1513.9
 
-This comparison fails. The column bench's SAE comes 35 ps later and its split
-is 46 mV smaller. The cause is not found yet. The two benches differ in the
-loads of the predecode clock, the wordline enable and the replica wordline
-drivers, which the column bench carries as stand-in devices and capacitors,
-and in the state before the first read (an operating point in the column
-bench, 5 ns of precharge in the macro bench). The split of either bench is
-far above the 100 mV limit, so the split_mismatch row is not at risk from
-this difference, but the column bench does not yet stand for the macro as
-the plan requires.
+SAE agrees within the 5 ps. The split does not agree within 3 mV. The column
+bench prints the smaller split of row 15 holding 0 and holding 1, while the
+macro read at pattern 0 has row 15 in one polarity only, so the two figures
+are not yet of the same read. The comparison of the same polarity has not been
+run.
+
+With a 100 ps TSTEP the column bench put SAE 40 ps late (1.0149 ns). Its
+deck has few breakpoints, so the steps across the clock edge were coarse. At
+20 ps it gives the figures above. The macro bench was checked the same way
+over its first six cycles at tt: at 20 ps and at 100 ps its SAE and dout times
+differ by 2 ps at most, because the co-simulation bridges place breakpoints at
+every edge.

@@ -92,16 +92,20 @@ class MacroRun:
         self.cycles.append(dict(kind=kind, addr=addr, din=din, **options))
         return len(self.cycles) - 1
 
+    def add_search(self):
+        """Two reset cycles and one trial of the search on rows 0 and 15."""
+        self.add("idle")
+        self.add("idle")
+        self.add("write", 0, 0x5555)
+        self.add("write", 15, 0xAAAA)
+        self.add("read", 0)
+        self.add("read", 15)
+
     @classmethod
     def standard(cls, pattern=0, wait=2, **settings):
         """Reset, search at rows 0 and 15, ready, 16 writes of the pattern and 16 reads."""
         run = cls(pattern, **settings)
-        run.add("idle")
-        run.add("idle")
-        run.add("write", 0, 0x5555)
-        run.add("write", 15, 0xAAAA)
-        run.add("read", 0)
-        run.add("read", 15)
+        run.add_search()
         for _ in range(wait - 1):
             run.add("idle")
         run.ready_cycle = run.add("idle")

@@ -8,12 +8,7 @@ from synthetic import NANO, MacroRun, parse_figures, write_raw
 def calibrated(period=10 * NANO):
     """Reset, a short search, ready, then four reads at the nominal clock."""
     run = MacroRun(period=period)
-    run.add("idle")
-    run.add("idle")
-    run.add("write", 0, 0x5555)
-    run.add("write", 15, 0xAAAA)
-    run.add("read", 0)
-    run.add("read", 15)
+    run.add_search()
     run.add("idle")
     run.ready_cycle = run.add("idle")
     for _ in range(4):
