@@ -10,7 +10,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 GENERATED := benches/preset.inc benches/wlen_save.inc spice/alsrep_array.spice \
 	spice/alsrep_column.spice spice/alsrep_replica_column.spice
 
-.PHONY: all generated macro check test signoff replica_start column_against_macro pilot clean
+.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot clean
 
 all: macro
 
@@ -24,6 +24,10 @@ generated:
 
 macro: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+# doc/read_tt.png from the typical macro run of make
+plot:
+	PYTHONPATH=. $(PYTHON) doc/plot_read.py build/signoff/alsrep.sim.macro/spec/macro/tt_pattern_0 doc/read_tt.png
 
 check: test signoff
 

@@ -31,7 +31,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - macro bench with requests 0.3 ns after each edge, wlen bench with
        wl_en rising at clk fall +0, +50 and +100 ps, flag bench with a cut
        read followed by a write and by a wl_en-low cycle
-     - wlen met at tt and ss_cold; macro and flag: see the results table
+     - wlen, macro and flag rows met at every corner run so far (results
+       table in the README)
    * - R2
      - With the code register reset to 0 the search's writes refreshed one
        replica cell, and the code-7 trial ran on power-up cells.
@@ -64,7 +65,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        error gate) and the other columns as wordline and enable loads.
      - ``make column_against_macro``: SAE within 5 ps and split within 3 mV
        at tt without mismatch
-     - recorded in ``doc/recorded_runs.rst``
+     - SAE within 1.8 ps; split not yet compared in the same polarity
+       (``doc/recorded_runs.rst``)
    * - R6
      - The CPU budget was set from 1.5 s per simulated ns where this machine
        measured 3.8.
@@ -72,7 +74,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Pilot of 20 ns at ss_cold first, KLU, 50 ps TSTEP, no operating point
        (``uic`` with presets), reduced column bench, wlen on the core alone.
      - ``make pilot``, each run's time in its log, CI time in the README
-     - pilot recorded in ``doc/recorded_runs.rst``
+     - every run under 25 minutes, but about 290 CPU minutes in all, over the
+       200 of the plan (``cpu_budget`` in the pending list)
    * - R7
      - A 115 mV split cannot survive the kit's mismatch geometry factor.
      - high
@@ -161,8 +164,10 @@ names the run that last showed it, or says plainly that it has not run yet.
        wlen benches, and ``macro.errors`` counts any not at 0 after the
        search's two writes and at the end. The dummy driver pull-down is
        4 um against eight pull-ups.
-     - macro errors at every corner (fs_cold is the hard one)
-     - function_tt; function at the other corners in CI
+     - macro errors at every corner (fs_cold is the hard one). The column
+       bench presets the state that the search's writes leave, so its
+       replica cells start at 0.
+     - function met at all five corners
    * - S5
      - A wordline could rise, and a write complete, after the wl_en pin fell
        just after the edge, because only the latched wl_en gated the rows.
@@ -172,4 +177,4 @@ names the run that last showed it, or says plainly that it has not run yet.
        it on the falling edge. The wlen bench adds a write whose wl_en falls
        0.15 ns after the rising edge.
      - wl_en_blocks
-     - met at tt and ss_cold (wlen runs named above)
+     - met at all five corners

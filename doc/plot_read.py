@@ -1,4 +1,4 @@
-"""Plots one calibrated read of a macro bench run: python3 doc/plot_read.py RUN_FOLDER [PNG]."""
+"""Plots the first calibrated read of row 5 from a macro bench run folder (make plot)."""
 
 import sys
 from pathlib import Path

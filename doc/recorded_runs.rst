@@ -13,7 +13,34 @@ Pilot of the macro deck
 Its measurement script stops with "fewer than two writes", which is expected
 for two cycles, so only the time is used.
 
-PILOT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - simulated
+     - time points
+     - elapsed (s)
+   * - ss_cold, pattern 0, 10 ns period
+     - 20 ns
+     - 400
+     - 38.6
+   * - ss_cold, pattern 1, 10 ns period
+     - 20 ns
+     - 400
+     - 38.8
+   * - ss_cold, pattern 0, 5 ns period
+     - 10 ns
+     - 301
+     - 33.1
+
+About 20 s of each is reading the netlist. The two pilot cycles are reset
+cycles with no access, so the pilot understates an access cycle. The whole
+41-cycle macro runs took 13 to 15 minutes each at every corner, the 200 MHz
+runs 12.4 minutes, the flag runs 8 minutes, the wlen runs 2 minutes and one
+sample of the column bench 1 minute (file times of the runs of
+``signoff sim`` named in this file and in the design notes). That keeps
+every run under the 25 minutes of the plan, but the whole sign-off comes to
+about 290 CPU minutes, over the plan's 200 (see the README).
 
 The cycle counts of the benches follow the plan (41 cycles of the macro bench,
 23 cycles and 25 ns of the flag bench, 10 cycles of the wlen bench). The time
