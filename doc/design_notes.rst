@@ -92,3 +92,18 @@ left the steps across the edge coarse. At 20 ps the column bench gives SAE at
 first six cycles, so it keeps 100 ps and the column bench runs at 20 ps. The
 column bench also takes real input latches and precharge circuits for the
 fifteen columns that it leaves out, in place of lumped estimates.
+
+Split far above its target, replica wordline lead over 10 ps
+------------------------------------------------------------
+
+Every corner calibrates to code 6 with a split of 1.2 to 1.5 V, where the plan
+aims at 160 mV (CI run of commit fdbcaf2). At tt the row wordline rises 0.69 ns
+after the clock, RBL crosses half the supply 40 ps later, and SAE follows
+0.24 ns after that, almost all of it in the three-stage replica buffer driving
+about 100 fF. A 16-cell bitline of about 30 fF discharges fully in that time,
+so the first trial at code 7 passes and the guard step leaves code 6. Every
+row is met, but the read energy (7.13 pJ at tt) pays for the full swing, and
+the replica timing does not yet set the split as the plan intends. The
+replica wordline also leads the addressed row by 13 to 21 ps (``dt_wl_ps``),
+over the 10 ps intent. Both are open for the next cut of the replica buffer
+and select.

@@ -40,7 +40,7 @@ runs 12.4 minutes, the flag runs 8 minutes, the wlen runs 2 minutes and one
 sample of the column bench 1 minute (file times of the runs of
 ``signoff sim`` named in this file and in the design notes). That keeps
 every run under the 25 minutes of the plan, but the whole sign-off comes to
-about 290 CPU minutes, over the plan's 200 (see the README).
+260 CPU minutes in the CI run of commit fdbcaf2, over the plan's 200 (see the README).
 
 The cycle counts of the benches follow the plan (41 cycles of the macro bench,
 23 cycles and 25 ns of the flag bench, 10 cycles of the wlen bench). The time

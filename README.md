@@ -35,9 +35,28 @@ The analog core is hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v
 
 ## Results
 
-Figures from the whole `signoff run signoff/alsrep.toml` of this commit, all on the schematic (no block is drawn yet). The run and its date are named in `doc/recorded_runs.rst`.
+No block is drawn yet, so every row is judged on the schematic.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, errors | 0 | 0 | tt, both patterns | met |
+| function, errors | 0 | 0 | every corner, both patterns | met |
+| access | at most 4.5 ns | 2.110 ns | ss_cold | met |
+| split | at least 100 mV | 1230 mV | fs_cold | met |
+| split_mismatch, 50 samples | at least 100 mV | 1212 mV | ss_cold, sample 44 | met |
+| offset_sigma, 50 samples | at most 15 mV | 9.80 mV | tt | met |
+| read_snm | at least 140 mV | 285.9 mV | sf_hot | met |
+| wl_en_blocks, cells flipped | 0 | 0 | every corner | met |
+| wl_en_enabled_write, bits written | at least 16 | 16 | every corner | met |
+| flag_on_miss, unflagged misses | 0 | 0 | every corner | met |
+| flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | met |
+| flag_calibrated, false flags | 0 | 0 | every corner | met |
+| read_energy | at most 7 pJ | 7.128 pJ | tt, pattern 1 | not met, pending |
+| model_agreement, logic rows | | | | not built, pending |
+| speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | met |
+| leakage (stretch) | at most 2 nA per bit | 34.3 nA per bit (array 0.087) | ff_hot | not met |
+
+The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit fdbcaf2 in a clean clone (2026-12-24). Later commits change only documents and the wording of the pending list. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 13 to 21 ps (`dt_wl_ps` of the macro bench), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -50,7 +69,7 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI_TIME
+CI takes 40 minutes on 8 cores (2,404 s for the whole of `.ci/run` of commit fdbcaf2, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 260 CPU minutes: the macro bench 161, the column bench 45, the flag bench 40, the wlen bench 9 and the rest 4. On 2 cores this is estimated at about 2 hours 15 minutes. The plan allows 200 CPU minutes, so the CPU budget is on the pending list.
 
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start` and `make column_against_macro`.
 
