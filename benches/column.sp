@@ -72,53 +72,84 @@ xlat_din14 0 lat_open din_l14 vdd 0 alsrep_input_latch
 c_wen_columns wen 0 22f
 c_oen_columns oen 0 26f
 
-* precharge of the 15 columns left out, each on a bitline pair of its own, because pch_b times
-* the predecode clock
+* the 15 columns left out keep their precharge, the cells of rows 0 and 15 and their sense
+* amplifier on a bitline pair of their own, so pch_b, the two read word lines and sae carry
+* their real loads. 15 fF stands for the wire and the other 14 cells and write driver.
 xpch0 bl0 blb0 pch_b vdd alsrep_precharge
-c_bl0 bl0 0 30f
-c_blb0 blb0 0 30f
+c_bl0 bl0 0 15f
+c_blb0 blb0 0 15f
 xpch1 bl1 blb1 pch_b vdd alsrep_precharge
-c_bl1 bl1 0 30f
-c_blb1 blb1 0 30f
+c_bl1 bl1 0 15f
+c_blb1 blb1 0 15f
 xpch2 bl2 blb2 pch_b vdd alsrep_precharge
-c_bl2 bl2 0 30f
-c_blb2 blb2 0 30f
+c_bl2 bl2 0 15f
+c_blb2 blb2 0 15f
 xpch3 bl3 blb3 pch_b vdd alsrep_precharge
-c_bl3 bl3 0 30f
-c_blb3 blb3 0 30f
+c_bl3 bl3 0 15f
+c_blb3 blb3 0 15f
 xpch4 bl4 blb4 pch_b vdd alsrep_precharge
-c_bl4 bl4 0 30f
-c_blb4 blb4 0 30f
+c_bl4 bl4 0 15f
+c_blb4 blb4 0 15f
 xpch5 bl5 blb5 pch_b vdd alsrep_precharge
-c_bl5 bl5 0 30f
-c_blb5 blb5 0 30f
+c_bl5 bl5 0 15f
+c_blb5 blb5 0 15f
 xpch6 bl6 blb6 pch_b vdd alsrep_precharge
-c_bl6 bl6 0 30f
-c_blb6 blb6 0 30f
+c_bl6 bl6 0 15f
+c_blb6 blb6 0 15f
 xpch7 bl7 blb7 pch_b vdd alsrep_precharge
-c_bl7 bl7 0 30f
-c_blb7 blb7 0 30f
+c_bl7 bl7 0 15f
+c_blb7 blb7 0 15f
 xpch8 bl8 blb8 pch_b vdd alsrep_precharge
-c_bl8 bl8 0 30f
-c_blb8 blb8 0 30f
+c_bl8 bl8 0 15f
+c_blb8 blb8 0 15f
 xpch9 bl9 blb9 pch_b vdd alsrep_precharge
-c_bl9 bl9 0 30f
-c_blb9 blb9 0 30f
+c_bl9 bl9 0 15f
+c_blb9 blb9 0 15f
 xpch10 bl10 blb10 pch_b vdd alsrep_precharge
-c_bl10 bl10 0 30f
-c_blb10 blb10 0 30f
+c_bl10 bl10 0 15f
+c_blb10 blb10 0 15f
 xpch11 bl11 blb11 pch_b vdd alsrep_precharge
-c_bl11 bl11 0 30f
-c_blb11 blb11 0 30f
+c_bl11 bl11 0 15f
+c_blb11 blb11 0 15f
 xpch12 bl12 blb12 pch_b vdd alsrep_precharge
-c_bl12 bl12 0 30f
-c_blb12 blb12 0 30f
+c_bl12 bl12 0 15f
+c_blb12 blb12 0 15f
 xpch13 bl13 blb13 pch_b vdd alsrep_precharge
-c_bl13 bl13 0 30f
-c_blb13 blb13 0 30f
+c_bl13 bl13 0 15f
+c_blb13 blb13 0 15f
 xpch14 bl14 blb14 pch_b vdd alsrep_precharge
-c_bl14 bl14 0 30f
-c_blb14 blb14 0 30f
+c_bl14 bl14 0 15f
+c_blb14 blb14 0 15f
+xcell0_0 bl0 blb0 wl0 q0_0 qb0_0 vdd 0 alsrep_bitcell
+xcell0_15 bl0 blb0 wl15 q0_15 qb0_15 vdd 0 alsrep_bitcell
+xcell1_0 bl1 blb1 wl0 q1_0 qb1_0 vdd 0 alsrep_bitcell
+xcell1_15 bl1 blb1 wl15 q1_15 qb1_15 vdd 0 alsrep_bitcell
+xcell2_0 bl2 blb2 wl0 q2_0 qb2_0 vdd 0 alsrep_bitcell
+xcell2_15 bl2 blb2 wl15 q2_15 qb2_15 vdd 0 alsrep_bitcell
+xcell3_0 bl3 blb3 wl0 q3_0 qb3_0 vdd 0 alsrep_bitcell
+xcell3_15 bl3 blb3 wl15 q3_15 qb3_15 vdd 0 alsrep_bitcell
+xcell4_0 bl4 blb4 wl0 q4_0 qb4_0 vdd 0 alsrep_bitcell
+xcell4_15 bl4 blb4 wl15 q4_15 qb4_15 vdd 0 alsrep_bitcell
+xcell5_0 bl5 blb5 wl0 q5_0 qb5_0 vdd 0 alsrep_bitcell
+xcell5_15 bl5 blb5 wl15 q5_15 qb5_15 vdd 0 alsrep_bitcell
+xcell6_0 bl6 blb6 wl0 q6_0 qb6_0 vdd 0 alsrep_bitcell
+xcell6_15 bl6 blb6 wl15 q6_15 qb6_15 vdd 0 alsrep_bitcell
+xcell7_0 bl7 blb7 wl0 q7_0 qb7_0 vdd 0 alsrep_bitcell
+xcell7_15 bl7 blb7 wl15 q7_15 qb7_15 vdd 0 alsrep_bitcell
+xcell8_0 bl8 blb8 wl0 q8_0 qb8_0 vdd 0 alsrep_bitcell
+xcell8_15 bl8 blb8 wl15 q8_15 qb8_15 vdd 0 alsrep_bitcell
+xcell9_0 bl9 blb9 wl0 q9_0 qb9_0 vdd 0 alsrep_bitcell
+xcell9_15 bl9 blb9 wl15 q9_15 qb9_15 vdd 0 alsrep_bitcell
+xcell10_0 bl10 blb10 wl0 q10_0 qb10_0 vdd 0 alsrep_bitcell
+xcell10_15 bl10 blb10 wl15 q10_15 qb10_15 vdd 0 alsrep_bitcell
+xcell11_0 bl11 blb11 wl0 q11_0 qb11_0 vdd 0 alsrep_bitcell
+xcell11_15 bl11 blb11 wl15 q11_15 qb11_15 vdd 0 alsrep_bitcell
+xcell12_0 bl12 blb12 wl0 q12_0 qb12_0 vdd 0 alsrep_bitcell
+xcell12_15 bl12 blb12 wl15 q12_15 qb12_15 vdd 0 alsrep_bitcell
+xcell13_0 bl13 blb13 wl0 q13_0 qb13_0 vdd 0 alsrep_bitcell
+xcell13_15 bl13 blb13 wl15 q13_15 qb13_15 vdd 0 alsrep_bitcell
+xcell14_0 bl14 blb14 wl0 q14_0 qb14_0 vdd 0 alsrep_bitcell
+xcell14_15 bl14 blb14 wl15 q14_15 qb14_15 vdd 0 alsrep_bitcell
 
 * row decoder
 xpredecode pd_clk a_l0 a_l1 a_l2 a_l3 pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 alsrep_predecode
@@ -170,12 +201,6 @@ c_wl13 wl13 0 9f
 c_wl14 wl14 0 9f
 c_wl15 wl15 0 9f
 
-* the other 15 columns on the rows that are read, loaded as the array loads a replica word line
-xload_on_wl0 0 wl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off_wl0 vdd wl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_on_wl15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off_wl15 vdd wl15 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-
 * replica column and its word line loads
 xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd 0 alsrep_replica_column
 c_rwl0 rwl0 0 9f
@@ -203,23 +228,22 @@ c_rwl7 rwl7 0 9f
 xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
-* the other 15 amplifiers on sae, with one input at the precharge level and the other at a
-* discharged bitline, as in a read, because both inputs high load sae harder through the tails
-xsense0 vdd 0 sae sa0 sab0 vdd 0 alsrep_sense_amp
-xsense1 0 vdd sae sa1 sab1 vdd 0 alsrep_sense_amp
-xsense2 vdd 0 sae sa2 sab2 vdd 0 alsrep_sense_amp
-xsense3 0 vdd sae sa3 sab3 vdd 0 alsrep_sense_amp
-xsense4 vdd 0 sae sa4 sab4 vdd 0 alsrep_sense_amp
-xsense5 0 vdd sae sa5 sab5 vdd 0 alsrep_sense_amp
-xsense6 vdd 0 sae sa6 sab6 vdd 0 alsrep_sense_amp
-xsense7 0 vdd sae sa7 sab7 vdd 0 alsrep_sense_amp
-xsense8 vdd 0 sae sa8 sab8 vdd 0 alsrep_sense_amp
-xsense9 0 vdd sae sa9 sab9 vdd 0 alsrep_sense_amp
-xsense10 vdd 0 sae sa10 sab10 vdd 0 alsrep_sense_amp
-xsense11 0 vdd sae sa11 sab11 vdd 0 alsrep_sense_amp
-xsense12 vdd 0 sae sa12 sab12 vdd 0 alsrep_sense_amp
-xsense13 0 vdd sae sa13 sab13 vdd 0 alsrep_sense_amp
-xsense14 vdd 0 sae sa14 sab14 vdd 0 alsrep_sense_amp
+* the other 15 amplifiers on sae
+xsense0 bl0 blb0 sae sa0 sab0 vdd 0 alsrep_sense_amp
+xsense1 bl1 blb1 sae sa1 sab1 vdd 0 alsrep_sense_amp
+xsense2 bl2 blb2 sae sa2 sab2 vdd 0 alsrep_sense_amp
+xsense3 bl3 blb3 sae sa3 sab3 vdd 0 alsrep_sense_amp
+xsense4 bl4 blb4 sae sa4 sab4 vdd 0 alsrep_sense_amp
+xsense5 bl5 blb5 sae sa5 sab5 vdd 0 alsrep_sense_amp
+xsense6 bl6 blb6 sae sa6 sab6 vdd 0 alsrep_sense_amp
+xsense7 bl7 blb7 sae sa7 sab7 vdd 0 alsrep_sense_amp
+xsense8 bl8 blb8 sae sa8 sab8 vdd 0 alsrep_sense_amp
+xsense9 bl9 blb9 sae sa9 sab9 vdd 0 alsrep_sense_amp
+xsense10 bl10 blb10 sae sa10 sab10 vdd 0 alsrep_sense_amp
+xsense11 bl11 blb11 sae sa11 sab11 vdd 0 alsrep_sense_amp
+xsense12 bl12 blb12 sae sa12 sab12 vdd 0 alsrep_sense_amp
+xsense13 bl13 blb13 sae sa13 sab13 vdd 0 alsrep_sense_amp
+xsense14 bl14 blb14 sae sa14 sab14 vdd 0 alsrep_sense_amp
 
 * error flag
 xerror sae clk arm flag vdd 0 alsrep_error_gate
@@ -251,6 +275,22 @@ c_flag flag 0 10f
 .ic v(xrep.q9)=0 v(xrep.qb9)={vdd} v(xrep.q10)=0 v(xrep.qb10)={vdd} v(xrep.q11)=0 v(xrep.qb11)={vdd}
 .ic v(xrep.q12)=0 v(xrep.qb12)={vdd} v(xrep.q13)=0 v(xrep.qb13)={vdd} v(xrep.q14)=0 v(xrep.qb14)={vdd}
 .ic v(xrep.q15)=0 v(xrep.qb15)={vdd}
+* the other columns hold the search's words, 0x5555 in row 0 and 0xAAAA in row 15
+.ic v(q0_0)={vdd} v(qb0_0)={0} v(q0_15)={0} v(qb0_15)={vdd}
+.ic v(q1_0)={0} v(qb1_0)={vdd} v(q1_15)={vdd} v(qb1_15)={0}
+.ic v(q2_0)={vdd} v(qb2_0)={0} v(q2_15)={0} v(qb2_15)={vdd}
+.ic v(q3_0)={0} v(qb3_0)={vdd} v(q3_15)={vdd} v(qb3_15)={0}
+.ic v(q4_0)={vdd} v(qb4_0)={0} v(q4_15)={0} v(qb4_15)={vdd}
+.ic v(q5_0)={0} v(qb5_0)={vdd} v(q5_15)={vdd} v(qb5_15)={0}
+.ic v(q6_0)={vdd} v(qb6_0)={0} v(q6_15)={0} v(qb6_15)={vdd}
+.ic v(q7_0)={0} v(qb7_0)={vdd} v(q7_15)={vdd} v(qb7_15)={0}
+.ic v(q8_0)={vdd} v(qb8_0)={0} v(q8_15)={0} v(qb8_15)={vdd}
+.ic v(q9_0)={0} v(qb9_0)={vdd} v(q9_15)={vdd} v(qb9_15)={0}
+.ic v(q10_0)={vdd} v(qb10_0)={0} v(q10_15)={0} v(qb10_15)={vdd}
+.ic v(q11_0)={0} v(qb11_0)={vdd} v(q11_15)={vdd} v(qb11_15)={0}
+.ic v(q12_0)={vdd} v(qb12_0)={0} v(q12_15)={0} v(qb12_15)={vdd}
+.ic v(q13_0)={0} v(qb13_0)={vdd} v(q13_15)={vdd} v(qb13_15)={0}
+.ic v(q14_0)={vdd} v(qb14_0)={0} v(q14_15)={0} v(qb14_15)={vdd}
 * dout starts opposite to the first read, so each read must move it
 .ic v(dout15)={vdd*stored}
 

@@ -90,8 +90,9 @@ same buffers and load. The column deck has few breakpoints, so a 100 ps TSTEP
 left the steps across the edge coarse. At 20 ps the column bench gives SAE at
 0.976 ns. The macro deck at 20 ps and at 100 ps agrees within 2 ps over its
 first six cycles, so it keeps 100 ps and the column bench runs at 20 ps. The
-column bench also takes real input latches and precharge circuits for the
-fifteen columns that it leaves out, in place of lumped estimates.
+column bench also takes real input latches, precharge circuits, sense
+amplifiers and the cells of the two rows that it reads for the fifteen
+columns that it leaves out, in place of lumped estimates.
 
 Split far above its target, replica wordline lead over 10 ps
 ------------------------------------------------------------

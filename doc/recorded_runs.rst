@@ -86,10 +86,9 @@ Column bench against the macro bench
 
 ``make column_against_macro`` runs the column bench at tt without mismatch
 and the macro bench at tt. At the same code their SAE time and split must
-agree within 5 ps and 3 mV. The macro figures below are taken from the read of
-row 15 in ``signoff sim signoff/alsrep.toml macro --corner tt --at
-replica_start=1 --at pattern=0``, column 15, so that both benches look at the
-same cell.
+agree within 5 ps and 3 mV. The macro figures below are the reads of row 15,
+column 15, in the macro runs at tt of the CI run of commit fdbcaf2, so that
+both benches look at the same cell in both polarities.
 
 .. list-table::
    :header-rows: 1
@@ -98,24 +97,31 @@ same cell.
      - code
      - SAE after clk (ps)
      - split of column 15 (mV)
-   * - column, 20 ps TSTEP
+   * - column, row 15 holding 1 and 0
      - 6
-     - 976.3
-     - 1501.1
-   * - macro, 100 ps TSTEP
+     - 976.4
+     - 1506.8 (smaller of the two)
+   * - macro, pattern 0 (row 15 holds 0xAAAA)
      - 6
      - 974.5
      - 1513.9
+   * - macro, pattern 1 (row 15 holds 0x5555)
+     - 6
+     - 975.1
+     - 1514.4
 
-SAE agrees within the 5 ps. The split does not agree within 3 mV. The column
-bench prints the smaller split of row 15 holding 0 and holding 1, while the
-macro read at pattern 0 has row 15 in one polarity only, so the two figures
-are not yet of the same read. The comparison of the same polarity has not been
-run.
+SAE agrees within 2 ps, inside the 5 ps. The split differs by 7 mV, over the
+3 mV. At SAE the discharged bitline falls by about 5 mV a picosecond, so 3 mV
+asks the two benches to agree within 0.6 ps on the wordline, and a split of
+1.5 V makes that criterion far tighter than it was meant to be at 160 mV. The
+column run is ``signoff sim signoff/alsrep.toml column --corner tt --samples 0``
+of the commit after fdbcaf2.
 
-With a 100 ps TSTEP the column bench put SAE 40 ps late (1.0149 ns). Its
-deck has few breakpoints, so the steps across the clock edge were coarse. At
-20 ps it gives the figures above. The macro bench was checked the same way
-over its first six cycles at tt: at 20 ps and at 100 ps its SAE and dout times
-differ by 2 ps at most, because the co-simulation bridges place breakpoints at
-every edge.
+The column bench first used lumped stand-ins for the fifteen columns that it
+leaves out, and ran at a 100 ps TSTEP. It then put SAE 40 ps late and the
+split 55 mV low. It now has a 20 ps TSTEP and keeps, for each of those columns,
+its precharge, its input latch, the two cells of the rows that are read and
+its sense amplifier on a bitline pair of its own. The macro bench was checked
+for the same step effect over its first six cycles at tt: at 20 ps and at
+100 ps its SAE and dout times differ by 2 ps at most, because the
+co-simulation bridges place breakpoints at every edge.
