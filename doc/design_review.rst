@@ -31,8 +31,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - macro bench with requests 0.3 ns after each edge, wlen bench with
        wl_en rising at clk fall +0, +50 and +100 ps, flag bench with a cut
        read followed by a write and by a wl_en-low cycle
-     - wlen, macro and flag rows met at every corner (CI run of commit
-       fdbcaf2)
+     - wlen, macro and flag rows met at every corner (CI runs of commits
+       fdbcaf2 and f2d4a80)
    * - R2
      - With the code register reset to 0 the search's writes refreshed one
        replica cell, and the code-7 trial ran on power-up cells.
@@ -49,7 +49,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Each replica wordline carries a row's load: its own cell and two
        6.3 um access-gate loads for the other fifteen columns.
      - macro bench prints ``dt_wl_ps`` at every corner
-     - 12.9 to 21.1 ps in the CI run of commit fdbcaf2, over the 10 ps
+     - 12.9 to 21.1 ps in the CI runs of commits fdbcaf2 and f2d4a80, over the 10 ps
        intent (design notes)
    * - R4
      - The output latch window ran into the low phase, so a write's late SAE
@@ -75,7 +75,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Pilot of 20 ns at ss_cold first, KLU, 50 ps TSTEP, no operating point
        (``uic`` with presets), reduced column bench, wlen on the core alone.
      - ``make pilot``, each run's time in its log, CI time in the README
-     - every run under 25 minutes, but 260 CPU minutes in all, over the
+     - every run under 25 minutes, but 253 CPU minutes in all, over the
        200 of the plan (``cpu_budget`` in the pending list)
    * - R7
      - A 115 mV split cannot survive the kit's mismatch geometry factor.
@@ -83,14 +83,14 @@ names the run that last showed it, or says plainly that it has not run yet.
      - The first cut gives far more split than the 160 mV target, because
        SAE is set by the replica buffer delay (design notes).
      - split_mismatch on the schematic column bench, 50 samples at ss_cold
-     - 1212 mV worst of 50 samples (CI run of commit fdbcaf2)
+     - 1095 mV worst of 50 samples (CI run of commit f2d4a80)
    * - R8
      - The kit's sf and fs sections are the reverse of their names.
      - high
      - Corners sf_hot (read SNM) and fs_cold (writes) in the locked limits.
      - read_snm at every corner, function and wl_en_enabled_write at fs_cold
      - read_snm 285.9 mV at sf_hot; function and wl_en_enabled_write met
-       at fs_cold (CI run of commit fdbcaf2)
+       at fs_cold (CI runs of commits fdbcaf2 and f2d4a80)
    * - R9
      - The sense amplifier sizing left out the geometry factor and the latch
        devices.
@@ -98,7 +98,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Input pair 2/0.5 um (1 um2 each), latch nfets 2/0.3 um and pfets
        1/0.3 um.
      - offset_sigma, 50 samples at tt
-     - 9.80 mV (CI run of commit fdbcaf2)
+     - 9.80 mV (CI runs of commits fdbcaf2 and f2d4a80)
    * - R10
      - Standby leakage per bit is expected over the stretch limit.
      - low
@@ -116,7 +116,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        rises is a miss.
      - flag rows at every corner, a unit test of the miss counter with an SAE
        that never rises
-     - flag rows met at every corner (CI run of commit fdbcaf2); unit test
+     - flag rows met at every corner (CI runs of commits fdbcaf2 and f2d4a80); unit test
        in ``tests/test_flag.py``
    * - R12
      - Calibrated rows passed with a failed calibration.
@@ -158,7 +158,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        (``low_seen`` in ``alsrep_error_gate``). The flag bench adds two
        consecutive reads with both phases at 1.2 ns.
      - flag_on_miss with the short reads
-     - met at every corner (CI run of commit fdbcaf2)
+     - met at every corner (CI runs of commits fdbcaf2 and f2d4a80)
    * - S4
      - No bench made the dummy driver flip the replica cells, because they
        started at 0.

@@ -40,7 +40,7 @@ runs 12.4 minutes, the flag runs 8 minutes, the wlen runs 2 minutes and one
 sample of the column bench 1 minute (file times of the runs of
 ``signoff sim`` named in this file and in the design notes). That keeps
 every run under the 25 minutes of the plan, but the whole sign-off comes to
-260 CPU minutes in the CI run of commit fdbcaf2, over the plan's 200 (see the README).
+253 CPU minutes in the CI run of commit f2d4a80, over the plan's 200 (see the README).
 
 The cycle counts of the benches follow the plan (41 cycles of the macro bench,
 23 cycles and 25 ns of the flag bench, 10 cycles of the wlen bench). The time
@@ -115,7 +115,7 @@ SAE agrees within 2 ps, inside the 5 ps. The split differs by 7 mV, over the
 asks the two benches to agree within 0.6 ps on the wordline, and a split of
 1.5 V makes that criterion far tighter than it was meant to be at 160 mV. The
 column run is ``signoff sim signoff/alsrep.toml column --corner tt --samples 0``
-of the commit after fdbcaf2.
+of commit f2d4a80.
 
 The column bench first used lumped stand-ins for the fifteen columns that it
 leaves out, and ran at a 100 ps TSTEP. It then put SAE 40 ps late and the

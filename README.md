@@ -2,7 +2,18 @@
 
 alsrep is a 16-word by 16-bit single-port SRAM hard macro on sky130 for the register file of a small in-order core. A read starts on the rising clock edge and must deliver data within 4.5 ns at 100 MHz at every corner. Sense enable (SAE) is timed by a replica bitline whose strength is set by a 3-bit code, and a calibration controller picks that code at reset. An error-window gate raises `flag` when SAE has not fired by the falling edge that closes a read, and the active-high `wl_en` pin blocks every wordline so that the system can cancel a write.
 
-The analog core is hand-written SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`).
+The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subcircuit a block, with the array typed by a script. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`).
+
+## Interface timing
+
+| Signal | Rule |
+|---|---|
+| addr, we, din | Set up before the rising edge and held 0.3 ns after it. The controller launches them on the rising edge. |
+| wl_en at the macro pin | Taken with the request. The controller passes it to the core on the falling edge, so it acts from the next access. |
+| wl_en at the core | Gates every wordline together with its latched copy, so it may change only while clk is low and must stay high through an enabled access. |
+| clk low phase | Long enough for the wordlines to fall, the latches to open and precharge to finish. Every bench runs 5 ns. At ss_cold a 1.2 ns low phase is too short and the next request is lost (flag bench). |
+| dout | Changes only in the high phase of a read, after SAE. |
+| flag | Set at the falling edge of a read whose SAE has not risen by that edge less the gate's guard, and held to the next falling edge. |
 
 ## Block diagram
 
@@ -43,7 +54,7 @@ No block is drawn yet, so every row is judged on the schematic.
 | function, errors | 0 | 0 | every corner, both patterns | met |
 | access | at most 4.5 ns | 2.110 ns | ss_cold | met |
 | split | at least 100 mV | 1230 mV | fs_cold | met |
-| split_mismatch, 50 samples | at least 100 mV | 1212 mV | ss_cold, sample 44 | met |
+| split_mismatch, 50 samples | at least 100 mV | 1095 mV | ss_cold, sample 43 | met |
 | offset_sigma, 50 samples | at most 15 mV | 9.80 mV | tt | met |
 | read_snm | at least 140 mV | 285.9 mV | sf_hot | met |
 | wl_en_blocks, cells flipped | 0 | 0 | every corner | met |
@@ -56,7 +67,7 @@ No block is drawn yet, so every row is judged on the schematic.
 | speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | met |
 | leakage (stretch) | at most 2 nA per bit | 34.3 nA per bit (array 0.087) | ff_hot | not met |
 
-The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit fdbcaf2 in a clean clone (2026-12-24). Later commits change only documents and the wording of the pending list. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 13 to 21 ps (`dt_wl_ps` of the macro bench), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
+The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit f2d4a80 in a clean clone (2026-12-24). Later commits change only documents and the wording of the pending list. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 13 to 21 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -69,7 +80,7 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI takes 40 minutes on 8 cores (2,404 s for the whole of `.ci/run` of commit fdbcaf2, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 260 CPU minutes: the macro bench 161, the column bench 45, the flag bench 40, the wlen bench 9 and the rest 4. On 2 cores this is estimated at about 2 hours 15 minutes. The plan allows 200 CPU minutes, so the CPU budget is on the pending list.
+CI takes 39 minutes on 8 cores (2,340 s for the whole of `.ci/run` of commit f2d4a80, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 253 CPU minutes: the macro bench 157, the column bench 49, the flag bench 35, the wlen bench 8 and the rest 4. On 2 cores this is estimated at about 2 hours 10 minutes. The plan allows 200 CPU minutes, so the CPU budget is on the pending list.
 
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start` and `make column_against_macro`.
 
