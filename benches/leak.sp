@@ -2,6 +2,7 @@ alsrep standby leakage, idle core with the clock low
 .param pattern=0 replica_start=1
 .include ../spice/alsrep_core.spice
 .include preset.inc
+.include leak_preset.inc
 
 * supplies, the bench's own io supply apart from the core's
 vcore vdd 0 {vdd}

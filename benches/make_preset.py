@@ -1,4 +1,4 @@
-"""Types benches/preset.inc, the power-up state of the array, and benches/wlen_save.inc."""
+"""Types benches/preset.inc and leak_preset.inc, the power-up states of the array, and wlen_save.inc."""
 
 import sys
 
@@ -15,6 +15,22 @@ def storage_saves():
     ]
     for column in range(COLUMNS):
         lines.append(".save " + " ".join(f"v(xcore.xarray.xcol{column}.q{row})" for row in range(ROWS)))
+    return lines
+
+
+def alone_preset():
+    lines = [
+        "* typed by benches/make_preset.py; edit the script, not this file",
+        "* the array alone in the leak bench, holding a checkerboard and its replica cells at 0",
+    ]
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            level = "vdd" if (column + row) % 2 else "0"
+            inverse = "0" if (column + row) % 2 else "vdd"
+            node = f"xarray.xcol{column}"
+            lines.append(f".ic v({node}.q{row})={{{level}}} v({node}.qb{row})={{{inverse}}}")
+    for row in range(ROWS):
+        lines.append(f".ic v(xarray.xrep.q{row})={{0}} v(xarray.xrep.qb{row})={{vdd}}")
     return lines
 
 
@@ -39,6 +55,8 @@ def main(path):
 
     with open(path, "w") as output:
         output.write("\n".join(lines) + "\n")
+    with open(path.replace("preset.inc", "leak_preset.inc"), "w") as output:
+        output.write("\n".join(alone_preset()) + "\n")
     with open(path.replace("preset.inc", "wlen_save.inc"), "w") as output:
         output.write("\n".join(storage_saves()) + "\n")
 

@@ -108,3 +108,13 @@ the replica timing does not yet set the split as the plan intends. The
 replica wordline also leads the addressed row by 13 to 21 ps (``dt_wl_ps``),
 over the 10 ps intent. Both are open for the next cut of the replica buffer
 and select.
+
+Stand-alone array of the leak bench started unpreset
+----------------------------------------------------
+
+The leak bench starts from ``uic``, and the array that it simulates on its own
+supply, for the array's share, had no preset, so its cells started with both
+storage nodes at 0 V and settled wherever they fell. It now holds a
+checkerboard from ``benches/leak_preset.inc``. At ff_hot the array's share went
+from 0.087 to 0.073 nA per bit and the macro's figure from 34.34 to 34.38 nA
+per bit (``signoff sim signoff/alsrep.toml leak --corner ff_hot``).

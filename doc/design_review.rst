@@ -104,7 +104,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - low
      - None. The leak bench prints the array's share beside the macro's.
      - leakage (stretch) at ff_hot
-     - 34.3 nA per bit, the array 0.087 nA (stretch, not met)
+     - 34.4 nA per bit, the array 0.073 nA (stretch, not met)
    * - R11
      - The error gate decides on its own late clock, so an SAE within its
        lag counts as a miss yet sets the fired latch, and fixed cuts miss

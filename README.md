@@ -65,9 +65,9 @@ No block is drawn yet, so every row is judged on the schematic.
 | read_energy | at most 7 pJ | 7.128 pJ | tt, pattern 1 | not met, pending |
 | model_agreement, logic rows | | | | not built, pending |
 | speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | met |
-| leakage (stretch) | at most 2 nA per bit | 34.3 nA per bit (array 0.087) | ff_hot | not met |
+| leakage (stretch) | at most 2 nA per bit | 34.4 nA per bit (array 0.073) | ff_hot | not met |
 
-The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit f2d4a80 in a clean clone (2026-12-24). Later commits change only documents and the wording of the pending list. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 13 to 21 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
+The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit f2d4a80 in a clean clone (2026-12-24). Later commits change only documents and the wording of the pending list, except that the leak bench now presets the cells of its stand-alone array, and its figures come from `signoff sim signoff/alsrep.toml leak --corner ff_hot` of that commit. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 13 to 21 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
