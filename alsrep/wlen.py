@@ -8,7 +8,7 @@ SETTLE = 1e-9
 
 
 def storage_node(column, row):
-    return f"v(xcore.xarray.xcol{column}.q{row})"
+    return f"v(xcore.xarray.c{column}q{row})"
 
 
 def measure(waves):

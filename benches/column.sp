@@ -1,8 +1,7 @@
 alsrep column bench, calibration search and bitline split of the critical column
 .param period_ns=10 code=7 stored=1
 .param t_start=1n t_request={t_start+0.45n}
-.include ../spice/alsrep_column.spice
-.include ../spice/alsrep_replica_column.spice
+.include ../spice/alsrep_array.spice
 
 * supplies, the bench's own io supply apart from the core's
 vcore vdd 0 {vdd}
@@ -51,7 +50,7 @@ c_lat_open lat_open 0 15f
 * timing and enables
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
 
-* write data latches of the 15 columns left out, on lat_open as in the core
+* write data latches of the other 15 columns, on lat_open as in the core
 xlat_din0 0 lat_open din_l0 vdd 0 alsrep_input_latch
 xlat_din1 0 lat_open din_l1 vdd 0 alsrep_input_latch
 xlat_din2 0 lat_open din_l2 vdd 0 alsrep_input_latch
@@ -67,89 +66,6 @@ xlat_din11 0 lat_open din_l11 vdd 0 alsrep_input_latch
 xlat_din12 0 lat_open din_l12 vdd 0 alsrep_input_latch
 xlat_din13 0 lat_open din_l13 vdd 0 alsrep_input_latch
 xlat_din14 0 lat_open din_l14 vdd 0 alsrep_input_latch
-
-* enable inputs of the 15 columns left out, at 1.4 fF per um of gate width (hd inv_1 pin)
-c_wen_columns wen 0 22f
-c_oen_columns oen 0 26f
-
-* the 15 columns left out keep their precharge, the cells of rows 0 and 15 and their sense
-* amplifier on a bitline pair of their own, so pch_b, the two read word lines and sae carry
-* their real loads. 15 fF stands for the wire and the other 14 cells and write driver.
-xpch0 bl0 blb0 pch_b vdd alsrep_precharge
-c_bl0 bl0 0 15f
-c_blb0 blb0 0 15f
-xpch1 bl1 blb1 pch_b vdd alsrep_precharge
-c_bl1 bl1 0 15f
-c_blb1 blb1 0 15f
-xpch2 bl2 blb2 pch_b vdd alsrep_precharge
-c_bl2 bl2 0 15f
-c_blb2 blb2 0 15f
-xpch3 bl3 blb3 pch_b vdd alsrep_precharge
-c_bl3 bl3 0 15f
-c_blb3 blb3 0 15f
-xpch4 bl4 blb4 pch_b vdd alsrep_precharge
-c_bl4 bl4 0 15f
-c_blb4 blb4 0 15f
-xpch5 bl5 blb5 pch_b vdd alsrep_precharge
-c_bl5 bl5 0 15f
-c_blb5 blb5 0 15f
-xpch6 bl6 blb6 pch_b vdd alsrep_precharge
-c_bl6 bl6 0 15f
-c_blb6 blb6 0 15f
-xpch7 bl7 blb7 pch_b vdd alsrep_precharge
-c_bl7 bl7 0 15f
-c_blb7 blb7 0 15f
-xpch8 bl8 blb8 pch_b vdd alsrep_precharge
-c_bl8 bl8 0 15f
-c_blb8 blb8 0 15f
-xpch9 bl9 blb9 pch_b vdd alsrep_precharge
-c_bl9 bl9 0 15f
-c_blb9 blb9 0 15f
-xpch10 bl10 blb10 pch_b vdd alsrep_precharge
-c_bl10 bl10 0 15f
-c_blb10 blb10 0 15f
-xpch11 bl11 blb11 pch_b vdd alsrep_precharge
-c_bl11 bl11 0 15f
-c_blb11 blb11 0 15f
-xpch12 bl12 blb12 pch_b vdd alsrep_precharge
-c_bl12 bl12 0 15f
-c_blb12 blb12 0 15f
-xpch13 bl13 blb13 pch_b vdd alsrep_precharge
-c_bl13 bl13 0 15f
-c_blb13 blb13 0 15f
-xpch14 bl14 blb14 pch_b vdd alsrep_precharge
-c_bl14 bl14 0 15f
-c_blb14 blb14 0 15f
-xcell0_0 bl0 blb0 wl0 q0_0 qb0_0 vdd 0 alsrep_bitcell
-xcell0_15 bl0 blb0 wl15 q0_15 qb0_15 vdd 0 alsrep_bitcell
-xcell1_0 bl1 blb1 wl0 q1_0 qb1_0 vdd 0 alsrep_bitcell
-xcell1_15 bl1 blb1 wl15 q1_15 qb1_15 vdd 0 alsrep_bitcell
-xcell2_0 bl2 blb2 wl0 q2_0 qb2_0 vdd 0 alsrep_bitcell
-xcell2_15 bl2 blb2 wl15 q2_15 qb2_15 vdd 0 alsrep_bitcell
-xcell3_0 bl3 blb3 wl0 q3_0 qb3_0 vdd 0 alsrep_bitcell
-xcell3_15 bl3 blb3 wl15 q3_15 qb3_15 vdd 0 alsrep_bitcell
-xcell4_0 bl4 blb4 wl0 q4_0 qb4_0 vdd 0 alsrep_bitcell
-xcell4_15 bl4 blb4 wl15 q4_15 qb4_15 vdd 0 alsrep_bitcell
-xcell5_0 bl5 blb5 wl0 q5_0 qb5_0 vdd 0 alsrep_bitcell
-xcell5_15 bl5 blb5 wl15 q5_15 qb5_15 vdd 0 alsrep_bitcell
-xcell6_0 bl6 blb6 wl0 q6_0 qb6_0 vdd 0 alsrep_bitcell
-xcell6_15 bl6 blb6 wl15 q6_15 qb6_15 vdd 0 alsrep_bitcell
-xcell7_0 bl7 blb7 wl0 q7_0 qb7_0 vdd 0 alsrep_bitcell
-xcell7_15 bl7 blb7 wl15 q7_15 qb7_15 vdd 0 alsrep_bitcell
-xcell8_0 bl8 blb8 wl0 q8_0 qb8_0 vdd 0 alsrep_bitcell
-xcell8_15 bl8 blb8 wl15 q8_15 qb8_15 vdd 0 alsrep_bitcell
-xcell9_0 bl9 blb9 wl0 q9_0 qb9_0 vdd 0 alsrep_bitcell
-xcell9_15 bl9 blb9 wl15 q9_15 qb9_15 vdd 0 alsrep_bitcell
-xcell10_0 bl10 blb10 wl0 q10_0 qb10_0 vdd 0 alsrep_bitcell
-xcell10_15 bl10 blb10 wl15 q10_15 qb10_15 vdd 0 alsrep_bitcell
-xcell11_0 bl11 blb11 wl0 q11_0 qb11_0 vdd 0 alsrep_bitcell
-xcell11_15 bl11 blb11 wl15 q11_15 qb11_15 vdd 0 alsrep_bitcell
-xcell12_0 bl12 blb12 wl0 q12_0 qb12_0 vdd 0 alsrep_bitcell
-xcell12_15 bl12 blb12 wl15 q12_15 qb12_15 vdd 0 alsrep_bitcell
-xcell13_0 bl13 blb13 wl0 q13_0 qb13_0 vdd 0 alsrep_bitcell
-xcell13_15 bl13 blb13 wl15 q13_15 qb13_15 vdd 0 alsrep_bitcell
-xcell14_0 bl14 blb14 wl0 q14_0 qb14_0 vdd 0 alsrep_bitcell
-xcell14_15 bl14 blb14 wl15 q14_15 qb14_15 vdd 0 alsrep_bitcell
 
 * row decoder
 xpredecode pd_clk a_l0 a_l1 a_l2 a_l3 pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 alsrep_predecode
@@ -175,60 +91,30 @@ xreplica_select pd_clk code_l0 code_l1 code_l2 wl_en_eff rwl0 rwl1 rwl2 rwl3 rwl
 xdummy wen rbl vdd 0 alsrep_dummy_driver
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 
-* critical column 15, at the far end of the word lines, so its cells open last
-xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b vdd 0 alsrep_column
+* the whole array, so that the other columns, the replica column and its word line loads
+* bear on the critical column as they do in the core
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rbl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd 0 alsrep_array
+
+* write drivers and sense amplifiers of every column
+xwrite0 din_l0 wen bl0 blb0 vdd 0 alsrep_write_driver
+xwrite1 din_l1 wen bl1 blb1 vdd 0 alsrep_write_driver
+xwrite2 din_l2 wen bl2 blb2 vdd 0 alsrep_write_driver
+xwrite3 din_l3 wen bl3 blb3 vdd 0 alsrep_write_driver
+xwrite4 din_l4 wen bl4 blb4 vdd 0 alsrep_write_driver
+xwrite5 din_l5 wen bl5 blb5 vdd 0 alsrep_write_driver
+xwrite6 din_l6 wen bl6 blb6 vdd 0 alsrep_write_driver
+xwrite7 din_l7 wen bl7 blb7 vdd 0 alsrep_write_driver
+xwrite8 din_l8 wen bl8 blb8 vdd 0 alsrep_write_driver
+xwrite9 din_l9 wen bl9 blb9 vdd 0 alsrep_write_driver
+xwrite10 din_l10 wen bl10 blb10 vdd 0 alsrep_write_driver
+xwrite11 din_l11 wen bl11 blb11 vdd 0 alsrep_write_driver
+xwrite12 din_l12 wen bl12 blb12 vdd 0 alsrep_write_driver
+xwrite13 din_l13 wen bl13 blb13 vdd 0 alsrep_write_driver
+xwrite14 din_l14 wen bl14 blb14 vdd 0 alsrep_write_driver
 xwrite15 din_l15 wen bl15 blb15 vdd 0 alsrep_write_driver
-xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
-xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
-xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
-c_dout15 dout15 0 10f
-
-* row word line wires
-c_wl0 wl0 0 9f
-c_wl1 wl1 0 9f
-c_wl2 wl2 0 9f
-c_wl3 wl3 0 9f
-c_wl4 wl4 0 9f
-c_wl5 wl5 0 9f
-c_wl6 wl6 0 9f
-c_wl7 wl7 0 9f
-c_wl8 wl8 0 9f
-c_wl9 wl9 0 9f
-c_wl10 wl10 0 9f
-c_wl11 wl11 0 9f
-c_wl12 wl12 0 9f
-c_wl13 wl13 0 9f
-c_wl14 wl14 0 9f
-c_wl15 wl15 0 9f
-
-* replica column and its word line loads
-xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd 0 alsrep_replica_column
-c_rwl0 rwl0 0 9f
-xload_on0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off0 vdd rwl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl1 rwl1 0 9f
-xload_on1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off1 vdd rwl1 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl2 rwl2 0 9f
-xload_on2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off2 vdd rwl2 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl3 rwl3 0 9f
-xload_on3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off3 vdd rwl3 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl4 rwl4 0 9f
-xload_on4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off4 vdd rwl4 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl5 rwl5 0 9f
-xload_on5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off5 vdd rwl5 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl6 rwl6 0 9f
-xload_on6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off6 vdd rwl6 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl7 rwl7 0 9f
-xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-
-* the other 15 amplifiers on sae
 xsense0 bl0 blb0 sae sa0 sab0 vdd 0 alsrep_sense_amp
 xsense1 bl1 blb1 sae sa1 sab1 vdd 0 alsrep_sense_amp
 xsense2 bl2 blb2 sae sa2 sab2 vdd 0 alsrep_sense_amp
@@ -244,53 +130,23 @@ xsense11 bl11 blb11 sae sa11 sab11 vdd 0 alsrep_sense_amp
 xsense12 bl12 blb12 sae sa12 sab12 vdd 0 alsrep_sense_amp
 xsense13 bl13 blb13 sae sa13 sab13 vdd 0 alsrep_sense_amp
 xsense14 bl14 blb14 sae sa14 sab14 vdd 0 alsrep_sense_amp
+xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
+
+* output latch of the critical column 15, at the far end of the word lines, so its cells open
+* last. The other 15 latches are stood in for by their enable inputs, at 1.4 fF per um of gate
+* width (hd inv_1 pin).
+xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
+xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
+c_dout15 dout15 0 10f
+c_oen_columns oen 0 26f
 
 * error flag
 xerror sae clk arm flag vdd 0 alsrep_error_gate
 xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
 c_flag flag 0 10f
 
-* storage as the search's writes leave it. Row 15 holds stored (bit 15 of 0xAAAA in the search)
-* and row 0 its inverse, and every replica cell holds 0. Presets stand in for the two writes,
-* which would double the cycles of each run.
-.ic v(xcol15.q0)={vdd*(1-stored)} v(xcol15.qb0)={vdd*stored}
-.ic v(xcol15.q1)={vdd} v(xcol15.qb1)=0
-.ic v(xcol15.q2)=0 v(xcol15.qb2)={vdd}
-.ic v(xcol15.q3)={vdd} v(xcol15.qb3)=0
-.ic v(xcol15.q4)=0 v(xcol15.qb4)={vdd}
-.ic v(xcol15.q5)={vdd} v(xcol15.qb5)=0
-.ic v(xcol15.q6)=0 v(xcol15.qb6)={vdd}
-.ic v(xcol15.q7)={vdd} v(xcol15.qb7)=0
-.ic v(xcol15.q8)=0 v(xcol15.qb8)={vdd}
-.ic v(xcol15.q9)={vdd} v(xcol15.qb9)=0
-.ic v(xcol15.q10)=0 v(xcol15.qb10)={vdd}
-.ic v(xcol15.q11)={vdd} v(xcol15.qb11)=0
-.ic v(xcol15.q12)=0 v(xcol15.qb12)={vdd}
-.ic v(xcol15.q13)={vdd} v(xcol15.qb13)=0
-.ic v(xcol15.q14)=0 v(xcol15.qb14)={vdd}
-.ic v(xcol15.q15)={vdd*stored} v(xcol15.qb15)={vdd*(1-stored)}
-.ic v(xrep.q0)=0 v(xrep.qb0)={vdd} v(xrep.q1)=0 v(xrep.qb1)={vdd} v(xrep.q2)=0 v(xrep.qb2)={vdd}
-.ic v(xrep.q3)=0 v(xrep.qb3)={vdd} v(xrep.q4)=0 v(xrep.qb4)={vdd} v(xrep.q5)=0 v(xrep.qb5)={vdd}
-.ic v(xrep.q6)=0 v(xrep.qb6)={vdd} v(xrep.q7)=0 v(xrep.qb7)={vdd} v(xrep.q8)=0 v(xrep.qb8)={vdd}
-.ic v(xrep.q9)=0 v(xrep.qb9)={vdd} v(xrep.q10)=0 v(xrep.qb10)={vdd} v(xrep.q11)=0 v(xrep.qb11)={vdd}
-.ic v(xrep.q12)=0 v(xrep.qb12)={vdd} v(xrep.q13)=0 v(xrep.qb13)={vdd} v(xrep.q14)=0 v(xrep.qb14)={vdd}
-.ic v(xrep.q15)=0 v(xrep.qb15)={vdd}
-* the other columns hold the search's words, 0x5555 in row 0 and 0xAAAA in row 15
-.ic v(q0_0)={vdd} v(qb0_0)={0} v(q0_15)={0} v(qb0_15)={vdd}
-.ic v(q1_0)={0} v(qb1_0)={vdd} v(q1_15)={vdd} v(qb1_15)={0}
-.ic v(q2_0)={vdd} v(qb2_0)={0} v(q2_15)={0} v(qb2_15)={vdd}
-.ic v(q3_0)={0} v(qb3_0)={vdd} v(q3_15)={vdd} v(qb3_15)={0}
-.ic v(q4_0)={vdd} v(qb4_0)={0} v(q4_15)={0} v(qb4_15)={vdd}
-.ic v(q5_0)={0} v(qb5_0)={vdd} v(q5_15)={vdd} v(qb5_15)={0}
-.ic v(q6_0)={vdd} v(qb6_0)={0} v(q6_15)={0} v(qb6_15)={vdd}
-.ic v(q7_0)={0} v(qb7_0)={vdd} v(q7_15)={vdd} v(qb7_15)={0}
-.ic v(q8_0)={vdd} v(qb8_0)={0} v(q8_15)={0} v(qb8_15)={vdd}
-.ic v(q9_0)={0} v(qb9_0)={vdd} v(q9_15)={vdd} v(qb9_15)={0}
-.ic v(q10_0)={vdd} v(qb10_0)={0} v(q10_15)={0} v(qb10_15)={vdd}
-.ic v(q11_0)={0} v(qb11_0)={vdd} v(q11_15)={vdd} v(qb11_15)={0}
-.ic v(q12_0)={vdd} v(qb12_0)={0} v(q12_15)={0} v(qb12_15)={vdd}
-.ic v(q13_0)={0} v(qb13_0)={vdd} v(q13_15)={vdd} v(qb13_15)={0}
-.ic v(q14_0)={vdd} v(qb14_0)={0} v(q14_15)={0} v(qb14_15)={vdd}
+* Presets stand in for the search's two writes, which would double the cycles of each run.
+.include column_preset.inc
 * dout starts opposite to the first read, so each read must move it
 .ic v(dout15)={vdd*stored}
 

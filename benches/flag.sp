@@ -142,9 +142,9 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 .save v(xcore.blb0) v(xcore.blb1) v(xcore.blb2) v(xcore.blb3) v(xcore.blb4) v(xcore.blb5)
 + v(xcore.blb6) v(xcore.blb7) v(xcore.blb8) v(xcore.blb9) v(xcore.blb10) v(xcore.blb11)
 + v(xcore.blb12) v(xcore.blb13) v(xcore.blb14) v(xcore.blb15)
-.save v(xcore.xarray.xrep.q0) v(xcore.xarray.xrep.q1) v(xcore.xarray.xrep.q2)
-+ v(xcore.xarray.xrep.q3) v(xcore.xarray.xrep.q4) v(xcore.xarray.xrep.q5) v(xcore.xarray.xrep.q6)
-+ v(xcore.xarray.xrep.q7)
+.save v(xcore.xarray.rq0) v(xcore.xarray.rq1) v(xcore.xarray.rq2)
++ v(xcore.xarray.rq3) v(xcore.xarray.rq4) v(xcore.xarray.rq5) v(xcore.xarray.rq6)
++ v(xcore.xarray.rq7)
 
 .tran 100p {(23*period_ns+25)*1e-9} uic
 

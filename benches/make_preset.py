@@ -1,4 +1,4 @@
-"""Types benches/preset.inc and leak_preset.inc, the power-up states of the array, and wlen_save.inc."""
+"""Types benches/preset.inc, leak_preset.inc and column_preset.inc, the power-up states of the array, and wlen_save.inc."""
 
 import sys
 
@@ -14,7 +14,7 @@ def storage_saves():
         ".save " + " ".join(f"v(xcore.wl{row})" for row in range(ROWS)),
     ]
     for column in range(COLUMNS):
-        lines.append(".save " + " ".join(f"v(xcore.xarray.xcol{column}.q{row})" for row in range(ROWS)))
+        lines.append(".save " + " ".join(f"v(xcore.xarray.c{column}q{row})" for row in range(ROWS)))
     return lines
 
 
@@ -27,10 +27,29 @@ def alone_preset():
         for row in range(ROWS):
             level = "vdd" if (column + row) % 2 else "0"
             inverse = "0" if (column + row) % 2 else "vdd"
-            node = f"xarray.xcol{column}"
-            lines.append(f".ic v({node}.q{row})={{{level}}} v({node}.qb{row})={{{inverse}}}")
+            node = f"xarray.c{column}"
+            lines.append(f".ic v({node}q{row})={{{level}}} v({node}qb{row})={{{inverse}}}")
     for row in range(ROWS):
-        lines.append(f".ic v(xarray.xrep.q{row})={{0}} v(xarray.xrep.qb{row})={{vdd}}")
+        lines.append(f".ic v(xarray.rq{row})={{0}} v(xarray.rqb{row})={{vdd}}")
+    return lines
+
+
+def column_preset():
+    lines = [
+        "* typed by benches/make_preset.py; edit the script, not this file",
+        "* storage as the search's writes leave it: column 15 holds stored in row 15 and its",
+        "* inverse in row 0, the other columns hold 0x5555 in row 0 and 0xAAAA in row 15, and",
+        "* every replica cell holds 0. The rows between hold alternate bits.",
+    ]
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            if column == COLUMNS - 1 and row in (0, ROWS - 1):
+                level = "stored" if row else "(1-stored)"
+            else:
+                level = "0" if (column + row) % 2 else "1"
+            lines.append(f".ic v(xarray.c{column}q{row})={{vdd*{level}}} v(xarray.c{column}qb{row})={{vdd*(1-{level})}}")
+    for row in range(ROWS):
+        lines.append(f".ic v(xarray.rq{row})=0 v(xarray.rqb{row})={{vdd}}")
     return lines
 
 
@@ -43,20 +62,22 @@ def main(path):
         for row in range(ROWS):
             # pattern 0 writes 0x5555 to even rows; this is the inverse bit
             level = "(1-pattern)" if (column + row) % 2 else "pattern"
-            node = f"xcore.xarray.xcol{column}"
-            lines.append(f".ic v({node}.q{row})={{vdd*{level}}} v({node}.qb{row})={{vdd*(1-{level})}}")
+            node = f"xcore.xarray.c{column}"
+            lines.append(f".ic v({node}q{row})={{vdd*{level}}} v({node}qb{row})={{vdd*(1-{level})}}")
 
     lines.append("* switched replica cells at replica_start, 1 unless a run sets it, so the dummy driver")
     lines.append("* must overwrite them; the other eight hold 0")
     for row in range(ROWS):
         stored = "vdd*replica_start" if row < SWITCHED_REPLICAS else "0"
         inverse = "vdd*(1-replica_start)" if row < SWITCHED_REPLICAS else "vdd"
-        lines.append(f".ic v(xcore.xarray.xrep.q{row})={{{stored}}} v(xcore.xarray.xrep.qb{row})={{{inverse}}}")
+        lines.append(f".ic v(xcore.xarray.rq{row})={{{stored}}} v(xcore.xarray.rqb{row})={{{inverse}}}")
 
     with open(path, "w") as output:
         output.write("\n".join(lines) + "\n")
     with open(path.replace("preset.inc", "leak_preset.inc"), "w") as output:
         output.write("\n".join(alone_preset()) + "\n")
+    with open(path.replace("preset.inc", "column_preset.inc"), "w") as output:
+        output.write("\n".join(column_preset()) + "\n")
     with open(path.replace("preset.inc", "wlen_save.inc"), "w") as output:
         output.write("\n".join(storage_saves()) + "\n")
 

@@ -1,7 +1,5 @@
 * alsrep core: array, periphery and timing, with code as an input
 .include alsrep_array.spice
-.include alsrep_column.spice
-.include alsrep_replica_column.spice
 .subckt alsrep_core clk addr0 addr1 addr2 addr3 we din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wl_en code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd vss
 
 * request latches

@@ -1,4 +1,4 @@
-"""Types the regular netlists of the array: column tile, replica column and array."""
+"""Types the array netlist: column tile, replica column and the array of both."""
 
 from pathlib import Path
 
@@ -6,10 +6,6 @@ ROWS = 16
 COLUMNS = 16
 SWITCHED = 8
 HERE = Path(__file__).resolve().parent
-
-# wire estimates, metal 1 at about 0.15 fF/um
-BITLINE_WIRE_FF = 10      # 16 cells of 4 um
-WORDLINE_WIRE_FF = 9      # 17 columns of 3.5 um
 
 # access width of the cell, for the replica word line loads
 ACCESS_W = 0.42
@@ -28,13 +24,12 @@ def column():
     lines = [
         "* typed by spice/make_array.py; edit the script, not this file",
         "* column tile: sixteen cells on one bitline pair with its precharge",
-        f".subckt alsrep_column bl blb {words('wl', ROWS)} pch_b vdd vss",
+        "* the storage nodes are ports, so that benches reach them by the array's own net names",
+        f".subckt alsrep_column bl blb {words('wl', ROWS)} {words('q', ROWS)} {words('qb', ROWS)} pch_b vdd vss",
     ]
     lines += [f"xr{row} bl blb wl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(ROWS)]
     lines += [
         "xpch bl blb pch_b vdd alsrep_precharge",
-        "c_bl bl vss {}f".format(BITLINE_WIRE_FF),
-        "c_blb blb vss {}f".format(BITLINE_WIRE_FF),
         ".ends alsrep_column",
     ]
     return lines
@@ -42,17 +37,15 @@ def column():
 
 def replica_column():
     lines = [
-        "* typed by spice/make_array.py; edit the script, not this file",
         "* replica column: eight cells switched by rwl0 to rwl7 and eight with the word",
         "* line tied low, so rbl carries a bitline's load. blb is held at vdd, so the",
         "* dummy driver can write 0 into every switched cell.",
-        f".subckt alsrep_replica_column rbl {words('rwl', SWITCHED)} pch_b vdd vss",
+        f".subckt alsrep_replica_column rbl {words('rwl', SWITCHED)} {words('q', ROWS)} {words('qb', ROWS)} pch_b vdd vss",
     ]
     lines += [f"xr{row} rbl vdd rwl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED)]
     lines += [f"xr{row} rbl vdd vss q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED, ROWS)]
     lines += [
         "xpch rbl vdd pch_b vdd alsrep_precharge",
-        "c_rbl rbl vss {}f".format(BITLINE_WIRE_FF),
         ".ends alsrep_replica_column",
     ]
     return lines
@@ -61,16 +54,16 @@ def replica_column():
 def array():
     ports = f"{words('bl', COLUMNS)} {words('blb', COLUMNS)} rbl {words('wl', ROWS)} {words('rwl', SWITCHED)} pch_b vdd vss"
     lines = [
-        "* typed by spice/make_array.py; edit the script, not this file",
-        "* sixteen column tiles and the replica column on the far side from the decoder",
+        "* sixteen column tiles and the replica column on the far side from the decoder.",
+        "* Storage nodes are named here (c3q5 is column 3, row 5; rq5 a replica cell), so a",
+        "* probe reaches the same net on the schematic and on the flat extraction. Wire",
+        "* capacitance comes from the extraction, so the schematic carries none.",
         f".subckt alsrep_array {ports}",
     ]
     for index in range(COLUMNS):
-        lines.append(f"xcol{index} bl{index} blb{index} {words('wl', ROWS)} pch_b vdd vss alsrep_column")
-    lines.append(f"xrep rbl {words('rwl', SWITCHED)} pch_b vdd vss alsrep_replica_column")
-
-    lines.append("* row word line wires")
-    lines += [f"c_wl{row} wl{row} vss {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+        storage = f"{words(f'c{index}q', ROWS)} {words(f'c{index}qb', ROWS)}"
+        lines.append(f"xcol{index} bl{index} blb{index} {words('wl', ROWS)} {storage} pch_b vdd vss alsrep_column")
+    lines.append(f"xrep rbl {words('rwl', SWITCHED)} {words('rq', ROWS)} {words('rqb', ROWS)} pch_b vdd vss alsrep_replica_column")
 
     # A replica word line reaches one replica cell. The other 15 cells of a row
     # are stood in for by two wide access devices, one with its channel on (the
@@ -78,7 +71,6 @@ def array():
     lines.append("* replica word lines, each loaded as a row")
     dummy = round(ACCESS_W * (COLUMNS - 1), 4)
     for line in range(SWITCHED):
-        lines.append(f"c_rwl{line} rwl{line} vss {WORDLINE_WIRE_FF}f")
         lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
         lines.append(nfet(f"xload_off{line}", "vdd", f"rwl{line}", "vdd", dummy))
     lines.append(".ends alsrep_array")
@@ -86,8 +78,9 @@ def array():
 
 
 def main():
-    for name, lines in (("alsrep_column", column()), ("alsrep_replica_column", replica_column()), ("alsrep_array", array())):
-        (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+    # the tiles go in the array's own file, so that it is whole for LVS and extraction
+    lines = column() + [""] + replica_column() + [""] + array()
+    (HERE / "alsrep_array.spice").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -143,7 +143,7 @@ class MacroRun:
             + [f"v(xcore.wl{row})" for row in range(16)]
             + [f"v(xcore.bl{bit})" for bit in range(16)]
             + [f"v(xcore.blb{bit})" for bit in range(16)]
-            + [f"v(xcore.xarray.xrep.q{cell})" for cell in range(8)]
+            + [f"v(xcore.xarray.rq{cell})" for cell in range(8)]
             + ["v(rst_n)", "v(ready)", "v(fail)", "v(pattern)", "v(period)"]
         )
         traces = {name: Trace(0.0) for name in names}
@@ -151,7 +151,7 @@ class MacroRun:
         traces["v(pattern)"] = Trace(self.pattern)
         traces["v(period)"] = Trace(self.period / NANO)
         for name in names:
-            if "xcore.bl" in name or "xrep.q" in name or name == "v(xcore.rbl)":
+            if "xcore.bl" in name or "xarray.rq" in name or name == "v(xcore.rbl)":
                 traces[name] = Trace(vdd)
         current = Trace(0.0)
 
@@ -215,7 +215,7 @@ class MacroRun:
                     replicas_written = True
                     for cell in range(8):
                         if cell not in self.stuck_replicas:
-                            traces[f"v(xcore.xarray.xrep.q{cell})"].step(rise + 1 * NANO, 0.0)
+                            traces[f"v(xcore.xarray.rq{cell})"].step(rise + 1 * NANO, 0.0)
 
             # read bitlines, sense enable and data out
             sense = spec.get("sae", 1.5 * NANO)
@@ -249,7 +249,7 @@ class MacroRun:
                 flag = raised
 
         if self.replica_upset is not None:
-            traces[f"v(xcore.xarray.xrep.q{self.replica_upset})"].step(rises[-1] + 1 * NANO, vdd)
+            traces[f"v(xcore.xarray.rq{self.replica_upset})"].step(rises[-1] + 1 * NANO, vdd)
         traces["i(vcore)"] = current
         stop = rises[-1] + self.cycles[-1].get("period", self.period)
         return sample(traces, stop)

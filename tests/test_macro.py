@@ -324,7 +324,7 @@ def test_pattern_must_be_zero_or_one(signoff_dir):
 @pytest.mark.parametrize(
     "name",
     ["v(xcore.sae)", "i(vcore)", "v(dout7)", "v(din3)", "v(xcore.wl3)", "v(xcore.blb12)",
-     "v(xcore.xarray.xrep.q2)", "v(pattern)", "v(ready)", "v(rst_n)", "v(fail)", "v(flag)", "v(code2)"],
+     "v(xcore.xarray.rq2)", "v(pattern)", "v(ready)", "v(rst_n)", "v(fail)", "v(flag)", "v(code2)"],
 )
 def test_missing_vector_fails(signoff_dir, name):
     vectors = MacroRun.standard().build()

@@ -163,7 +163,7 @@ def test_enabled_write_found_from_pins_before_the_edge(signoff_dir, capsys, setu
             wlen.main()
 
 
-@pytest.mark.parametrize("name", ["v(xcore.xarray.xcol15.q0)", "v(xcore.xarray.xcol0.q15)", "v(xcore.xarray.xcol7.q5)", "v(we)"])
+@pytest.mark.parametrize("name", ["v(xcore.xarray.c15q0)", "v(xcore.xarray.c0q15)", "v(xcore.xarray.c7q5)", "v(we)"])
 def test_missing_vector_fails(signoff_dir, name):
     vectors = WlenRun.standard().build()
     del vectors[name]
