@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/column_preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot clean
+.PHONY: all generated layout macro plot check test signoff replica_start column_against_macro pilot clean
 
 all: macro
 
@@ -20,6 +20,10 @@ generated:
 	$(PYTHON) spice/make_array.py
 	$(PYTHON) benches/make_preset.py
 	git diff --exit-code -- $(GENERATED)
+
+# the drawn array, into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/alsrep_array.tcl
 
 macro: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
@@ -33,7 +37,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@mkdir -p build
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "pending items (signoff/pending):"
