@@ -1,5 +1,5 @@
 alsrep column bench, calibration search and bitline split of the critical column
-.param period_ns=10 code=7 stored=1
+.param period_ns=10 code=7 final=6 stored=1
 .param t_start=1n t_request={t_start+0.45n}
 .include ../spice/alsrep_array.spice
 
@@ -13,16 +13,21 @@ vclk clk_source 0 pulse(0 {vdd} {t_start} 100p 100p {period_ns*0.5n-100p} {perio
 xclk1 clk_source 0 0 vio vio clk_buffered sky130_fd_sc_hd__buf_2
 xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 
-* requests, row 0 then row 15
+* requests: row 0 then row 15 at code, and again at final, the code that the search keeps
 * the address passes one buffer less than the clock. It leaves 0.45 ns after the clock
 * source, so it reaches the pins at least 0.3 ns after the clock at every corner.
-vaddr addr_source 0 pwl(0 0 {t_request} 0 {t_request+100p} {vdd})
+vaddr addr_source 0 pwl(0 0 {t_request} 0 {t_request+100p} {vdd}
++ {t_request+period_ns*1n} {vdd} {t_request+period_ns*1n+100p} 0
++ {t_request+2*period_ns*1n} 0 {t_request+2*period_ns*1n+100p} {vdd})
 vwe we_source 0 0
 vwl_en wl_en_source 0 {vdd}
 vdin din_source 0 0
-vcode0 code0_source 0 {vdd*(code-2*floor(code/2))}
-vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2_source 0 {vdd*floor(code/4)}
+vcode0 code0_source 0 pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} {t_request+period_ns*1n} {vdd*(floor(code/1)-2*floor(code/2))}
++ {t_request+period_ns*1n+100p} {vdd*(floor(final/1)-2*floor(final/2))})
+vcode1 code1_source 0 pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} {t_request+period_ns*1n} {vdd*(floor(code/2)-2*floor(code/4))}
++ {t_request+period_ns*1n+100p} {vdd*(floor(final/2)-2*floor(final/4))})
+vcode2 code2_source 0 pwl(0 {vdd*(floor(code/4)-2*floor(code/8))} {t_request+period_ns*1n} {vdd*(floor(code/4)-2*floor(code/8))}
++ {t_request+period_ns*1n+100p} {vdd*(floor(final/4)-2*floor(final/8))})
 xbuf_addr0 addr_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
 xbuf_addr1 addr_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
 xbuf_addr2 addr_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
@@ -152,23 +157,32 @@ c_flag flag 0 10f
 
 .save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
 
-.tran 20p {t_start+1.5*period_ns*1n+1n}
+.tran 20p {t_start+3.5*period_ns*1n+1n}
 
 .control
+* The first two reads try a code and the last two read at the next code down, which the search
+* keeps when the first pair passes. Rows 0 and 15 hold opposite bits, so the last pair reads
+* both polarities. A failing pair steps the search down and runs again.
+* stored as the .param gives it
+let stored = 1
 let code_now = 7
-let stored_now = 1
 let searching = 1
 let calibrated = 0
 let failed = 0
-let finals = 0
 let split_worst = 1e9
 let sae_worst = -1
 
-* search down from eight cells, then read row 15 in both polarities at the calibrated code
-while finals lt 2
-  alterparam code=$&code_now
-  alterparam stored=$&stored_now
-  reset
+while searching
+  let final_now = code_now - 1
+  if final_now lt 0
+    let final_now = 0
+  end
+  * the loaded netlist already holds code 7 and final 6, so only a retry parses it again
+  if code_now lt 7
+    alterparam code=$&code_now
+    alterparam final=$&final_now
+    reset
+  end
   run
 
   let half = 0.5*v(vdd)[0]
@@ -177,54 +191,66 @@ while finals lt 2
   meas tran fall1 when v(clk)=$&half fall=1
   meas tran rise2 when v(clk)=$&half rise=2
   meas tran fall2 when v(clk)=$&half fall=2
+  meas tran rise3 when v(clk)=$&half rise=3
+  meas tran fall3 when v(clk)=$&half fall=3
+  meas tran rise4 when v(clk)=$&half rise=4
+  meas tran fall4 when v(clk)=$&half fall=4
   meas tran sae_start1 find v(sae) at=$&rise1
   meas tran sae_peak1 max v(sae) from=$&rise1 to=$&fall1
   meas tran sae_start2 find v(sae) at=$&rise2
   meas tran sae_peak2 max v(sae) from=$&rise2 to=$&fall2
-  meas tran sae_after2 max v(sae) from=$&rise2 to=$&stop
+  meas tran sae_start3 find v(sae) at=$&rise3
+  meas tran sae_peak3 max v(sae) from=$&rise3 to=$&fall3
+  meas tran sae_start4 find v(sae) at=$&rise4
+  meas tran sae_peak4 max v(sae) from=$&rise4 to=$&stop
   let sample1 = fall1 + 0.3e-9
   let sample2 = fall2 + 0.3e-9
+  let sample3 = fall3 + 0.3e-9
+  let sample4 = fall4 + 0.3e-9
   meas tran dout1 find v(dout15) at=$&sample1
   meas tran dout2 find v(dout15) at=$&sample2
+  meas tran dout3 find v(dout15) at=$&sample3
+  meas tran dout4 find v(dout15) at=$&sample4
 
   let fired1 = (sae_start1 lt half) and (sae_peak1 gt half)
   let fired2 = (sae_start2 lt half) and (sae_peak2 gt half)
-  let right = ((dout1 gt half) ne stored_now) and ((dout2 gt half) eq stored_now)
+  let fired3 = (sae_start3 lt half) and (sae_peak3 gt half)
+  let fired4 = (sae_start4 lt half) and (sae_peak4 gt half)
+  let right12 = ((dout1 gt half) ne stored) and ((dout2 gt half) eq stored)
+  let right34 = ((dout3 gt half) ne stored) and ((dout4 gt half) eq stored)
 
-  if searching
-    if fired1 and fired2 and right
-      let searching = 0
-      if code_now gt 0
-        let code_now = code_now - 1
+  if fired1 and fired2 and right12
+    let searching = 0
+    let calibrated = final_now
+    if fired3 and fired4
+      meas tran sense3 when v(sae)=$&half rise=1 td=$&rise3
+      meas tran sense4 when v(sae)=$&half rise=1 td=$&rise4
+      meas tran bl_sense3 find v(bl15) at=$&sense3
+      meas tran blb_sense3 find v(blb15) at=$&sense3
+      meas tran bl_sense4 find v(bl15) at=$&sense4
+      meas tran blb_sense4 find v(blb15) at=$&sense4
+      let split_worst = 1e3*abs(bl_sense3 - blb_sense3)
+      let split4 = 1e3*abs(bl_sense4 - blb_sense4)
+      if split4 lt split_worst
+        let split_worst = split4
       end
-      let calibrated = code_now
-    else
-      if code_now gt 0
-        let code_now = code_now - 1
-      else
-        let searching = 0
-        let failed = 1
-      end
-    end
-  else
-    if (sae_start2 lt half) and (sae_after2 gt half)
-      meas tran sense when v(sae)=$&half rise=1 td=$&rise2
-      meas tran bl_sense find v(bl15) at=$&sense
-      meas tran blb_sense find v(blb15) at=$&sense
-      let split_now = 1e3*abs(bl_sense - blb_sense)
-      let sae_now = 1e9*(sense - rise2)
-      if split_now lt split_worst
-        let split_worst = split_now
-      end
-      if sae_now gt sae_worst
-        let sae_worst = sae_now
+      let sae_worst = 1e9*(sense3 - rise3)
+      let sae4 = 1e9*(sense4 - rise4)
+      if sae4 gt sae_worst
+        let sae_worst = sae4
       end
     end
-    if not fired2
+    let ended = fired3 and fired4 and right34
+    if not ended
       let failed = 1
     end
-    let finals = finals + 1
-    let stored_now = 0
+  else
+    if code_now gt 0
+      let code_now = code_now - 1
+    else
+      let searching = 0
+      let failed = 1
+    end
   end
 end
 
