@@ -10,7 +10,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice \
 	spice/alsrep_column.spice spice/alsrep_replica_column.spice
 
-.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot clean
+.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep clean
 
 all: macro
 
@@ -56,6 +56,15 @@ column_against_macro: cosim
 # 20 ns of the macro deck at ss_cold, for the cycle counts and CPU budget
 pilot: cosim
 	-$(SIGNOFF) sim $(CONFIG) macro --corner ss_cold --at cycles=2 --out build/pilot | tee build/pilot.log
+
+# one read deck at each replica code, slow and fast, through signoff/code_sweep.toml
+SWEEP_CODES := 0,1,2,3,4,5,6,7
+
+code_sweep:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/code_sweep.toml read --corner ss_cold --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ss_cold | tee build/code_sweep_ss_cold.log
+	$(SIGNOFF) sim signoff/code_sweep.toml read --corner ff_hot --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ff_hot | tee build/code_sweep_ff_hot.log
+	$(PYTHON) -m alsrep.sweep build/code_sweep_ss_cold build/code_sweep_ff_hot
 
 clean:
 	rm -rf build

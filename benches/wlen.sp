@@ -122,6 +122,8 @@ c_dout15 dout15 0 10f
 c_flag flag 0 10f
 
 .include wlen_save.inc
+.save v(xcore.rwl0) v(xcore.rwl1) v(xcore.rwl2) v(xcore.rwl3) v(xcore.rwl4) v(xcore.rwl5)
++ v(xcore.rwl6) v(xcore.rwl7)
 .tran 100p {10*period_ns*1n+5n} uic
 
 .control

@@ -118,3 +118,36 @@ storage nodes at 0 V and settled wherever they fell. It now holds a
 checkerboard from ``benches/leak_preset.inc``. At ff_hot the array's share went
 from 0.087 to 0.073 nA per bit and the macro's figure from 34.34 to 34.38 nA
 per bit (``signoff sim signoff/alsrep.toml leak --corner ff_hot``).
+
+Replica timing at this array size
+---------------------------------
+
+The replica path cannot set the bitline split of a 16-row array, so the
+calibration has nothing to trim. In a read at tt the addressed wordline
+rises 0.69 ns after the clock, RBL crosses half the supply 30 to 39 ps after
+it, and SAE rises 242 ps after RBL, almost all of it in the replica buffer
+(macro bench of commit 7e5f163, tt, pattern 0). The discharging bitline of
+about 30 fF falls at about 6.7 mV/ps once the cell is fully on and still at
+3.9 mV/ps at SAE, so it has moved about 1.1 V before the buffer even
+switches. For a split of 160 mV the sense amplifier would have to fire about
+40 ps after the wordline, which is a sixth of the buffer's own delay.
+
+The code sweep of ``make code_sweep`` (doc/recorded_runs.rst) shows the
+same. Going from eight replica cells (code 7) down to one (code 0) delays
+SAE after the wordline from 429 to 733 ps at ss_cold and from 203 to 339 ps
+at ff_hot, but codes 3 to 7 lie within 50 ps of each other at ss_cold and
+25 ps at ff_hot, because RBL trips early at any code and the buffer delay
+dominates. The split stays between 1.44 and 1.93 V at every code, and access
+moves by 0.30 ns at ss_cold and 0.14 ns at ff_hot over the whole range.
+Every code therefore passes the search, whose first trial at code 7 passes
+and whose guard step leaves code 6 at every corner. The calibration only
+selects among codes that all pass, and it would catch a slow corner only if
+the replica cells alone set SAE.
+
+RBL also carries less than a bitline: it has no sense amplifier gate, write
+driver drain or equivalent wire. Once the replica set the timing, that
+lighter load would make SAE fire early on the extracted array, so RBL must be
+loaded as a bitline and c_rbl compared with c_bl on the extraction. The
+160 mV target of the plan is withdrawn. A split set by the replica would
+need an SAE path after RBL much faster than the bitline's development, which
+a three-stage buffer driving about 100 fF cannot give at 16 rows.

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from alsrep import raw, waves, wlen
@@ -39,6 +40,7 @@ class WlenRun:
 
     def build(self):
         names = ["v(clk)", "v(we)", "v(wl_en)"] + [f"v(addr{bit})" for bit in range(4)]
+        names += wlen.ROW_WORDLINES + wlen.REPLICA_WORDLINES
         traces = {name: Trace(0.0) for name in names}
         traces["v(vdd)"] = Trace(VDD)
         state = {}
@@ -69,6 +71,15 @@ class WlenRun:
                 traces["v(wl_en)"].step(pulse_end, 0.0)
                 pulse_end += 0.1 * NANO
 
+            # wordlines, with stray ones raised to a given share of the supply
+            lines = {name: share for name, share in spec.get("stray", {}).items()}
+            if spec["wl_en"]:
+                lines[wlen.ROW_WORDLINES[spec["row"]]] = 1.0
+                lines.update({name: 1.0 for name in wlen.REPLICA_WORDLINES})
+            for name, share in lines.items():
+                traces[name].step(rise + 0.5 * NANO, VDD * share)
+                traces[name].step(fall + 0.2 * NANO, 0.0)
+
             if spec["wl_en"]:
                 data = spec["data"]
                 for column in range(16):
@@ -94,14 +105,14 @@ def measure(signoff_dir, capsys):
         run.write(signoff_dir / "wlen.raw")
         assert wlen.main() == 0
         figures = parse_figures(capsys.readouterr().out)
-        assert list(figures) == ["flips", "written"]
-        return figures["flips"], figures["written"]
+        assert list(figures) == ["flips", "written", "risen_wordlines"]
+        return figures["flips"], figures["written"], figures["risen_wordlines"]
 
     return run_module
 
 
 def test_blocked_writes_flip_nothing(measure, signoff_dir):
-    assert measure(WlenRun.standard()) == (0, 16)
+    assert measure(WlenRun.standard()) == (0, 16, 0)
     run = waves.load("wlen.raw")
     assert len(run.crossings("v(wl_en)", "rise")) == 4
     assert [cycle.wl_en for cycle in waves.cycles(run)] == [False] * 8 + [True, False]
@@ -109,7 +120,7 @@ def test_blocked_writes_flip_nothing(measure, signoff_dir):
 
 def test_partial_write_counts_changed_cells(measure):
     # row 5 holds 0x5555, so 0x55AA changes the eight low bits
-    assert measure(WlenRun.standard(final_data=0x55AA)) == (0, 8)
+    assert measure(WlenRun.standard(final_data=0x55AA)) == (0, 8, 0)
 
 
 @pytest.mark.parametrize("row", [6, 14])
@@ -117,26 +128,26 @@ def test_flip_during_a_blocked_write(measure, row):
     run = WlenRun.standard()
     blocked = [spec["row"] for spec in run.cycles].index(row)
     run.upsets.append((run.rise(blocked) + 1 * NANO, 3, row))
-    assert measure(run) == (1, 16)
+    assert measure(run) == (1, 16, 0)
 
 
 def test_flip_and_recovery_is_not_a_flip(measure):
     run = WlenRun.standard()
     run.upsets += [(run.rise(2) + 1 * NANO, 7, 6), (run.rise(4) + 1 * NANO, 7, 6)]
-    assert measure(run) == (0, 16)
+    assert measure(run) == (0, 16, 0)
 
 
 def test_settling_in_the_first_nanosecond_ignored(measure):
     run = WlenRun.standard()
     run.upsets.append((0.3 * NANO, 2, 9))
-    assert measure(run) == (0, 16)
+    assert measure(run) == (0, 16, 0)
 
 
 def test_changes_after_the_enabled_write_not_counted_as_flips(measure):
     run = WlenRun.standard()
     final = len(run.cycles) - 2
     run.upsets += [(run.rise(final) + 2 * NANO, 4, 11), (run.rise(final) + 2 * NANO, 4, 5)]
-    assert measure(run) == (0, 15)
+    assert measure(run) == (0, 15, 0)
 
 
 def test_last_enabled_write_is_the_one_measured(measure):
@@ -147,7 +158,7 @@ def test_last_enabled_write_is_the_one_measured(measure):
     run.add(True, 5, 0x5557)
     run.add(False, 9)
     run.add(False, 0)
-    assert measure(run) == (16, 1)
+    assert measure(run) == (16, 1, 0)
 
 
 @pytest.mark.parametrize("setup, enabled", [(70e-12, True), (30e-12, False)])
@@ -157,13 +168,15 @@ def test_enabled_write_found_from_pins_before_the_edge(signoff_dir, capsys, setu
     run.write(signoff_dir / "wlen.raw")
     if enabled:
         assert wlen.main() == 0
-        assert parse_figures(capsys.readouterr().out) == {"flips": 0, "written": 16}
+        assert parse_figures(capsys.readouterr().out) == {"flips": 0, "written": 16, "risen_wordlines": 0}
     else:
         with pytest.raises(waves.WaveformError, match="no enabled write"):
             wlen.main()
 
 
-@pytest.mark.parametrize("name", ["v(xcore.xarray.xcol15.q0)", "v(xcore.xarray.xcol0.q15)", "v(xcore.xarray.xcol7.q5)", "v(we)"])
+@pytest.mark.parametrize(
+    "name", ["v(xcore.xarray.xcol15.q0)", "v(xcore.xarray.xcol0.q15)", "v(xcore.xarray.xcol7.q5)", "v(we)", "v(xcore.wl15)", "v(xcore.rwl7)"]
+)
 def test_missing_vector_fails(signoff_dir, name):
     vectors = WlenRun.standard().build()
     del vectors[name]
@@ -178,4 +191,60 @@ def test_truncated_and_missing_files_fail(signoff_dir):
     path = WlenRun.standard().write(signoff_dir / "wlen.raw")
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(raw.RawFileError):
+        wlen.main()
+
+
+def blocked_with(run, row, stray):
+    index = [spec["row"] for spec in run.cycles].index(row)
+    assert not run.cycles[index]["wl_en"]
+    run.cycles[index]["stray"] = stray
+
+
+def test_stray_row_wordline_in_a_blocked_write(measure):
+    run = WlenRun.standard()
+    blocked_with(run, 9, {"v(xcore.wl9)": 0.4})
+    assert measure(run) == (0, 16, 1)
+
+
+def test_stray_replica_wordline_in_a_blocked_write(measure):
+    run = WlenRun.standard()
+    blocked_with(run, 14, {"v(xcore.rwl3)": 1.0})
+    assert measure(run) == (0, 16, 1)
+
+
+def test_line_risen_twice_counts_once(measure):
+    run = WlenRun.standard()
+    blocked_with(run, 6, {"v(xcore.wl6)": 1.0, "v(xcore.rwl0)": 1.0})
+    blocked_with(run, 9, {"v(xcore.wl6)": 1.0})
+    assert measure(run) == (0, 16, 2)
+
+
+def test_bump_under_a_tenth_of_the_supply_not_counted(measure):
+    run = WlenRun.standard()
+    blocked_with(run, 1, {"v(xcore.wl1)": 0.08})
+    assert measure(run) == (0, 16, 0)
+
+
+def test_dead_wordline_probe_fails(signoff_dir):
+    vectors = WlenRun.standard().build()
+    vectors["v(xcore.wl5)"] = np.zeros_like(vectors["time"])
+    write_raw(signoff_dir / "wlen.raw", vectors)
+    with pytest.raises(waves.WaveformError, match="does not rise in the enabled write"):
+        wlen.main()
+
+
+def test_missing_supply_fails(signoff_dir):
+    vectors = WlenRun.standard().build()
+    vectors["v(vdd)"] = np.zeros_like(vectors["time"])
+    write_raw(signoff_dir / "wlen.raw", vectors)
+    with pytest.raises(waves.WaveformError):
+        wlen.main()
+
+
+def test_run_without_a_blocked_access_fails(signoff_dir):
+    run = WlenRun()
+    run.add(True, 2)
+    run.add(True, 5)
+    run.write(signoff_dir / "wlen.raw")
+    with pytest.raises(waves.WaveformError, match="no access with wl_en low"):
         wlen.main()
