@@ -1,10 +1,11 @@
 Recorded runs
 =============
 
-These runs are too long for CI or compare two benches. Each is a make target.
+These runs are too long for CI or compare two benches. Most are make targets.
 The figures below are copied from the logs of the runs named, all on the
-schematic, at the settings of this commit (KLU, device bypass, 100 ps TSTEP)
-unless a run says otherwise.
+schematic. Runs before commit 7e5f163 used a 100 ps TSTEP and trtol 1 in the
+macro bench. From the budget sections on, the macro bench runs at a 250 ps TSTEP
+with xtrtol 2.
 
 Pilot of the macro deck
 -----------------------
@@ -125,3 +126,368 @@ its sense amplifier on a bitline pair of its own. The macro bench was checked
 for the same step effect over its first six cycles at tt: at 20 ps and at
 100 ps its SAE and dout times differ by 2 ps at most, because the
 co-simulation bridges place breakpoints at every edge.
+
+Cost of one macro run
+---------------------
+
+One macro run of commit 7e5f163 was measured at ss_cold and at tt, pattern 0,
+10 ns period, with ``rusage all`` in place of ``rusage totalcputime`` in
+``benches/macro.sp`` (the only change). The command was
+``signoff sim signoff/alsrep.toml macro --corner ss_cold --at pattern=0 --at period_ns=10``,
+and the same with ``--corner tt``. The two ran side by side while other
+simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``rusage all``
+     - ss_cold
+     - tt
+   * - accepted time points
+     - 10,234
+     - 10,589
+   * - rejected time points
+     - 3,573
+     - 3,423
+   * - transient iterations
+     - 56,045
+     - 55,313
+   * - device load time (s)
+     - 426.8
+     - 420.7
+   * - matrix factor and solve time (s)
+     - 93.2
+     - 90.1
+   * - transient analysis time (s)
+     - 600.9
+     - 592.8
+   * - total elapsed time (s)
+     - 613.5
+     - 606.3
+
+Device evaluation takes 70% of the run, and every time point costs about four
+Newton iterations, so the cost follows the iteration count. A quarter of the
+time points are rejected. Reading and expanding the netlist takes 16 s.
+The largest step of 100 ps sets a floor of 4,100 points over the 410 ns run,
+and the truncation error at trtol 1, which ngspice imposes because of the
+bridges, sets the rest.
+
+Solver settings of the macro bench
+----------------------------------
+
+Each setting was run as a copy of ``benches/macro.sp`` under another bench
+name, pattern 0, 10 ns period, with the same command as above. Iterations are
+the fairer measure of cost, because the analysis times moved with the load
+of the shared machine. A setting is kept only when every figure lies within
+1% (or 2 ps) of trtol 1 at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, corner
+     - iterations
+     - access (ns)
+     - split (mV)
+     - SAE (ns)
+     - dt_wl (ps)
+     - energy (pJ)
+   * - 100 ps, trtol 1, tt (reference)
+     - 55,313
+     - 1.3743
+     - 1481.49
+     - 0.9745
+     - 15.93
+     - 7.0878
+   * - 250 ps, trtol 1, tt
+     - 51,526
+     - 1.3743
+     - 1481.78
+     - 0.9744
+     - 16.12
+     - 7.0890
+   * - 100 ps, xtrtol 2, tt
+     - 45,351
+     - 1.3822
+     - 1472.27
+     - 0.9793
+     - 17.23
+     - 7.0964
+   * - 250 ps, xtrtol 2, tt (kept)
+     - 42,001
+     - 1.3845
+     - 1472.38
+     - 0.9790
+     - 17.30
+     - 7.0975
+   * - 1 ns, xtrtol 2, abstol 1e-10, tt
+     - 40,456
+     - 1.3822
+     - 1472.36
+     - 0.9794
+     - 17.27
+     - 7.0964
+   * - 100 ps, trtol 1, ss_cold (reference)
+     - 56,045
+     - 2.1063
+     - 1429.89
+     - 1.4795
+     - 21.07
+     - 5.6167
+   * - 250 ps, xtrtol 2, ss_cold (kept)
+     - 44,546
+     - 2.1254
+     - 1416.79
+     - 1.4874
+     - 22.68
+     - 5.6215
+   * - 1 ns, xtrtol 2, abstol 1e-10, ss_cold
+     - 44,115
+     - 2.1275
+     - 1416.87
+     - 1.4874
+     - 22.65
+     - 5.6217
+
+Every run read all 16 words with no error and calibrated to code 6. The
+largest step alone moves no figure. xtrtol 2 moves access by 0.74% at tt and
+0.91% at ss_cold, the split by 0.62% and 0.92%, SAE by 0.46% and 0.53%,
+dt_wl by 1.4 ps and 1.6 ps and the energy by 0.14% at most, so 250 ps with
+xtrtol 2 is kept. It saves 24% of the iterations at tt and 21% at ss_cold.
+The 1 ns step with abstol 1e-10 saves little more and moves access at
+ss_cold by 1.01%, so it was dropped. Note that the kept setting uses most of
+the 1% at ss_cold, so the comparison must be repeated on the extracted array.
+Pattern 1, the other corners and the 200 MHz runs were not compared.
+
+The flag bench has the same bridges. With a 250 ps TSTEP and xtrtol 2 its
+run at tt took 25,843 iterations against 33,484, but it counted 6 misses
+against 5, because its cut reads close 20 ps either side of SAE
+(``signoff sim signoff/alsrep.toml flag --corner tt``, the setting as a copy
+of the deck, commit 7e5f163). Every flag row still held (no unflagged miss,
+no false flag), but a changed count means that a cut read moved across SAE,
+so the flag deck was not changed.
+
+Column bench final runs
+-----------------------
+
+A column sample runs the search (a read of row 0, then row 15, at each code
+tried) and then two final runs at the calibrated code, one for each value held
+in row 15. Only the search uses the read of row 0, which moves dout for its
+pass test. A trial deck whose final runs read row 15 in their first cycle from
+the operating point, and stop at 7 ns in place of 17 ns, was compared with the
+deck of commit 7e5f163 over the first two mismatch samples at ss_cold
+(``signoff sim signoff/alsrep.toml column --corner ss_cold --samples 2``,
+the trial as a copy of the deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - split, 7e5f163 (mV)
+     - split, trial (mV)
+     - SAE, 7e5f163 (ns)
+     - SAE, trial (ns)
+     - elapsed, 7e5f163 (s)
+     - elapsed, trial (s)
+   * - 1
+     - 1148.32
+     - 1166.46
+     - 1.48752
+     - 1.48718
+     - 36.1
+     - 24.9
+   * - 2
+     - 1474.49
+     - 1487.68
+     - 1.47779
+     - 1.47734
+     - 43.4
+     - 25.7
+
+The trial saves about a third of each sample, but it raises the split by 1.6%
+and 0.9%. SAE agrees within 0.5 ps, so the difference is in the bitlines: a
+read from the operating point starts from a cleaner precharge than a read that
+follows another, which is the case in the macro bench. The deck was not
+changed.
+
+wl_en_no_wordline and its planted fault
+---------------------------------------
+
+The wlen bench now saves the eight replica wordlines as well, and
+``alsrep.wlen`` prints ``risen_wordlines``, the number of row and replica
+wordlines that rise above 10% of the supply in an access whose wl_en is low
+at the request. The command was
+``signoff sim signoff/alsrep.toml wlen --corner tt`` on the working tree of
+commit 7e5f163 with these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - flips
+     - written
+     - risen_wordlines
+     - highest line in a blocked access
+   * - design
+     - 0
+     - 16
+     - 0
+     - rwl0 at 0.4% of the supply
+   * - ``faults/wlen_short.patch`` applied
+     - 0
+     - 16
+     - 1
+     - wl10 at 100% of the supply (blocked write of row 10)
+
+The faulted run was made in a copy of the worktree (``cp -r`` to /tmp, then
+``patch -p1 < faults/wlen_short.patch``). Its shorted row raised its
+wordline fully in the blocked write and flipped no cell, so ``wl_en_blocks``
+stays at 0 and only ``wl_en_no_wordline`` fails. Each wlen run took 86 s.
+The other corners of the row were not run here.
+
+Replica code sweep
+------------------
+
+``make code_sweep`` runs ``benches/read.sp`` (three reads of rows 0, 15 and 0
+with the code tied) at every code, at ss_cold and ff_hot, through
+``signoff/code_sweep.toml``, and prints the table below with
+``python3 -m alsrep.sweep``. The figures are the worse of the second and third
+reads, in which every dout bit changes: SAE after the addressed wordline (both
+at half the supply), the smallest bitline split at SAE, and access from the
+clock at the core pin. Code c enables c + 1 replica cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - SAE after WL (ps)
+     - split (mV)
+     - access (ns)
+   * - ss_cold
+     - 0
+     - 732.9
+     - 1660.6
+     - 2.3973
+   * - ss_cold
+     - 1
+     - 565.8
+     - 1615.4
+     - 2.2313
+   * - ss_cold
+     - 2
+     - 508.4
+     - 1570.2
+     - 2.1734
+   * - ss_cold
+     - 3
+     - 479.4
+     - 1535.6
+     - 2.1442
+   * - ss_cold
+     - 4
+     - 458.7
+     - 1503.7
+     - 2.1232
+   * - ss_cold
+     - 5
+     - 445.0
+     - 1478.2
+     - 2.1106
+   * - ss_cold
+     - 6
+     - 435.9
+     - 1460.7
+     - 2.1002
+   * - ss_cold
+     - 7
+     - 429.0
+     - 1444.6
+     - 2.0938
+   * - ff_hot
+     - 0
+     - 339.4
+     - 1928.8
+     - 1.1906
+   * - ff_hot
+     - 1
+     - 267.4
+     - 1811.4
+     - 1.1188
+   * - ff_hot
+     - 2
+     - 241.9
+     - 1733.0
+     - 1.0931
+   * - ff_hot
+     - 3
+     - 228.5
+     - 1679.1
+     - 1.0797
+   * - ff_hot
+     - 4
+     - 218.3
+     - 1633.5
+     - 1.0704
+   * - ff_hot
+     - 5
+     - 212.0
+     - 1602.9
+     - 1.0637
+   * - ff_hot
+     - 6
+     - 207.1
+     - 1572.6
+     - 1.0586
+   * - ff_hot
+     - 7
+     - 203.3
+     - 1553.6
+     - 1.0551
+
+The run is of the working tree of commit 7e5f163 with this bench added, on the
+schematic. The first ss_cold pass stopped in its post script, which then
+required a rising edge after the last read; the script was fixed and rerun on
+the eight raw files of those runs, and the ff_hot runs used the fixed script.
+At code 6 the read bench agrees with the macro bench at ss_cold within 7 ps on
+access (2.1002 against 2.1063 ns).
+
+CPU budget by bench
+-------------------
+
+The first column is the sum of the runs' CPU time in the CI run of commit
+f2d4a80 (README). The second scales the macro bench by the iterations saved
+at tt and ss_cold above (22% on average) and adds the fault ``wlen_short``,
+which reruns the wlen bench at every corner (five runs of about 86 s at tt).
+No whole ``signoff run`` was made with these changes, so the second column is
+an estimate, and the extracted array will add to every bench that holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CI of f2d4a80 (CPU min)
+     - with this commit, estimated (CPU min)
+   * - macro (12 runs)
+     - 157
+     - 122
+   * - column (50 samples)
+     - 49
+     - 49
+   * - flag (5 runs)
+     - 35
+     - 35
+   * - wlen (5 runs)
+     - 8
+     - 8
+   * - fault wlen_short (5 runs)
+     - 0
+     - 7
+   * - snm, offset, leak
+     - 4
+     - 4
+   * - total
+     - 253
+     - 225
+
+The total stays over the 180 CPU minutes allowed, so ``cpu_budget`` stays on
+the pending list.

@@ -59,6 +59,7 @@ No block is drawn yet, so every row is judged on the schematic.
 | read_snm | at least 140 mV | 285.9 mV | sf_hot | met |
 | wl_en_blocks, cells flipped | 0 | 0 | every corner | met |
 | wl_en_enabled_write, bits written | at least 16 | 16 | every corner | met |
+| wl_en_no_wordline, wordlines raised | 0 | 0 | tt (`signoff sim`, not yet in CI) | met at tt |
 | flag_on_miss, unflagged misses | 0 | 0 | every corner | met |
 | flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | met |
@@ -80,9 +81,9 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI takes 39 minutes on 8 cores (2,340 s for the whole of `.ci/run` of commit f2d4a80, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 253 CPU minutes: the macro bench 157, the column bench 49, the flag bench 35, the wlen bench 8 and the rest 4. On 2 cores this is estimated at about 2 hours 10 minutes. The plan allows 200 CPU minutes, so the CPU budget is on the pending list.
+CI takes 39 minutes on 8 cores (2,340 s for the whole of `.ci/run` of commit f2d4a80, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 253 CPU minutes: the macro bench 157, the column bench 49, the flag bench 35, the wlen bench 8 and the rest 4. On 2 cores this is estimated at about 2 hours 10 minutes. The macro bench now runs at xtrtol 2 and a 250 ps TSTEP, which saves about 22% of its iterations with every figure within 1% at tt and ss_cold, and the planted fault `wlen_short` adds five wlen runs. The whole sign-off is estimated at 225 CPU minutes, by bench in `doc/recorded_runs.rst`, but it has not been rerun. That is over the 180 CPU minutes allowed, so the CPU budget is on the pending list.
 
-Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start` and `make column_against_macro`.
+Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro` and `make code_sweep`, which reads at each replica code at ss_cold and ff_hot.
 
 ## Layout of the project
 
