@@ -342,7 +342,10 @@ The faulted run was made in a copy of the worktree (``cp -r`` to /tmp, then
 ``patch -p1 < faults/wlen_short.patch``). Its shorted row raised its
 wordline fully in the blocked write and flipped no cell, so ``wl_en_blocks``
 stays at 0 and only ``wl_en_no_wordline`` fails. Each wlen run took 86 s.
-The other corners of the row were not run here.
+The design was also run at ss_cold, ff_hot, sf_hot and fs_cold with
+``--corner``, and each gave 0 flips, 16 bits written and 0 risen wordlines.
+The faulted copy was run at tt alone, and ``signoff run`` with the fault
+entry was not made.
 
 Replica code sweep
 ------------------

@@ -59,7 +59,7 @@ No block is drawn yet, so every row is judged on the schematic.
 | read_snm | at least 140 mV | 285.9 mV | sf_hot | met |
 | wl_en_blocks, cells flipped | 0 | 0 | every corner | met |
 | wl_en_enabled_write, bits written | at least 16 | 16 | every corner | met |
-| wl_en_no_wordline, wordlines raised | 0 | 0 | tt (`signoff sim`, not yet in CI) | met at tt |
+| wl_en_no_wordline, wordlines raised | 0 | 0 | every corner (`signoff sim`, not yet in CI) | met |
 | flag_on_miss, unflagged misses | 0 | 0 | every corner | met |
 | flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | met |
