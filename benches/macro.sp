@@ -128,13 +128,9 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 + v(xcore.xarray.xrep.q3) v(xcore.xarray.xrep.q4) v(xcore.xarray.xrep.q5) v(xcore.xarray.xrep.q6)
 + v(xcore.xarray.xrep.q7)
 
-* the largest step binds only in the quiet low phases, so 250 ps leaves the figures of 100 ps
-.tran 250p {cycles*period_ns*1e-9} uic
+.tran 100p {cycles*period_ns*1e-9} uic
 
 .control
-* the bridges make ngspice lower trtol to 1 for the whole circuit. At 2 every figure stays
-* within 1% of trtol 1 at tt and ss_cold (doc/recorded_runs.rst) with 21 to 24% fewer iterations.
-set xtrtol=2
 run
 set filetype=binary
 write macro.raw

@@ -4,8 +4,7 @@ Recorded runs
 These runs are too long for CI or compare two benches. Most are make targets.
 The figures below are copied from the logs of the runs named, all on the
 schematic. Runs before commit 7e5f163 used a 100 ps TSTEP and trtol 1 in the
-macro bench. From the budget sections on, the macro bench runs at a 250 ps TSTEP
-with xtrtol 2.
+macro bench, and so does the macro bench of this commit.
 
 Pilot of the macro deck
 -----------------------
@@ -212,7 +211,7 @@ of the shared machine. A setting is kept only when every figure lies within
      - 0.9793
      - 17.23
      - 7.0964
-   * - 250 ps, xtrtol 2, tt (kept)
+   * - 250 ps, xtrtol 2, tt
      - 42,001
      - 1.3845
      - 1472.38
@@ -233,7 +232,7 @@ of the shared machine. A setting is kept only when every figure lies within
      - 1.4795
      - 21.07
      - 5.6167
-   * - 250 ps, xtrtol 2, ss_cold (kept)
+   * - 250 ps, xtrtol 2, ss_cold
      - 44,546
      - 2.1254
      - 1416.79
@@ -247,16 +246,33 @@ of the shared machine. A setting is kept only when every figure lies within
      - 1.4874
      - 22.65
      - 5.6217
+   * - 100 ps, trtol 1, ss_cold, pattern 1 (reference)
+     - 56,319
+     - 2.1101
+     - 1436.18
+     - 1.4796
+     - 21.09
+     - 5.6517
+   * - 250 ps, xtrtol 2, ss_cold, pattern 1
+     - 44,708
+     - 2.1277
+     - 1416.77
+     - 1.4874
+     - 22.68
+     - 5.6572
 
 Every run read all 16 words with no error and calibrated to code 6. The
-largest step alone moves no figure. xtrtol 2 moves access by 0.74% at tt and
-0.91% at ss_cold, the split by 0.62% and 0.92%, SAE by 0.46% and 0.53%,
-dt_wl by 1.4 ps and 1.6 ps and the energy by 0.14% at most, so 250 ps with
-xtrtol 2 is kept. It saves 24% of the iterations at tt and 21% at ss_cold.
-The 1 ns step with abstol 1e-10 saves little more and moves access at
-ss_cold by 1.01%, so it was dropped. Note that the kept setting uses most of
-the 1% at ss_cold, so the comparison must be repeated on the extracted array.
-Pattern 1, the other corners and the 200 MHz runs were not compared.
+largest step alone moves no figure at tt. With pattern 0, xtrtol 2 moves
+access by 0.74% at tt and 0.91% at ss_cold, the split by 0.62% and 0.92%,
+SAE by 0.46% and 0.53%, dt_wl by 1.4 ps and 1.6 ps and the energy by 0.14%
+at most, and it saves 21 to 24% of the iterations. With pattern 1 at
+ss_cold (``--at pattern=1``) it lowers the split by 1.35%, so xtrtol 2 was
+not kept. The 1 ns step with abstol 1e-10 saves little more and moves access
+at ss_cold by 1.01%, so it was dropped as well. The trtol that the bridges
+impose sets most of the cost, and no looser value tried keeps the split
+within 1%. The 250 ps step alone was
+compared at tt only (its ss_cold run was not finished), so the deck keeps
+100 ps.
 
 The flag bench has the same bridges. With a 250 ps TSTEP and xtrtol 2 its
 run at tt took 25,843 iterations against 33,484, but it counted 6 misses
@@ -458,8 +474,7 @@ CPU budget by bench
 -------------------
 
 The first column is the sum of the runs' CPU time in the CI run of commit
-f2d4a80 (README). The second scales the macro bench by the iterations saved
-at tt and ss_cold above (22% on average) and adds the fault ``wlen_short``,
+f2d4a80 (README). The second keeps the macro, column and flag benches as they were and adds the fault ``wlen_short``,
 which reruns the wlen bench at every corner (five runs of about 86 s at tt).
 No whole ``signoff run`` was made with these changes, so the second column is
 an estimate, and the extracted array will add to every bench that holds it.
@@ -472,7 +487,7 @@ an estimate, and the extracted array will add to every bench that holds it.
      - with this commit, estimated (CPU min)
    * - macro (12 runs)
      - 157
-     - 122
+     - 157
    * - column (50 samples)
      - 49
      - 49
@@ -490,7 +505,7 @@ an estimate, and the extracted array will add to every bench that holds it.
      - 4
    * - total
      - 253
-     - 225
+     - 260
 
 The total stays over the 180 CPU minutes allowed, so ``cpu_budget`` stays on
 the pending list.

@@ -81,7 +81,7 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI takes 39 minutes on 8 cores (2,340 s for the whole of `.ci/run` of commit f2d4a80, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 253 CPU minutes: the macro bench 157, the column bench 49, the flag bench 35, the wlen bench 8 and the rest 4. On 2 cores this is estimated at about 2 hours 10 minutes. The macro bench now runs at xtrtol 2 and a 250 ps TSTEP, which saves about 22% of its iterations with every figure within 1% at tt and ss_cold, and the planted fault `wlen_short` adds five wlen runs. The whole sign-off is estimated at 225 CPU minutes, by bench in `doc/recorded_runs.rst`, but it has not been rerun. That is over the 180 CPU minutes allowed, so the CPU budget is on the pending list.
+CI takes 39 minutes on 8 cores (2,340 s for the whole of `.ci/run` of commit f2d4a80, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 253 CPU minutes: the macro bench 157, the column bench 49, the flag bench 35, the wlen bench 8 and the rest 4. On 2 cores this is estimated at about 2 hours 10 minutes. xtrtol 2 in the macro bench saves about a fifth of its iterations but moves the split at ss_cold by 1.35%, so it was not kept (`doc/recorded_runs.rst`). The planted fault `wlen_short` adds five wlen runs, so the whole sign-off is estimated at 260 CPU minutes, by bench in `doc/recorded_runs.rst`, and it has not been rerun. That is over the 180 CPU minutes allowed, so the CPU budget is on the pending list.
 
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro` and `make code_sweep`, which reads at each replica code at ss_cold and ff_hot.
 
