@@ -7,7 +7,7 @@ CONFIG := signoff/alsrep.toml
 # a core run holds about 2.7 GB, so parallel runs are bounded by memory as well as cores
 JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
 
-GENERATED := benches/preset.inc benches/column_preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
+GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
 .PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep clean
 

@@ -1,5 +1,5 @@
 alsrep column bench, calibration search and bitline split of the critical column
-.param period_ns=10 code=7 final=6 stored=1
+.param period_ns=10 code=7 stored=1
 .param t_start=1n t_request={t_start+0.45n}
 .include ../spice/alsrep_array.spice
 
@@ -13,21 +13,16 @@ vclk clk_source 0 pulse(0 {vdd} {t_start} 100p 100p {period_ns*0.5n-100p} {perio
 xclk1 clk_source 0 0 vio vio clk_buffered sky130_fd_sc_hd__buf_2
 xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 
-* requests: row 0 then row 15 at code, and again at final, the code that the search keeps
+* requests, row 0 then row 15
 * the address passes one buffer less than the clock. It leaves 0.45 ns after the clock
 * source, so it reaches the pins at least 0.3 ns after the clock at every corner.
-vaddr addr_source 0 pwl(0 0 {t_request} 0 {t_request+100p} {vdd}
-+ {t_request+period_ns*1n} {vdd} {t_request+period_ns*1n+100p} 0
-+ {t_request+2*period_ns*1n} 0 {t_request+2*period_ns*1n+100p} {vdd})
+vaddr addr_source 0 pwl(0 0 {t_request} 0 {t_request+100p} {vdd})
 vwe we_source 0 0
 vwl_en wl_en_source 0 {vdd}
 vdin din_source 0 0
-vcode0 code0_source 0 pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} {t_request+period_ns*1n} {vdd*(floor(code/1)-2*floor(code/2))}
-+ {t_request+period_ns*1n+100p} {vdd*(floor(final/1)-2*floor(final/2))})
-vcode1 code1_source 0 pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} {t_request+period_ns*1n} {vdd*(floor(code/2)-2*floor(code/4))}
-+ {t_request+period_ns*1n+100p} {vdd*(floor(final/2)-2*floor(final/4))})
-vcode2 code2_source 0 pwl(0 {vdd*(floor(code/4)-2*floor(code/8))} {t_request+period_ns*1n} {vdd*(floor(code/4)-2*floor(code/8))}
-+ {t_request+period_ns*1n+100p} {vdd*(floor(final/4)-2*floor(final/8))})
+vcode0 code0_source 0 {vdd*(code-2*floor(code/2))}
+vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_source 0 {vdd*floor(code/4)}
 xbuf_addr0 addr_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
 xbuf_addr1 addr_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
 xbuf_addr2 addr_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
@@ -55,7 +50,7 @@ c_lat_open lat_open 0 15f
 * timing and enables
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
 
-* write data latches of the other 15 columns, on lat_open as in the core
+* write data latches of the 15 columns left out, on lat_open as in the core
 xlat_din0 0 lat_open din_l0 vdd 0 alsrep_input_latch
 xlat_din1 0 lat_open din_l1 vdd 0 alsrep_input_latch
 xlat_din2 0 lat_open din_l2 vdd 0 alsrep_input_latch
@@ -71,6 +66,89 @@ xlat_din11 0 lat_open din_l11 vdd 0 alsrep_input_latch
 xlat_din12 0 lat_open din_l12 vdd 0 alsrep_input_latch
 xlat_din13 0 lat_open din_l13 vdd 0 alsrep_input_latch
 xlat_din14 0 lat_open din_l14 vdd 0 alsrep_input_latch
+
+* enable inputs of the 15 columns left out, at 1.4 fF per um of gate width (hd inv_1 pin)
+c_wen_columns wen 0 22f
+c_oen_columns oen 0 26f
+
+* the 15 columns left out keep their precharge, the cells of rows 0 and 15 and their sense
+* amplifier on a bitline pair of their own, so pch_b, the two read word lines and sae carry
+* their real loads. 15 fF stands for the wire and the other 14 cells and write driver.
+xpch0 bl0 blb0 pch_b vdd alsrep_precharge
+c_bl0 bl0 0 15f
+c_blb0 blb0 0 15f
+xpch1 bl1 blb1 pch_b vdd alsrep_precharge
+c_bl1 bl1 0 15f
+c_blb1 blb1 0 15f
+xpch2 bl2 blb2 pch_b vdd alsrep_precharge
+c_bl2 bl2 0 15f
+c_blb2 blb2 0 15f
+xpch3 bl3 blb3 pch_b vdd alsrep_precharge
+c_bl3 bl3 0 15f
+c_blb3 blb3 0 15f
+xpch4 bl4 blb4 pch_b vdd alsrep_precharge
+c_bl4 bl4 0 15f
+c_blb4 blb4 0 15f
+xpch5 bl5 blb5 pch_b vdd alsrep_precharge
+c_bl5 bl5 0 15f
+c_blb5 blb5 0 15f
+xpch6 bl6 blb6 pch_b vdd alsrep_precharge
+c_bl6 bl6 0 15f
+c_blb6 blb6 0 15f
+xpch7 bl7 blb7 pch_b vdd alsrep_precharge
+c_bl7 bl7 0 15f
+c_blb7 blb7 0 15f
+xpch8 bl8 blb8 pch_b vdd alsrep_precharge
+c_bl8 bl8 0 15f
+c_blb8 blb8 0 15f
+xpch9 bl9 blb9 pch_b vdd alsrep_precharge
+c_bl9 bl9 0 15f
+c_blb9 blb9 0 15f
+xpch10 bl10 blb10 pch_b vdd alsrep_precharge
+c_bl10 bl10 0 15f
+c_blb10 blb10 0 15f
+xpch11 bl11 blb11 pch_b vdd alsrep_precharge
+c_bl11 bl11 0 15f
+c_blb11 blb11 0 15f
+xpch12 bl12 blb12 pch_b vdd alsrep_precharge
+c_bl12 bl12 0 15f
+c_blb12 blb12 0 15f
+xpch13 bl13 blb13 pch_b vdd alsrep_precharge
+c_bl13 bl13 0 15f
+c_blb13 blb13 0 15f
+xpch14 bl14 blb14 pch_b vdd alsrep_precharge
+c_bl14 bl14 0 15f
+c_blb14 blb14 0 15f
+xcell0_0 bl0 blb0 wl0 q0_0 qb0_0 vdd 0 alsrep_bitcell
+xcell0_15 bl0 blb0 wl15 q0_15 qb0_15 vdd 0 alsrep_bitcell
+xcell1_0 bl1 blb1 wl0 q1_0 qb1_0 vdd 0 alsrep_bitcell
+xcell1_15 bl1 blb1 wl15 q1_15 qb1_15 vdd 0 alsrep_bitcell
+xcell2_0 bl2 blb2 wl0 q2_0 qb2_0 vdd 0 alsrep_bitcell
+xcell2_15 bl2 blb2 wl15 q2_15 qb2_15 vdd 0 alsrep_bitcell
+xcell3_0 bl3 blb3 wl0 q3_0 qb3_0 vdd 0 alsrep_bitcell
+xcell3_15 bl3 blb3 wl15 q3_15 qb3_15 vdd 0 alsrep_bitcell
+xcell4_0 bl4 blb4 wl0 q4_0 qb4_0 vdd 0 alsrep_bitcell
+xcell4_15 bl4 blb4 wl15 q4_15 qb4_15 vdd 0 alsrep_bitcell
+xcell5_0 bl5 blb5 wl0 q5_0 qb5_0 vdd 0 alsrep_bitcell
+xcell5_15 bl5 blb5 wl15 q5_15 qb5_15 vdd 0 alsrep_bitcell
+xcell6_0 bl6 blb6 wl0 q6_0 qb6_0 vdd 0 alsrep_bitcell
+xcell6_15 bl6 blb6 wl15 q6_15 qb6_15 vdd 0 alsrep_bitcell
+xcell7_0 bl7 blb7 wl0 q7_0 qb7_0 vdd 0 alsrep_bitcell
+xcell7_15 bl7 blb7 wl15 q7_15 qb7_15 vdd 0 alsrep_bitcell
+xcell8_0 bl8 blb8 wl0 q8_0 qb8_0 vdd 0 alsrep_bitcell
+xcell8_15 bl8 blb8 wl15 q8_15 qb8_15 vdd 0 alsrep_bitcell
+xcell9_0 bl9 blb9 wl0 q9_0 qb9_0 vdd 0 alsrep_bitcell
+xcell9_15 bl9 blb9 wl15 q9_15 qb9_15 vdd 0 alsrep_bitcell
+xcell10_0 bl10 blb10 wl0 q10_0 qb10_0 vdd 0 alsrep_bitcell
+xcell10_15 bl10 blb10 wl15 q10_15 qb10_15 vdd 0 alsrep_bitcell
+xcell11_0 bl11 blb11 wl0 q11_0 qb11_0 vdd 0 alsrep_bitcell
+xcell11_15 bl11 blb11 wl15 q11_15 qb11_15 vdd 0 alsrep_bitcell
+xcell12_0 bl12 blb12 wl0 q12_0 qb12_0 vdd 0 alsrep_bitcell
+xcell12_15 bl12 blb12 wl15 q12_15 qb12_15 vdd 0 alsrep_bitcell
+xcell13_0 bl13 blb13 wl0 q13_0 qb13_0 vdd 0 alsrep_bitcell
+xcell13_15 bl13 blb13 wl15 q13_15 qb13_15 vdd 0 alsrep_bitcell
+xcell14_0 bl14 blb14 wl0 q14_0 qb14_0 vdd 0 alsrep_bitcell
+xcell14_15 bl14 blb14 wl15 q14_15 qb14_15 vdd 0 alsrep_bitcell
 
 * row decoder
 xpredecode pd_clk a_l0 a_l1 a_l2 a_l3 pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 alsrep_predecode
@@ -96,30 +174,64 @@ xreplica_select pd_clk code_l0 code_l1 code_l2 wl_en_eff rwl0 rwl1 rwl2 rwl3 rwl
 xdummy wen rbl vdd 0 alsrep_dummy_driver
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 
-* the whole array, so that the other columns, the replica column and its word line loads
-* bear on the critical column as they do in the core
-xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rbl
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd 0 alsrep_array
-
-* write drivers and sense amplifiers of every column
-xwrite0 din_l0 wen bl0 blb0 vdd 0 alsrep_write_driver
-xwrite1 din_l1 wen bl1 blb1 vdd 0 alsrep_write_driver
-xwrite2 din_l2 wen bl2 blb2 vdd 0 alsrep_write_driver
-xwrite3 din_l3 wen bl3 blb3 vdd 0 alsrep_write_driver
-xwrite4 din_l4 wen bl4 blb4 vdd 0 alsrep_write_driver
-xwrite5 din_l5 wen bl5 blb5 vdd 0 alsrep_write_driver
-xwrite6 din_l6 wen bl6 blb6 vdd 0 alsrep_write_driver
-xwrite7 din_l7 wen bl7 blb7 vdd 0 alsrep_write_driver
-xwrite8 din_l8 wen bl8 blb8 vdd 0 alsrep_write_driver
-xwrite9 din_l9 wen bl9 blb9 vdd 0 alsrep_write_driver
-xwrite10 din_l10 wen bl10 blb10 vdd 0 alsrep_write_driver
-xwrite11 din_l11 wen bl11 blb11 vdd 0 alsrep_write_driver
-xwrite12 din_l12 wen bl12 blb12 vdd 0 alsrep_write_driver
-xwrite13 din_l13 wen bl13 blb13 vdd 0 alsrep_write_driver
-xwrite14 din_l14 wen bl14 blb14 vdd 0 alsrep_write_driver
+* critical column 15, at the far end of the word lines, so its cells open last
+xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ c15q0 c15q1 c15q2 c15q3 c15q4 c15q5 c15q6 c15q7 c15q8 c15q9 c15q10 c15q11 c15q12 c15q13 c15q14 c15q15 c15qb0 c15qb1 c15qb2 c15qb3 c15qb4 c15qb5 c15qb6 c15qb7 c15qb8 c15qb9 c15qb10 c15qb11 c15qb12 c15qb13 c15qb14 c15qb15
++ pch_b vdd 0 alsrep_column
 xwrite15 din_l15 wen bl15 blb15 vdd 0 alsrep_write_driver
+xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
+xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
+xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
+c_dout15 dout15 0 10f
+
+* row word line wires
+c_wl0 wl0 0 9f
+c_wl1 wl1 0 9f
+c_wl2 wl2 0 9f
+c_wl3 wl3 0 9f
+c_wl4 wl4 0 9f
+c_wl5 wl5 0 9f
+c_wl6 wl6 0 9f
+c_wl7 wl7 0 9f
+c_wl8 wl8 0 9f
+c_wl9 wl9 0 9f
+c_wl10 wl10 0 9f
+c_wl11 wl11 0 9f
+c_wl12 wl12 0 9f
+c_wl13 wl13 0 9f
+c_wl14 wl14 0 9f
+c_wl15 wl15 0 9f
+
+* replica column and its word line loads
+xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rqb10 rqb11 rqb12 rqb13 rqb14 rqb15
++ pch_b vdd 0 alsrep_replica_column
+c_rwl0 rwl0 0 9f
+xload_on0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off0 vdd rwl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl1 rwl1 0 9f
+xload_on1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off1 vdd rwl1 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl2 rwl2 0 9f
+xload_on2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off2 vdd rwl2 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl3 rwl3 0 9f
+xload_on3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off3 vdd rwl3 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl4 rwl4 0 9f
+xload_on4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off4 vdd rwl4 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl5 rwl5 0 9f
+xload_on5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off5 vdd rwl5 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl6 rwl6 0 9f
+xload_on6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off6 vdd rwl6 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl7 rwl7 0 9f
+xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+
+* the other 15 amplifiers on sae
 xsense0 bl0 blb0 sae sa0 sab0 vdd 0 alsrep_sense_amp
 xsense1 bl1 blb1 sae sa1 sab1 vdd 0 alsrep_sense_amp
 xsense2 bl2 blb2 sae sa2 sab2 vdd 0 alsrep_sense_amp
@@ -135,54 +247,75 @@ xsense11 bl11 blb11 sae sa11 sab11 vdd 0 alsrep_sense_amp
 xsense12 bl12 blb12 sae sa12 sab12 vdd 0 alsrep_sense_amp
 xsense13 bl13 blb13 sae sa13 sab13 vdd 0 alsrep_sense_amp
 xsense14 bl14 blb14 sae sa14 sab14 vdd 0 alsrep_sense_amp
-xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
-
-* output latch of the critical column 15, at the far end of the word lines, so its cells open
-* last. The other 15 latches are stood in for by their enable inputs, at 1.4 fF per um of gate
-* width (hd inv_1 pin).
-xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
-xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
-c_dout15 dout15 0 10f
-c_oen_columns oen 0 26f
 
 * error flag
 xerror sae clk arm flag vdd 0 alsrep_error_gate
 xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
 c_flag flag 0 10f
 
-* Presets stand in for the search's two writes, which would double the cycles of each run.
-.include column_preset.inc
+* storage as the search's writes leave it. Row 15 holds stored (bit 15 of 0xAAAA in the search)
+* and row 0 its inverse, and every replica cell holds 0. Presets stand in for the two writes,
+* which would double the cycles of each run.
+.ic v(c15q0)={vdd*(1-stored)} v(c15qb0)={vdd*stored}
+.ic v(c15q1)={vdd} v(c15qb1)=0
+.ic v(c15q2)=0 v(c15qb2)={vdd}
+.ic v(c15q3)={vdd} v(c15qb3)=0
+.ic v(c15q4)=0 v(c15qb4)={vdd}
+.ic v(c15q5)={vdd} v(c15qb5)=0
+.ic v(c15q6)=0 v(c15qb6)={vdd}
+.ic v(c15q7)={vdd} v(c15qb7)=0
+.ic v(c15q8)=0 v(c15qb8)={vdd}
+.ic v(c15q9)={vdd} v(c15qb9)=0
+.ic v(c15q10)=0 v(c15qb10)={vdd}
+.ic v(c15q11)={vdd} v(c15qb11)=0
+.ic v(c15q12)=0 v(c15qb12)={vdd}
+.ic v(c15q13)={vdd} v(c15qb13)=0
+.ic v(c15q14)=0 v(c15qb14)={vdd}
+.ic v(c15q15)={vdd*stored} v(c15qb15)={vdd*(1-stored)}
+.ic v(rq0)=0 v(rqb0)={vdd} v(rq1)=0 v(rqb1)={vdd} v(rq2)=0 v(rqb2)={vdd}
+.ic v(rq3)=0 v(rqb3)={vdd} v(rq4)=0 v(rqb4)={vdd} v(rq5)=0 v(rqb5)={vdd}
+.ic v(rq6)=0 v(rqb6)={vdd} v(rq7)=0 v(rqb7)={vdd} v(rq8)=0 v(rqb8)={vdd}
+.ic v(rq9)=0 v(rqb9)={vdd} v(rq10)=0 v(rqb10)={vdd} v(rq11)=0 v(rqb11)={vdd}
+.ic v(rq12)=0 v(rqb12)={vdd} v(rq13)=0 v(rqb13)={vdd} v(rq14)=0 v(rqb14)={vdd}
+.ic v(rq15)=0 v(rqb15)={vdd}
+* the other columns hold the search's words, 0x5555 in row 0 and 0xAAAA in row 15
+.ic v(q0_0)={vdd} v(qb0_0)={0} v(q0_15)={0} v(qb0_15)={vdd}
+.ic v(q1_0)={0} v(qb1_0)={vdd} v(q1_15)={vdd} v(qb1_15)={0}
+.ic v(q2_0)={vdd} v(qb2_0)={0} v(q2_15)={0} v(qb2_15)={vdd}
+.ic v(q3_0)={0} v(qb3_0)={vdd} v(q3_15)={vdd} v(qb3_15)={0}
+.ic v(q4_0)={vdd} v(qb4_0)={0} v(q4_15)={0} v(qb4_15)={vdd}
+.ic v(q5_0)={0} v(qb5_0)={vdd} v(q5_15)={vdd} v(qb5_15)={0}
+.ic v(q6_0)={vdd} v(qb6_0)={0} v(q6_15)={0} v(qb6_15)={vdd}
+.ic v(q7_0)={0} v(qb7_0)={vdd} v(q7_15)={vdd} v(qb7_15)={0}
+.ic v(q8_0)={vdd} v(qb8_0)={0} v(q8_15)={0} v(qb8_15)={vdd}
+.ic v(q9_0)={0} v(qb9_0)={vdd} v(q9_15)={vdd} v(qb9_15)={0}
+.ic v(q10_0)={vdd} v(qb10_0)={0} v(q10_15)={0} v(qb10_15)={vdd}
+.ic v(q11_0)={0} v(qb11_0)={vdd} v(q11_15)={vdd} v(qb11_15)={0}
+.ic v(q12_0)={vdd} v(qb12_0)={0} v(q12_15)={0} v(qb12_15)={vdd}
+.ic v(q13_0)={0} v(qb13_0)={vdd} v(q13_15)={vdd} v(qb13_15)={0}
+.ic v(q14_0)={vdd} v(qb14_0)={0} v(q14_15)={0} v(qb14_15)={vdd}
 * dout starts opposite to the first read, so each read must move it
 .ic v(dout15)={vdd*stored}
 
 .save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
 
-.tran 20p {t_start+3.5*period_ns*1n+1n}
+.tran 20p {t_start+1.5*period_ns*1n+1n}
 
 .control
-* The first two reads try a code and the last two read at the next code down, which the search
-* keeps when the first pair passes. Rows 0 and 15 hold opposite bits, so the last pair reads
-* both polarities. A failing pair steps the search down and runs again.
-* stored as the .param gives it
-let stored = 1
 let code_now = 7
+let stored_now = 1
 let searching = 1
 let calibrated = 0
 let failed = 0
+let finals = 0
 let split_worst = 1e9
 let sae_worst = -1
 
-while searching
-  let final_now = code_now - 1
-  if final_now lt 0
-    let final_now = 0
-  end
-  * the loaded netlist already holds code 7 and final 6, so only a retry parses it again
-  if code_now lt 7
-    alterparam code=$&code_now
-    alterparam final=$&final_now
-    reset
-  end
+* search down from eight cells, then read row 15 in both polarities at the calibrated code
+while finals lt 2
+  alterparam code=$&code_now
+  alterparam stored=$&stored_now
+  reset
   run
 
   let half = 0.5*v(vdd)[0]
@@ -191,66 +324,54 @@ while searching
   meas tran fall1 when v(clk)=$&half fall=1
   meas tran rise2 when v(clk)=$&half rise=2
   meas tran fall2 when v(clk)=$&half fall=2
-  meas tran rise3 when v(clk)=$&half rise=3
-  meas tran fall3 when v(clk)=$&half fall=3
-  meas tran rise4 when v(clk)=$&half rise=4
-  meas tran fall4 when v(clk)=$&half fall=4
   meas tran sae_start1 find v(sae) at=$&rise1
   meas tran sae_peak1 max v(sae) from=$&rise1 to=$&fall1
   meas tran sae_start2 find v(sae) at=$&rise2
   meas tran sae_peak2 max v(sae) from=$&rise2 to=$&fall2
-  meas tran sae_start3 find v(sae) at=$&rise3
-  meas tran sae_peak3 max v(sae) from=$&rise3 to=$&fall3
-  meas tran sae_start4 find v(sae) at=$&rise4
-  meas tran sae_peak4 max v(sae) from=$&rise4 to=$&stop
+  meas tran sae_after2 max v(sae) from=$&rise2 to=$&stop
   let sample1 = fall1 + 0.3e-9
   let sample2 = fall2 + 0.3e-9
-  let sample3 = fall3 + 0.3e-9
-  let sample4 = fall4 + 0.3e-9
   meas tran dout1 find v(dout15) at=$&sample1
   meas tran dout2 find v(dout15) at=$&sample2
-  meas tran dout3 find v(dout15) at=$&sample3
-  meas tran dout4 find v(dout15) at=$&sample4
 
   let fired1 = (sae_start1 lt half) and (sae_peak1 gt half)
   let fired2 = (sae_start2 lt half) and (sae_peak2 gt half)
-  let fired3 = (sae_start3 lt half) and (sae_peak3 gt half)
-  let fired4 = (sae_start4 lt half) and (sae_peak4 gt half)
-  let right12 = ((dout1 gt half) ne stored) and ((dout2 gt half) eq stored)
-  let right34 = ((dout3 gt half) ne stored) and ((dout4 gt half) eq stored)
+  let right = ((dout1 gt half) ne stored_now) and ((dout2 gt half) eq stored_now)
 
-  if fired1 and fired2 and right12
-    let searching = 0
-    let calibrated = final_now
-    if fired3 and fired4
-      meas tran sense3 when v(sae)=$&half rise=1 td=$&rise3
-      meas tran sense4 when v(sae)=$&half rise=1 td=$&rise4
-      meas tran bl_sense3 find v(bl15) at=$&sense3
-      meas tran blb_sense3 find v(blb15) at=$&sense3
-      meas tran bl_sense4 find v(bl15) at=$&sense4
-      meas tran blb_sense4 find v(blb15) at=$&sense4
-      let split_worst = 1e3*abs(bl_sense3 - blb_sense3)
-      let split4 = 1e3*abs(bl_sense4 - blb_sense4)
-      if split4 lt split_worst
-        let split_worst = split4
+  if searching
+    if fired1 and fired2 and right
+      let searching = 0
+      if code_now gt 0
+        let code_now = code_now - 1
       end
-      let sae_worst = 1e9*(sense3 - rise3)
-      let sae4 = 1e9*(sense4 - rise4)
-      if sae4 gt sae_worst
-        let sae_worst = sae4
+      let calibrated = code_now
+    else
+      if code_now gt 0
+        let code_now = code_now - 1
+      else
+        let searching = 0
+        let failed = 1
       end
-    end
-    let ended = fired3 and fired4 and right34
-    if not ended
-      let failed = 1
     end
   else
-    if code_now gt 0
-      let code_now = code_now - 1
-    else
-      let searching = 0
+    if (sae_start2 lt half) and (sae_after2 gt half)
+      meas tran sense when v(sae)=$&half rise=1 td=$&rise2
+      meas tran bl_sense find v(bl15) at=$&sense
+      meas tran blb_sense find v(blb15) at=$&sense
+      let split_now = 1e3*abs(bl_sense - blb_sense)
+      let sae_now = 1e9*(sense - rise2)
+      if split_now lt split_worst
+        let split_worst = split_now
+      end
+      if sae_now gt sae_worst
+        let sae_worst = sae_now
+      end
+    end
+    if not fired2
       let failed = 1
     end
+    let finals = finals + 1
+    let stored_now = 0
   end
 end
 

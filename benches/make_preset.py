@@ -1,4 +1,4 @@
-"""Types benches/preset.inc, leak_preset.inc and column_preset.inc, the power-up states of the array, and wlen_save.inc."""
+"""Types benches/preset.inc and leak_preset.inc, the power-up states of the array, and wlen_save.inc."""
 
 import sys
 
@@ -34,25 +34,6 @@ def alone_preset():
     return lines
 
 
-def column_preset():
-    lines = [
-        "* typed by benches/make_preset.py; edit the script, not this file",
-        "* storage as the search's writes leave it: column 15 holds stored in row 15 and its",
-        "* inverse in row 0, the other columns hold 0x5555 in row 0 and 0xAAAA in row 15, and",
-        "* every replica cell holds 0. The rows between hold alternate bits.",
-    ]
-    for column in range(COLUMNS):
-        for row in range(ROWS):
-            if column == COLUMNS - 1 and row in (0, ROWS - 1):
-                level = "stored" if row else "(1-stored)"
-            else:
-                level = "0" if (column + row) % 2 else "1"
-            lines.append(f".ic v(xarray.c{column}q{row})={{vdd*{level}}} v(xarray.c{column}qb{row})={{vdd*(1-{level})}}")
-    for row in range(ROWS):
-        lines.append(f".ic v(xarray.rq{row})=0 v(xarray.rqb{row})={{vdd}}")
-    return lines
-
-
 def main(path):
     lines = [
         "* typed by benches/make_preset.py; edit the script, not this file",
@@ -76,8 +57,6 @@ def main(path):
         output.write("\n".join(lines) + "\n")
     with open(path.replace("preset.inc", "leak_preset.inc"), "w") as output:
         output.write("\n".join(alone_preset()) + "\n")
-    with open(path.replace("preset.inc", "column_preset.inc"), "w") as output:
-        output.write("\n".join(column_preset()) + "\n")
     with open(path.replace("preset.inc", "wlen_save.inc"), "w") as output:
         output.write("\n".join(storage_saves()) + "\n")
 

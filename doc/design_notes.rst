@@ -151,3 +151,19 @@ loaded as a bitline and c_rbl compared with c_bl on the extraction. The
 160 mV target of the plan is withdrawn. A split set by the replica would
 need an SAE path after RBL much faster than the bitline's development, which
 a three-stage buffer driving about 100 fF cannot give at 16 rows.
+
+Column bench on the whole array
+-------------------------------
+
+The column bench was rebuilt on the whole alsrep_array, so that an
+extracted array could stand in for the lumped loads of the other columns.
+One run of it at tt (commit 6be236f, run by hand with ``rusage all``) took
+222 s of CPU, of which 154 s went to subcircuit and parameter expansion of
+the kit's device models and 68 s to the analysis. Fifty mismatch samples
+at ss_cold would then cost about 185 CPU minutes, against 49 for the lumped
+bench, because every sample parses the netlist again. A trial that read the
+tried code and the kept code in one run of four cycles halved the cost, but
+it read its second polarity from row 0 in place of row 15, with no recorded
+comparison. Both were withdrawn. The column bench keeps the lumped loads of
+commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before. The
+array keeps its wire estimates until its layout key brings the extraction.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it.
-Findings R1 to R13 came from that review and S1 to S5 from a second reading of
-the plan and the specification. Each row gives the failing case, its severity,
+Findings R1 to R13 came from that review, S1 to S5 from a second reading of
+the plan and the specification, and R14 to R18 from the review of the first
+transistor macro and its waveforms. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Status
 names the run that last showed it, or says plainly that it has not run yet.
 
@@ -181,3 +182,53 @@ names the run that last showed it, or says plainly that it has not run yet.
        0.15 ns after the rising edge.
      - wl_en_blocks
      - met at all five corners
+   * - R14
+     - Read energy is 7.13 pJ at tt on the schematic against 7 pJ, and the
+       extraction will add wire capacitance. The bitlines and sense nodes
+       swing fully and seven replica wordlines each carry a row's load.
+     - high
+     - Not fixed yet. The plan is a breakdown by block group, then a read
+       wordline reset once SAE has fired and lighter replica wordline
+       drivers and loads, to 6 pJ on the schematic.
+     - read_energy, and a recorded breakdown by block group (not made yet)
+     - unmet, 7.13 pJ in the CI run of commit f2d4a80 (pending)
+   * - R15
+     - SAE follows RBL by the replica buffer's delay, so every code passes
+       and the search always ends at code 6. RBL lacks the sense amplifier
+       gate, write driver drain and part of the wire of a bitline.
+     - medium
+     - The analysis is in the design notes (SAE comes 242 ps after RBL
+       trips while the bitline falls about 4 to 7 mV/ps). RBL is not yet
+       loaded as a bitline, and c_rbl is not yet compared on an extraction.
+     - ``make code_sweep`` at ss_cold and ff_hot (recorded runs)
+     - split 1.44 to 1.93 V at every code on the schematic; the extracted
+       sweep has not run
+   * - R16
+     - A blocked write never drives the bitlines, so a shorted wl_en series
+       device only reads its row and wl_en_blocks stays at 0.
+     - high
+     - The wlen bench counts row and replica wordlines that rise above 10%
+       of the supply in an access whose wl_en is low.
+     - wl_en_no_wordline, planted fault ``wlen_short``
+     - risen_wordlines 0 at all five corners, and 1 with the fault at tt,
+       from ``signoff sim`` runs of commit 5794aac; first whole run in the
+       CI run of this commit
+   * - R17
+     - The macro leaks 34.4 nA a bit at ff_hot, 470 times the array's share,
+       and no breakdown rules out a static path.
+     - low
+     - Not done yet: the leak bench still prints only the total and the
+       array's share.
+     - leakage (stretch)
+     - not run by group
+   * - R18
+     - The sign-off took 253 CPU minutes, over 120 minutes of CI on a
+       2-core machine.
+     - high
+     - Measured first (``rusage`` of the macro at ss_cold and tt, recorded
+       runs). No solver setting tried kept every macro figure within 1%, so
+       none is kept. A column bench on the whole array costs 3.7 CPU
+       minutes a sample at tt, most of it in subcircuit expansion, so the
+       column bench keeps its lumped loads until it can be made cheaper.
+     - CI time and CPU minutes by bench in the README
+     - unmet, estimated 260 CPU minutes (pending)

@@ -19,6 +19,8 @@ xr13 bl blb wl13 q13 qb13 vdd vss alsrep_bitcell
 xr14 bl blb wl14 q14 qb14 vdd vss alsrep_bitcell
 xr15 bl blb wl15 q15 qb15 vdd vss alsrep_bitcell
 xpch bl blb pch_b vdd alsrep_precharge
+c_bl bl vss 10f
+c_blb blb vss 10f
 .ends alsrep_column
 
 * replica column: eight cells switched by rwl0 to rwl7 and eight with the word
@@ -42,12 +44,12 @@ xr13 rbl vdd vss q13 qb13 vdd vss alsrep_bitcell
 xr14 rbl vdd vss q14 qb14 vdd vss alsrep_bitcell
 xr15 rbl vdd vss q15 qb15 vdd vss alsrep_bitcell
 xpch rbl vdd pch_b vdd alsrep_precharge
+c_rbl rbl vss 10f
 .ends alsrep_replica_column
 
 * sixteen column tiles and the replica column on the far side from the decoder.
 * Storage nodes are named here (c3q5 is column 3, row 5; rq5 a replica cell), so a
-* probe reaches the same net on the schematic and on the flat extraction. Wire
-* capacitance comes from the extraction, so the schematic carries none.
+* probe reaches the same net on the schematic and on the flat extraction.
 .subckt alsrep_array bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 rbl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd vss
 xcol0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c0q0 c0q1 c0q2 c0q3 c0q4 c0q5 c0q6 c0q7 c0q8 c0q9 c0q10 c0q11 c0q12 c0q13 c0q14 c0q15 c0qb0 c0qb1 c0qb2 c0qb3 c0qb4 c0qb5 c0qb6 c0qb7 c0qb8 c0qb9 c0qb10 c0qb11 c0qb12 c0qb13 c0qb14 c0qb15 pch_b vdd vss alsrep_column
 xcol1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c1q0 c1q1 c1q2 c1q3 c1q4 c1q5 c1q6 c1q7 c1q8 c1q9 c1q10 c1q11 c1q12 c1q13 c1q14 c1q15 c1qb0 c1qb1 c1qb2 c1qb3 c1qb4 c1qb5 c1qb6 c1qb7 c1qb8 c1qb9 c1qb10 c1qb11 c1qb12 c1qb13 c1qb14 c1qb15 pch_b vdd vss alsrep_column
@@ -66,21 +68,46 @@ xcol13 bl13 blb13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xcol14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c14q0 c14q1 c14q2 c14q3 c14q4 c14q5 c14q6 c14q7 c14q8 c14q9 c14q10 c14q11 c14q12 c14q13 c14q14 c14q15 c14qb0 c14qb1 c14qb2 c14qb3 c14qb4 c14qb5 c14qb6 c14qb7 c14qb8 c14qb9 c14qb10 c14qb11 c14qb12 c14qb13 c14qb14 c14qb15 pch_b vdd vss alsrep_column
 xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c15q0 c15q1 c15q2 c15q3 c15q4 c15q5 c15q6 c15q7 c15q8 c15q9 c15q10 c15q11 c15q12 c15q13 c15q14 c15q15 c15qb0 c15qb1 c15qb2 c15qb3 c15qb4 c15qb5 c15qb6 c15qb7 c15qb8 c15qb9 c15qb10 c15qb11 c15qb12 c15qb13 c15qb14 c15qb15 pch_b vdd vss alsrep_column
 xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rqb10 rqb11 rqb12 rqb13 rqb14 rqb15 pch_b vdd vss alsrep_replica_column
+* row word line wires
+c_wl0 wl0 vss 9f
+c_wl1 wl1 vss 9f
+c_wl2 wl2 vss 9f
+c_wl3 wl3 vss 9f
+c_wl4 wl4 vss 9f
+c_wl5 wl5 vss 9f
+c_wl6 wl6 vss 9f
+c_wl7 wl7 vss 9f
+c_wl8 wl8 vss 9f
+c_wl9 wl9 vss 9f
+c_wl10 wl10 vss 9f
+c_wl11 wl11 vss 9f
+c_wl12 wl12 vss 9f
+c_wl13 wl13 vss 9f
+c_wl14 wl14 vss 9f
+c_wl15 wl15 vss 9f
 * replica word lines, each loaded as a row
+c_rwl0 rwl0 vss 9f
 xload_on0 vss rwl0 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off0 vdd rwl0 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl1 rwl1 vss 9f
 xload_on1 vss rwl1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off1 vdd rwl1 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl2 rwl2 vss 9f
 xload_on2 vss rwl2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off2 vdd rwl2 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl3 rwl3 vss 9f
 xload_on3 vss rwl3 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off3 vdd rwl3 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl4 rwl4 vss 9f
 xload_on4 vss rwl4 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off4 vdd rwl4 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl5 rwl5 vss 9f
 xload_on5 vss rwl5 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off5 vdd rwl5 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl6 rwl6 vss 9f
 xload_on6 vss rwl6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off6 vdd rwl6 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+c_rwl7 rwl7 vss 9f
 xload_on7 vss rwl7 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off7 vdd rwl7 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 .ends alsrep_array

@@ -7,6 +7,10 @@ COLUMNS = 16
 SWITCHED = 8
 HERE = Path(__file__).resolve().parent
 
+# wire estimates, metal 1 at about 0.15 fF/um, until the drawn array's extraction replaces them
+BITLINE_WIRE_FF = 10      # 16 cells of 4 um
+WORDLINE_WIRE_FF = 9      # 17 columns of 3.5 um
+
 # access width of the cell, for the replica word line loads
 ACCESS_W = 0.42
 
@@ -30,6 +34,8 @@ def column():
     lines += [f"xr{row} bl blb wl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(ROWS)]
     lines += [
         "xpch bl blb pch_b vdd alsrep_precharge",
+        f"c_bl bl vss {BITLINE_WIRE_FF}f",
+        f"c_blb blb vss {BITLINE_WIRE_FF}f",
         ".ends alsrep_column",
     ]
     return lines
@@ -46,6 +52,7 @@ def replica_column():
     lines += [f"xr{row} rbl vdd vss q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED, ROWS)]
     lines += [
         "xpch rbl vdd pch_b vdd alsrep_precharge",
+        f"c_rbl rbl vss {BITLINE_WIRE_FF}f",
         ".ends alsrep_replica_column",
     ]
     return lines
@@ -56,8 +63,7 @@ def array():
     lines = [
         "* sixteen column tiles and the replica column on the far side from the decoder.",
         "* Storage nodes are named here (c3q5 is column 3, row 5; rq5 a replica cell), so a",
-        "* probe reaches the same net on the schematic and on the flat extraction. Wire",
-        "* capacitance comes from the extraction, so the schematic carries none.",
+        "* probe reaches the same net on the schematic and on the flat extraction.",
         f".subckt alsrep_array {ports}",
     ]
     for index in range(COLUMNS):
@@ -65,12 +71,16 @@ def array():
         lines.append(f"xcol{index} bl{index} blb{index} {words('wl', ROWS)} {storage} pch_b vdd vss alsrep_column")
     lines.append(f"xrep rbl {words('rwl', SWITCHED)} {words('rq', ROWS)} {words('rqb', ROWS)} pch_b vdd vss alsrep_replica_column")
 
+    lines.append("* row word line wires")
+    lines += [f"c_wl{row} wl{row} vss {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+
     # A replica word line reaches one replica cell. The other 15 cells of a row
     # are stood in for by two wide access devices, one with its channel on (the
     # side storing 0) and one held off (the side storing 1), as in a real row.
     lines.append("* replica word lines, each loaded as a row")
     dummy = round(ACCESS_W * (COLUMNS - 1), 4)
     for line in range(SWITCHED):
+        lines.append(f"c_rwl{line} rwl{line} vss {WORDLINE_WIRE_FF}f")
         lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
         lines.append(nfet(f"xload_off{line}", "vdd", f"rwl{line}", "vdd", dummy))
     lines.append(".ends alsrep_array")
