@@ -210,9 +210,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - The wlen bench counts row and replica wordlines that rise above 10%
        of the supply in an access whose wl_en is low.
      - wl_en_no_wordline, planted fault ``wlen_short``
-     - risen_wordlines 0 at all five corners, and 1 with the fault at tt,
-       from ``signoff sim`` runs of commit 5794aac; first whole run in the
-       CI run of this commit
+     - risen_wordlines 0 at all five corners, and the fault caught, in the
+       CI run of commit 5eb4d3f
    * - R17
      - The macro leaks 34.4 nA a bit at ff_hot, 470 times the array's share,
        and no breakdown rules out a static path.
@@ -231,4 +230,4 @@ names the run that last showed it, or says plainly that it has not run yet.
        minutes a sample at tt, most of it in subcircuit expansion, so the
        column bench keeps its lumped loads until it can be made cheaper.
      - CI time and CPU minutes by bench in the README
-     - unmet, estimated 260 CPU minutes (pending)
+     - unmet, 205 CPU minutes in the CI run of commit 5eb4d3f (pending)

@@ -46,29 +46,29 @@ The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subci
 
 ## Results
 
-No block is drawn yet, so every row is judged on the schematic.
+No block is drawn yet, so every figure below comes from the schematic, with wire estimates in the array, and none from an extraction.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_tt, errors | 0 | 0 | tt, both patterns | met |
-| function, errors | 0 | 0 | every corner, both patterns | met |
-| access | at most 4.5 ns | 2.110 ns | ss_cold | met |
-| split | at least 100 mV | 1230 mV | fs_cold | met |
-| split_mismatch, 50 samples | at least 100 mV | 1095 mV | ss_cold, sample 43 | met |
-| offset_sigma, 50 samples | at most 15 mV | 9.80 mV | tt | met |
-| read_snm | at least 140 mV | 285.9 mV | sf_hot | met |
-| wl_en_blocks, cells flipped | 0 | 0 | every corner | met |
-| wl_en_enabled_write, bits written | at least 16 | 16 | every corner | met |
-| wl_en_no_wordline, wordlines raised | 0 | 0 | every corner (`signoff sim`, not yet in CI) | met |
-| flag_on_miss, unflagged misses | 0 | 0 | every corner | met |
-| flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | met |
-| flag_calibrated, false flags | 0 | 0 | every corner | met |
-| read_energy | at most 7 pJ | 7.128 pJ | tt, pattern 1 | not met, pending |
-| model_agreement, logic rows | | | | not built, pending |
-| speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | met |
-| leakage (stretch) | at most 2 nA per bit | 34.4 nA per bit (array 0.073) | ff_hot | not met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, errors | 0 | 0 | tt, both patterns | schematic | met |
+| function, errors | 0 | 0 | every corner, both patterns | schematic | met |
+| access | at most 4.5 ns | 2.110 ns | ss_cold | schematic | met |
+| split | at least 100 mV | 1230 mV | fs_cold | schematic | met |
+| split_mismatch, 50 samples | at least 100 mV | 1095 mV | ss_cold, sample 43 | schematic | met |
+| offset_sigma, 50 samples | at most 15 mV | 9.80 mV | tt | schematic | met |
+| read_snm | at least 140 mV | 285.9 mV | sf_hot | schematic | met |
+| wl_en_blocks, cells flipped | 0 | 0 | every corner | schematic | met |
+| wl_en_enabled_write, bits written | at least 16 | 16 | every corner | schematic | met |
+| wl_en_no_wordline, wordlines raised | 0 | 0 | every corner | schematic | met |
+| flag_on_miss, unflagged misses | 0 | 0 | every corner | schematic | met |
+| flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | schematic | met |
+| flag_calibrated, false flags | 0 | 0 | every corner | schematic | met |
+| read_energy | at most 7 pJ | 7.128 pJ | tt, pattern 1 | schematic | not met, pending |
+| model_agreement, logic rows | | | | | not built, pending |
+| speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | schematic | met |
+| leakage (stretch) | at most 2 nA per bit | 34.4 nA per bit (array 0.073) | ff_hot | schematic | not met |
 
-The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit f2d4a80 in a clean clone (2026-12-24). Later commits change only documents and the wording of the pending list, except that the leak bench now presets the cells of its stand-alone array, and its figures come from `signoff sim signoff/alsrep.toml leak --corner ff_hot` of that commit. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 13 to 21 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
+The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit 5eb4d3f in a clean clone (2026-12-24), whose figures equal those of commit f2d4a80. The planted fault `wlen_short` was caught by wl_en_no_wordline in the same run. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 12.9 to 21.1 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -81,7 +81,21 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI takes 39 minutes on 8 cores (2,340 s for the whole of `.ci/run` of commit f2d4a80, with seven simulations at a time because each core run holds about 2.7 GB). The simulations add up to 253 CPU minutes: the macro bench 157, the column bench 49, the flag bench 35, the wlen bench 8 and the rest 4. On 2 cores this is estimated at about 2 hours 10 minutes. xtrtol 2 in the macro bench saves about a fifth of its iterations but moves the split at ss_cold by 1.35%, so it was not kept (`doc/recorded_runs.rst`). The planted fault `wlen_short` adds five wlen runs, so the whole sign-off is estimated at 260 CPU minutes, by bench in `doc/recorded_runs.rst`, and it has not been rerun. That is over the 180 CPU minutes allowed, so the CPU budget is on the pending list.
+CI took 32 minutes on 8 cores for the whole of `.ci/run` of commit 5eb4d3f in a clean clone. The simulations add up to 205 CPU minutes, summed from the time that each ngspice run reports in its log:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| macro | 12 | 113.6 |
+| column | 50 | 36.5 |
+| flag | 5 | 35.5 |
+| wlen | 5 | 7.6 |
+| fault wlen_short | 5 | 7.8 |
+| offset | 50 | 3.0 |
+| snm | 5 | under 0.1 |
+| leak | 1 | 0.6 |
+| total | | 204.6 |
+
+The same benches took 253 CPU minutes in the CI run of commit f2d4a80. No solver or step setting changed between the two commits, so the difference is run-to-run timing, not a saving. 205 CPU minutes is over the 180 allowed, and the drawn array is not counted yet, so the CPU budget stays on the pending list. xtrtol 2 in the macro bench saves about a fifth of its iterations but moves the split at ss_cold by 1.35%, so it was not kept (`doc/recorded_runs.rst`).
 
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro` and `make code_sweep`, which reads at each replica code at ss_cold and ff_hot.
 
