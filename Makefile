@@ -56,13 +56,13 @@ column_against_macro: cosim
 pilot: cosim
 	-$(SIGNOFF) sim $(CONFIG) macro --corner ss_cold --at cycles=2 --out build/pilot | tee build/pilot.log
 
-# one read deck at each replica code, slow and fast, through signoff/code_sweep.toml
+# one read deck at each replica code, slow and fast, through benches/code_sweep.toml
 SWEEP_CODES := 0,1,2,3,4,5,6,7
 
 code_sweep:
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/code_sweep.toml read --corner ss_cold --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ss_cold | tee build/code_sweep_ss_cold.log
-	$(SIGNOFF) sim signoff/code_sweep.toml read --corner ff_hot --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ff_hot | tee build/code_sweep_ff_hot.log
+	$(SIGNOFF) sim benches/code_sweep.toml read --corner ss_cold --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ss_cold | tee build/code_sweep_ss_cold.log
+	$(SIGNOFF) sim benches/code_sweep.toml read --corner ff_hot --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ff_hot | tee build/code_sweep_ff_hot.log
 	$(PYTHON) -m alsrep.sweep build/code_sweep_ss_cold build/code_sweep_ff_hot
 
 clean:

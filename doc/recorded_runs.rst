@@ -368,7 +368,7 @@ Replica code sweep
 
 ``make code_sweep`` runs ``benches/read.sp`` (three reads of rows 0, 15 and 0
 with the code tied) at every code, at ss_cold and ff_hot, through
-``signoff/code_sweep.toml``, and prints the table below with
+``benches/code_sweep.toml``, and prints the table below with
 ``python3 -m alsrep.sweep``. The figures are the worse of the second and third
 reads, in which every dout bit changes: SAE after the addressed wordline (both
 at half the supply), the smallest bitline split at SAE, and access from the
