@@ -165,5 +165,7 @@ bench, because every sample parses the netlist again. A trial that read the
 tried code and the kept code in one run of four cycles halved the cost, but
 it read its second polarity from row 0 in place of row 15, with no recorded
 comparison. Both were withdrawn. The column bench keeps the lumped loads of
-commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before. The
+commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before
+(``signoff sim signoff/alsrep.toml column --corner tt --samples 0`` of the
+tree committed as 5eb4d3f). The
 array keeps its wire estimates until its layout key brings the extraction.

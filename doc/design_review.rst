@@ -226,8 +226,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - high
      - Measured first (``rusage`` of the macro at ss_cold and tt, recorded
        runs). No solver setting tried kept every macro figure within 1%, so
-       none is kept. A column bench on the whole array costs 3.7 CPU
-       minutes a sample at tt, most of it in subcircuit expansion, so the
+       none is kept. One run of a column bench on the whole array took 3.7
+       CPU minutes at tt (design notes), most of it in subcircuit expansion, so the
        column bench keeps its lumped loads until it can be made cheaper.
      - CI time and CPU minutes by bench in the README
      - unmet, 205 CPU minutes in the CI run of commit 5eb4d3f (pending)

@@ -200,29 +200,21 @@ def blocked_with(run, row, stray):
     run.cycles[index]["stray"] = stray
 
 
-def test_stray_row_wordline_in_a_blocked_write(measure):
+@pytest.mark.parametrize(
+    "strays, risen",
+    [
+        ({9: {"v(xcore.wl9)": 0.4}}, 1),
+        ({14: {"v(xcore.rwl3)": 1.0}}, 1),
+        ({6: {"v(xcore.wl6)": 1.0, "v(xcore.rwl0)": 1.0}, 9: {"v(xcore.wl6)": 1.0}}, 2),
+        ({1: {"v(xcore.wl1)": 0.08}}, 0),
+    ],
+    ids=["row", "replica", "risen_twice_counts_once", "under_a_tenth"],
+)
+def test_stray_wordlines_in_blocked_writes(measure, strays, risen):
     run = WlenRun.standard()
-    blocked_with(run, 9, {"v(xcore.wl9)": 0.4})
-    assert measure(run) == (0, 16, 1)
-
-
-def test_stray_replica_wordline_in_a_blocked_write(measure):
-    run = WlenRun.standard()
-    blocked_with(run, 14, {"v(xcore.rwl3)": 1.0})
-    assert measure(run) == (0, 16, 1)
-
-
-def test_line_risen_twice_counts_once(measure):
-    run = WlenRun.standard()
-    blocked_with(run, 6, {"v(xcore.wl6)": 1.0, "v(xcore.rwl0)": 1.0})
-    blocked_with(run, 9, {"v(xcore.wl6)": 1.0})
-    assert measure(run) == (0, 16, 2)
-
-
-def test_bump_under_a_tenth_of_the_supply_not_counted(measure):
-    run = WlenRun.standard()
-    blocked_with(run, 1, {"v(xcore.wl1)": 0.08})
-    assert measure(run) == (0, 16, 0)
+    for row, stray in strays.items():
+        blocked_with(run, row, stray)
+    assert measure(run) == (0, 16, risen)
 
 
 def test_dead_wordline_probe_fails(signoff_dir):
