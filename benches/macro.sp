@@ -134,6 +134,6 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 run
 set filetype=binary
 write macro.raw
-rusage totalcputime
+rusage all
 .endc
 .end
