@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout macro plot check test signoff replica_start column_against_macro pilot code_sweep clean
+.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep clean
 
 all: macro
 
@@ -24,6 +24,11 @@ generated:
 # the drawn array, into build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/alsrep_array.tcl
+
+# doc/array_layout.png, with the klayout module of the flow's python
+PYTHON_EXE ?= python3
+layout_plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/alsrep_array.gds doc/array_layout.png
 
 macro: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
@@ -40,9 +45,11 @@ test:
 signoff: cosim layout
 	@mkdir -p build
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log
+	$(SIGNOFF) run -j $(JOBS) signoff/alsrep_array.toml 2>&1 | tee build/signoff_array.log
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "SIGNOFF (PASS|OPEN)"
+	@tail -n 1 build/signoff_array.log | grep -Eq "SIGNOFF (PASS|OPEN)"
 
 # recorded runs outside CI, results kept in doc/recorded_runs.rst
 

@@ -179,55 +179,60 @@ xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 + c15q0 c15q1 c15q2 c15q3 c15q4 c15q5 c15q6 c15q7 c15q8 c15q9 c15q10 c15q11 c15q12 c15q13 c15q14 c15q15 c15qb0 c15qb1 c15qb2 c15qb3 c15qb4 c15qb5 c15qb6 c15qb7 c15qb8 c15qb9 c15qb10 c15qb11 c15qb12 c15qb13 c15qb14 c15qb15
 + pch_b vdd 0 alsrep_column
 xwrite15 din_l15 wen bl15 blb15 vdd 0 alsrep_write_driver
+* bitline wires of the extraction, coupling to the neighbours folded to ground
+c_bl15 bl15 0 6.7f
+c_blb15 blb15 0 6.6f
 xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
 xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
 xload_dout15 dout15 0 0 vio vio dout15_next sky130_fd_sc_hd__inv_1
 c_dout15 dout15 0 10f
 
-* row word line wires
-c_wl0 wl0 0 9f
-c_wl1 wl1 0 9f
-c_wl2 wl2 0 9f
-c_wl3 wl3 0 9f
-c_wl4 wl4 0 9f
-c_wl5 wl5 0 9f
-c_wl6 wl6 0 9f
-c_wl7 wl7 0 9f
-c_wl8 wl8 0 9f
-c_wl9 wl9 0 9f
-c_wl10 wl10 0 9f
-c_wl11 wl11 0 9f
-c_wl12 wl12 0 9f
-c_wl13 wl13 0 9f
-c_wl14 wl14 0 9f
-c_wl15 wl15 0 9f
+* row word line wires, as the drawn array's extraction gives them (27 fF, poly and metal 1)
+c_wl0 wl0 0 27f
+c_wl1 wl1 0 27f
+c_wl2 wl2 0 27f
+c_wl3 wl3 0 27f
+c_wl4 wl4 0 27f
+c_wl5 wl5 0 27f
+c_wl6 wl6 0 27f
+c_wl7 wl7 0 27f
+c_wl8 wl8 0 27f
+c_wl9 wl9 0 27f
+c_wl10 wl10 0 27f
+c_wl11 wl11 0 27f
+c_wl12 wl12 0 27f
+c_wl13 wl13 0 27f
+c_wl14 wl14 0 27f
+c_wl15 wl15 0 27f
 
-* replica column and its word line loads
+* replica column and its word line loads; the replica word lines carry 7.7 fF of wire
+* in the extraction, the replica bitline 6.2 fF
+c_rbl rbl 0 6.2f
 xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
-+ rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rqb10 rqb11 rqb12 rqb13 rqb14 rqb15
++ rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7
 + pch_b vdd 0 alsrep_replica_column
-c_rwl0 rwl0 0 9f
+c_rwl0 rwl0 0 7.7f
 xload_on0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off0 vdd rwl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl1 rwl1 0 9f
+c_rwl1 rwl1 0 7.7f
 xload_on1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off1 vdd rwl1 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl2 rwl2 0 9f
+c_rwl2 rwl2 0 7.7f
 xload_on2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off2 vdd rwl2 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl3 rwl3 0 9f
+c_rwl3 rwl3 0 7.7f
 xload_on3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off3 vdd rwl3 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl4 rwl4 0 9f
+c_rwl4 rwl4 0 7.7f
 xload_on4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off4 vdd rwl4 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl5 rwl5 0 9f
+c_rwl5 rwl5 0 7.7f
 xload_on5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off5 vdd rwl5 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl6 rwl6 0 9f
+c_rwl6 rwl6 0 7.7f
 xload_on6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off6 vdd rwl6 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl7 rwl7 0 9f
+c_rwl7 rwl7 0 7.7f
 xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
@@ -274,10 +279,7 @@ c_flag flag 0 10f
 .ic v(c15q15)={vdd*stored} v(c15qb15)={vdd*(1-stored)}
 .ic v(rq0)=0 v(rqb0)={vdd} v(rq1)=0 v(rqb1)={vdd} v(rq2)=0 v(rqb2)={vdd}
 .ic v(rq3)=0 v(rqb3)={vdd} v(rq4)=0 v(rqb4)={vdd} v(rq5)=0 v(rqb5)={vdd}
-.ic v(rq6)=0 v(rqb6)={vdd} v(rq7)=0 v(rqb7)={vdd} v(rq8)=0 v(rqb8)={vdd}
-.ic v(rq9)=0 v(rqb9)={vdd} v(rq10)=0 v(rqb10)={vdd} v(rq11)=0 v(rqb11)={vdd}
-.ic v(rq12)=0 v(rqb12)={vdd} v(rq13)=0 v(rqb13)={vdd} v(rq14)=0 v(rqb14)={vdd}
-.ic v(rq15)=0 v(rqb15)={vdd}
+.ic v(rq6)=0 v(rqb6)={vdd} v(rq7)=0 v(rqb7)={vdd}
 * the other columns hold the search's words, 0x5555 in row 0 and 0xAAAA in row 15
 .ic v(q0_0)={vdd} v(qb0_0)={0} v(q0_15)={0} v(qb0_15)={vdd}
 .ic v(q1_0)={0} v(qb1_0)={vdd} v(q1_15)={vdd} v(qb1_15)={0}

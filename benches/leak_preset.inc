@@ -264,11 +264,3 @@
 .ic v(xarray.rq5)={0} v(xarray.rqb5)={vdd}
 .ic v(xarray.rq6)={0} v(xarray.rqb6)={vdd}
 .ic v(xarray.rq7)={0} v(xarray.rqb7)={vdd}
-.ic v(xarray.rq8)={0} v(xarray.rqb8)={vdd}
-.ic v(xarray.rq9)={0} v(xarray.rqb9)={vdd}
-.ic v(xarray.rq10)={0} v(xarray.rqb10)={vdd}
-.ic v(xarray.rq11)={0} v(xarray.rqb11)={vdd}
-.ic v(xarray.rq12)={0} v(xarray.rqb12)={vdd}
-.ic v(xarray.rq13)={0} v(xarray.rqb13)={vdd}
-.ic v(xarray.rq14)={0} v(xarray.rqb14)={vdd}
-.ic v(xarray.rq15)={0} v(xarray.rqb15)={vdd}

@@ -29,7 +29,7 @@ def alone_preset():
             inverse = "0" if (column + row) % 2 else "vdd"
             node = f"xarray.c{column}"
             lines.append(f".ic v({node}q{row})={{{level}}} v({node}qb{row})={{{inverse}}}")
-    for row in range(ROWS):
+    for row in range(SWITCHED_REPLICAS):
         lines.append(f".ic v(xarray.rq{row})={{0}} v(xarray.rqb{row})={{vdd}}")
     return lines
 
@@ -47,11 +47,9 @@ def main(path):
             lines.append(f".ic v({node}q{row})={{vdd*{level}}} v({node}qb{row})={{vdd*(1-{level})}}")
 
     lines.append("* switched replica cells at replica_start, 1 unless a run sets it, so the dummy driver")
-    lines.append("* must overwrite them; the other eight hold 0")
-    for row in range(ROWS):
-        stored = "vdd*replica_start" if row < SWITCHED_REPLICAS else "0"
-        inverse = "vdd*(1-replica_start)" if row < SWITCHED_REPLICAS else "vdd"
-        lines.append(f".ic v(xcore.xarray.rq{row})={{{stored}}} v(xcore.xarray.rqb{row})={{{inverse}}}")
+    lines.append("* must overwrite them")
+    for row in range(SWITCHED_REPLICAS):
+        lines.append(f".ic v(xcore.xarray.rq{row})={{vdd*replica_start}} v(xcore.xarray.rqb{row})={{vdd*(1-replica_start)}}")
 
     with open(path, "w") as output:
         output.write("\n".join(lines) + "\n")

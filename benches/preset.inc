@@ -257,7 +257,7 @@
 .ic v(xcore.xarray.c15q14)={vdd*(1-pattern)} v(xcore.xarray.c15qb14)={vdd*(1-(1-pattern))}
 .ic v(xcore.xarray.c15q15)={vdd*pattern} v(xcore.xarray.c15qb15)={vdd*(1-pattern)}
 * switched replica cells at replica_start, 1 unless a run sets it, so the dummy driver
-* must overwrite them; the other eight hold 0
+* must overwrite them
 .ic v(xcore.xarray.rq0)={vdd*replica_start} v(xcore.xarray.rqb0)={vdd*(1-replica_start)}
 .ic v(xcore.xarray.rq1)={vdd*replica_start} v(xcore.xarray.rqb1)={vdd*(1-replica_start)}
 .ic v(xcore.xarray.rq2)={vdd*replica_start} v(xcore.xarray.rqb2)={vdd*(1-replica_start)}
@@ -266,11 +266,3 @@
 .ic v(xcore.xarray.rq5)={vdd*replica_start} v(xcore.xarray.rqb5)={vdd*(1-replica_start)}
 .ic v(xcore.xarray.rq6)={vdd*replica_start} v(xcore.xarray.rqb6)={vdd*(1-replica_start)}
 .ic v(xcore.xarray.rq7)={vdd*replica_start} v(xcore.xarray.rqb7)={vdd*(1-replica_start)}
-.ic v(xcore.xarray.rq8)={0} v(xcore.xarray.rqb8)={vdd}
-.ic v(xcore.xarray.rq9)={0} v(xcore.xarray.rqb9)={vdd}
-.ic v(xcore.xarray.rq10)={0} v(xcore.xarray.rqb10)={vdd}
-.ic v(xcore.xarray.rq11)={0} v(xcore.xarray.rqb11)={vdd}
-.ic v(xcore.xarray.rq12)={0} v(xcore.xarray.rqb12)={vdd}
-.ic v(xcore.xarray.rq13)={0} v(xcore.xarray.rqb13)={vdd}
-.ic v(xcore.xarray.rq14)={0} v(xcore.xarray.rqb14)={vdd}
-.ic v(xcore.xarray.rq15)={0} v(xcore.xarray.rqb15)={vdd}

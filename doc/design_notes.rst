@@ -158,14 +158,51 @@ Column bench on the whole array
 The column bench was rebuilt on the whole alsrep_array, so that an
 extracted array could stand in for the lumped loads of the other columns.
 One run of it at tt (commit 6be236f, run by hand with ``rusage all``) took
-222 s of CPU, of which 154 s went to subcircuit and parameter expansion of
-the kit's device models and 68 s to the analysis. Fifty mismatch samples
-at ss_cold would then cost about 185 CPU minutes, against 49 for the lumped
-bench, because every sample parses the netlist again. A trial that read the
-tried code and the kept code in one run of four cycles halved the cost, but
-it read its second polarity from row 0 in place of row 15, with no recorded
-comparison. Both were withdrawn. The column bench keeps the lumped loads of
-commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before
-(``signoff sim signoff/alsrep.toml column --corner tt --samples 0`` of the
-tree committed as 5eb4d3f). The
-array keeps its wire estimates until its layout key brings the extraction.
+222 s of CPU, of which 154 s went to subcircuit and parameter expansion.
+That run was made without the start-up file that ``signoff sim`` writes
+(``set ngbehavior=hsa``), and the expansion of the kit's binned models is
+far slower without it: 1,000 device instances took 25 s and the 2,327 of
+the extracted array 160 s by hand, but the whole core takes 13 s under the
+start-up file. The parse is not the cost of a whole-array column bench. The
+operating point with the array's presets takes about 40 s and each cycle
+about 10 s at tt, so a sample that tries code 7 and then reads at the kept
+code costs 4 to 5 CPU minutes, and the 50 samples at ss_cold would cost
+about 200. The trial with four reads was withdrawn as before, because it
+read its second polarity from row 0 in place of row 15.
+
+The mismatch samples therefore stay on the column tile bench, which now
+carries the wire capacitance of the extraction in place of the estimates
+(``benches/column.sp``). The whole extracted array is judged by the
+``split_extracted`` row of the drawn array's own configuration, at every
+corner, through ``benches/array_column.sp``. That deck drives the whole
+core, reads row 0 and row 15 at each tried code, and at the kept code reads
+row 15, writes its inverse and reads it again, so both polarities come from
+the same cell with no second parse.
+
+Edge cells of the drawn array
+-----------------------------
+
+The first drawn array had dummy rows and columns whose cells were whole
+6T cells with the word line tied low. Both storage nodes of such a cell see
+the same devices and no preset reaches them, so the operating point may
+settle with both at half the supply, which draws crowbar current through
+every edge cell. The eight tied cells of the replica column had a second
+fault: they are interchangeable, so the extraction cannot give their
+storage nets the schematic's names, and the presets of ``rq8`` to ``rq15``
+stopped the leak bench with an ``.ic`` syntax error
+(``signoff sim signoff/alsrep.toml leak --corner ff_hot`` on the first
+drawn array). Every tied cell now has q strapped to vss in local
+interconnect, in the layout and in the schematic, so it holds 0 from power
+up. The replica column's tied cells held 0 in every bench already, which is
+the state that leaks most from rbl.
+
+Replica word line lighter than a row
+------------------------------------
+
+The extraction gives each row word line 27 fF of wire and each replica word
+line 7.7 fF, because a row crosses the whole array and a replica word line
+runs only from the replica column to its loads. The gate loads are matched
+by the 6.3 um load devices, but the wire is not, so the replica bitline
+starts early against a row by the difference, which shortens the split.
+The split rows are judged with that lead in place (the column tile bench
+carries 27 fF and 7.7 fF, the whole-array bench the extraction itself).

@@ -37,7 +37,8 @@ proc via_stack {x y} {
 
 # bitcell: y = 0 is the vss and vdd edge, y = height the bitline edge, both shared with
 # the mirrored neighbour. wordline: "active" contacts the m1 track, "tied" goes to the
-# middle vss line. track: full, cut (0.14 um short on the left) or none.
+# middle vss line. track: full, cut (0.14 um short on the left) or none. A tied cell
+# has q strapped to vss as well, so that it holds 0 from power-up and never starts metastable.
 proc bitcell {name wordline track} {
     global width height
     set w $width
@@ -112,6 +113,8 @@ proc bitcell {name wordline track} {
         rect li [expr {$middle - 0.085}] 0.935 [expr {$middle + 0.085}] [expr {$h + 0.085}]
         rect mcon [expr {$middle - 0.085}] [expr {$h - 0.085}] [expr {$middle + 0.085}] [expr {$h + 0.085}]
         via_stack $middle $h
+        rect li 0.205 -0.085 0.95 0.085
+        rect li 0.78 -0.085 0.95 0.345
     }
     if {$track eq "full"} {
         rect m1 0 0.905 $w 1.135

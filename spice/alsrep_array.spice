@@ -1,5 +1,5 @@
 * typed by spice/make_array.py; edit the script, not this file
-* column tile: sixteen cells on one bitline pair with its precharge
+* column tile: sixteen cells and two edge cells on one bitline pair, with its precharge
 * the storage nodes are ports, so that benches reach them by the array's own net names
 .subckt alsrep_column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 pch_b vdd vss
 xr0 bl blb wl0 q0 qb0 vdd vss alsrep_bitcell
@@ -18,15 +18,15 @@ xr12 bl blb wl12 q12 qb12 vdd vss alsrep_bitcell
 xr13 bl blb wl13 q13 qb13 vdd vss alsrep_bitcell
 xr14 bl blb wl14 q14 qb14 vdd vss alsrep_bitcell
 xr15 bl blb wl15 q15 qb15 vdd vss alsrep_bitcell
+xd0 bl blb vss vss dqb0 vdd vss alsrep_bitcell
+xd1 bl blb vss vss dqb1 vdd vss alsrep_bitcell
 xpch bl blb pch_b vdd alsrep_precharge
-c_bl bl vss 10f
-c_blb blb vss 10f
 .ends alsrep_column
 
-* replica column: eight cells switched by rwl0 to rwl7 and eight with the word
-* line tied low, so rbl carries a bitline's load. blb is held at vdd, so the
+* replica column: eight cells switched by rwl0 to rwl7 and eight tied cells holding 0,
+* so rbl carries a bitline's load with the worst leakage. blb is held at vdd, so the
 * dummy driver can write 0 into every switched cell.
-.subckt alsrep_replica_column rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 pch_b vdd vss
+.subckt alsrep_replica_column rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 pch_b vdd vss
 xr0 rbl vdd rwl0 q0 qb0 vdd vss alsrep_bitcell
 xr1 rbl vdd rwl1 q1 qb1 vdd vss alsrep_bitcell
 xr2 rbl vdd rwl2 q2 qb2 vdd vss alsrep_bitcell
@@ -35,17 +35,40 @@ xr4 rbl vdd rwl4 q4 qb4 vdd vss alsrep_bitcell
 xr5 rbl vdd rwl5 q5 qb5 vdd vss alsrep_bitcell
 xr6 rbl vdd rwl6 q6 qb6 vdd vss alsrep_bitcell
 xr7 rbl vdd rwl7 q7 qb7 vdd vss alsrep_bitcell
-xr8 rbl vdd vss q8 qb8 vdd vss alsrep_bitcell
-xr9 rbl vdd vss q9 qb9 vdd vss alsrep_bitcell
-xr10 rbl vdd vss q10 qb10 vdd vss alsrep_bitcell
-xr11 rbl vdd vss q11 qb11 vdd vss alsrep_bitcell
-xr12 rbl vdd vss q12 qb12 vdd vss alsrep_bitcell
-xr13 rbl vdd vss q13 qb13 vdd vss alsrep_bitcell
-xr14 rbl vdd vss q14 qb14 vdd vss alsrep_bitcell
-xr15 rbl vdd vss q15 qb15 vdd vss alsrep_bitcell
+xd0 rbl vdd vss vss dqb0 vdd vss alsrep_bitcell
+xd1 rbl vdd vss vss dqb1 vdd vss alsrep_bitcell
+xd2 rbl vdd vss vss dqb2 vdd vss alsrep_bitcell
+xd3 rbl vdd vss vss dqb3 vdd vss alsrep_bitcell
+xd4 rbl vdd vss vss dqb4 vdd vss alsrep_bitcell
+xd5 rbl vdd vss vss dqb5 vdd vss alsrep_bitcell
+xd6 rbl vdd vss vss dqb6 vdd vss alsrep_bitcell
+xd7 rbl vdd vss vss dqb7 vdd vss alsrep_bitcell
+xd8 rbl vdd vss vss dqb8 vdd vss alsrep_bitcell
+xd9 rbl vdd vss vss dqb9 vdd vss alsrep_bitcell
 xpch rbl vdd pch_b vdd alsrep_precharge
-c_rbl rbl vss 10f
 .ends alsrep_replica_column
+
+* edge column, bitlines at vdd, one cell for each row and for each dummy row
+.subckt alsrep_dummy_column vdd vss
+xd0 vdd vdd vss vss dqb0 vdd vss alsrep_bitcell
+xd1 vdd vdd vss vss dqb1 vdd vss alsrep_bitcell
+xd2 vdd vdd vss vss dqb2 vdd vss alsrep_bitcell
+xd3 vdd vdd vss vss dqb3 vdd vss alsrep_bitcell
+xd4 vdd vdd vss vss dqb4 vdd vss alsrep_bitcell
+xd5 vdd vdd vss vss dqb5 vdd vss alsrep_bitcell
+xd6 vdd vdd vss vss dqb6 vdd vss alsrep_bitcell
+xd7 vdd vdd vss vss dqb7 vdd vss alsrep_bitcell
+xd8 vdd vdd vss vss dqb8 vdd vss alsrep_bitcell
+xd9 vdd vdd vss vss dqb9 vdd vss alsrep_bitcell
+xd10 vdd vdd vss vss dqb10 vdd vss alsrep_bitcell
+xd11 vdd vdd vss vss dqb11 vdd vss alsrep_bitcell
+xd12 vdd vdd vss vss dqb12 vdd vss alsrep_bitcell
+xd13 vdd vdd vss vss dqb13 vdd vss alsrep_bitcell
+xd14 vdd vdd vss vss dqb14 vdd vss alsrep_bitcell
+xd15 vdd vdd vss vss dqb15 vdd vss alsrep_bitcell
+xd16 vdd vdd vss vss dqb16 vdd vss alsrep_bitcell
+xd17 vdd vdd vss vss dqb17 vdd vss alsrep_bitcell
+.ends alsrep_dummy_column
 
 * sixteen column tiles and the replica column on the far side from the decoder.
 * Storage nodes are named here (c3q5 is column 3, row 5; rq5 a replica cell), so a
@@ -67,47 +90,24 @@ xcol12 bl12 blb12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xcol13 bl13 blb13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c13q0 c13q1 c13q2 c13q3 c13q4 c13q5 c13q6 c13q7 c13q8 c13q9 c13q10 c13q11 c13q12 c13q13 c13q14 c13q15 c13qb0 c13qb1 c13qb2 c13qb3 c13qb4 c13qb5 c13qb6 c13qb7 c13qb8 c13qb9 c13qb10 c13qb11 c13qb12 c13qb13 c13qb14 c13qb15 pch_b vdd vss alsrep_column
 xcol14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c14q0 c14q1 c14q2 c14q3 c14q4 c14q5 c14q6 c14q7 c14q8 c14q9 c14q10 c14q11 c14q12 c14q13 c14q14 c14q15 c14qb0 c14qb1 c14qb2 c14qb3 c14qb4 c14qb5 c14qb6 c14qb7 c14qb8 c14qb9 c14qb10 c14qb11 c14qb12 c14qb13 c14qb14 c14qb15 pch_b vdd vss alsrep_column
 xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 c15q0 c15q1 c15q2 c15q3 c15q4 c15q5 c15q6 c15q7 c15q8 c15q9 c15q10 c15q11 c15q12 c15q13 c15q14 c15q15 c15qb0 c15qb1 c15qb2 c15qb3 c15qb4 c15qb5 c15qb6 c15qb7 c15qb8 c15qb9 c15qb10 c15qb11 c15qb12 c15qb13 c15qb14 c15qb15 pch_b vdd vss alsrep_column
-xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rqb10 rqb11 rqb12 rqb13 rqb14 rqb15 pch_b vdd vss alsrep_replica_column
-* row word line wires
-c_wl0 wl0 vss 9f
-c_wl1 wl1 vss 9f
-c_wl2 wl2 vss 9f
-c_wl3 wl3 vss 9f
-c_wl4 wl4 vss 9f
-c_wl5 wl5 vss 9f
-c_wl6 wl6 vss 9f
-c_wl7 wl7 vss 9f
-c_wl8 wl8 vss 9f
-c_wl9 wl9 vss 9f
-c_wl10 wl10 vss 9f
-c_wl11 wl11 vss 9f
-c_wl12 wl12 vss 9f
-c_wl13 wl13 vss 9f
-c_wl14 wl14 vss 9f
-c_wl15 wl15 vss 9f
+xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 pch_b vdd vss alsrep_replica_column
+xdummy_left vdd vss alsrep_dummy_column
+xdummy_right vdd vss alsrep_dummy_column
 * replica word lines, each loaded as a row
-c_rwl0 rwl0 vss 9f
 xload_on0 vss rwl0 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off0 vdd rwl0 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl1 rwl1 vss 9f
 xload_on1 vss rwl1 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off1 vdd rwl1 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl2 rwl2 vss 9f
 xload_on2 vss rwl2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off2 vdd rwl2 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl3 rwl3 vss 9f
 xload_on3 vss rwl3 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off3 vdd rwl3 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl4 rwl4 vss 9f
 xload_on4 vss rwl4 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off4 vdd rwl4 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl5 rwl5 vss 9f
 xload_on5 vss rwl5 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off5 vdd rwl5 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl6 rwl6 vss 9f
 xload_on6 vss rwl6 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off6 vdd rwl6 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-c_rwl7 rwl7 vss 9f
 xload_on7 vss rwl7 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off7 vdd rwl7 vdd vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 .ends alsrep_array

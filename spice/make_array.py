@@ -1,4 +1,4 @@
-"""Types the array netlist: column tile, replica column and the array of both."""
+"""Types the array netlist: column tile, replica column, edge column and the array of them."""
 
 from pathlib import Path
 
@@ -6,10 +6,6 @@ ROWS = 16
 COLUMNS = 16
 SWITCHED = 8
 HERE = Path(__file__).resolve().parent
-
-# wire estimates, metal 1 at about 0.15 fF/um, until the drawn array's extraction replaces them
-BITLINE_WIRE_FF = 10      # 16 cells of 4 um
-WORDLINE_WIRE_FF = 9      # 17 columns of 3.5 um
 
 # access width of the cell, for the replica word line loads
 ACCESS_W = 0.42
@@ -24,18 +20,23 @@ def nfet(name, drain, gate, source, width):
             f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
 
 
+def dummies(bitline, complement, count):
+    # edge cells: word line and q tied to vss, so qb settles at vdd with no preset
+    return [f"xd{index} {bitline} {complement} vss vss dqb{index} vdd vss alsrep_bitcell"
+            for index in range(count)]
+
+
 def column():
     lines = [
         "* typed by spice/make_array.py; edit the script, not this file",
-        "* column tile: sixteen cells on one bitline pair with its precharge",
+        "* column tile: sixteen cells and two edge cells on one bitline pair, with its precharge",
         "* the storage nodes are ports, so that benches reach them by the array's own net names",
         f".subckt alsrep_column bl blb {words('wl', ROWS)} {words('q', ROWS)} {words('qb', ROWS)} pch_b vdd vss",
     ]
     lines += [f"xr{row} bl blb wl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(ROWS)]
+    lines += dummies("bl", "blb", 2)
     lines += [
         "xpch bl blb pch_b vdd alsrep_precharge",
-        f"c_bl bl vss {BITLINE_WIRE_FF}f",
-        f"c_blb blb vss {BITLINE_WIRE_FF}f",
         ".ends alsrep_column",
     ]
     return lines
@@ -43,18 +44,27 @@ def column():
 
 def replica_column():
     lines = [
-        "* replica column: eight cells switched by rwl0 to rwl7 and eight with the word",
-        "* line tied low, so rbl carries a bitline's load. blb is held at vdd, so the",
+        "* replica column: eight cells switched by rwl0 to rwl7 and eight tied cells holding 0,",
+        "* so rbl carries a bitline's load with the worst leakage. blb is held at vdd, so the",
         "* dummy driver can write 0 into every switched cell.",
-        f".subckt alsrep_replica_column rbl {words('rwl', SWITCHED)} {words('q', ROWS)} {words('qb', ROWS)} pch_b vdd vss",
+        f".subckt alsrep_replica_column rbl {words('rwl', SWITCHED)} {words('q', SWITCHED)} {words('qb', SWITCHED)} pch_b vdd vss",
     ]
     lines += [f"xr{row} rbl vdd rwl{row} q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED)]
-    lines += [f"xr{row} rbl vdd vss q{row} qb{row} vdd vss alsrep_bitcell" for row in range(SWITCHED, ROWS)]
+    lines += dummies("rbl", "vdd", ROWS - SWITCHED + 2)
     lines += [
         "xpch rbl vdd pch_b vdd alsrep_precharge",
-        f"c_rbl rbl vss {BITLINE_WIRE_FF}f",
         ".ends alsrep_replica_column",
     ]
+    return lines
+
+
+def dummy_column():
+    lines = [
+        "* edge column, bitlines at vdd, one cell for each row and for each dummy row",
+        ".subckt alsrep_dummy_column vdd vss",
+    ]
+    lines += dummies("vdd", "vdd", ROWS + 2)
+    lines.append(".ends alsrep_dummy_column")
     return lines
 
 
@@ -69,10 +79,9 @@ def array():
     for index in range(COLUMNS):
         storage = f"{words(f'c{index}q', ROWS)} {words(f'c{index}qb', ROWS)}"
         lines.append(f"xcol{index} bl{index} blb{index} {words('wl', ROWS)} {storage} pch_b vdd vss alsrep_column")
-    lines.append(f"xrep rbl {words('rwl', SWITCHED)} {words('rq', ROWS)} {words('rqb', ROWS)} pch_b vdd vss alsrep_replica_column")
-
-    lines.append("* row word line wires")
-    lines += [f"c_wl{row} wl{row} vss {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+    lines.append(f"xrep rbl {words('rwl', SWITCHED)} {words('rq', SWITCHED)} {words('rqb', SWITCHED)} pch_b vdd vss alsrep_replica_column")
+    lines.append("xdummy_left vdd vss alsrep_dummy_column")
+    lines.append("xdummy_right vdd vss alsrep_dummy_column")
 
     # A replica word line reaches one replica cell. The other 15 cells of a row
     # are stood in for by two wide access devices, one with its channel on (the
@@ -80,7 +89,6 @@ def array():
     lines.append("* replica word lines, each loaded as a row")
     dummy = round(ACCESS_W * (COLUMNS - 1), 4)
     for line in range(SWITCHED):
-        lines.append(f"c_rwl{line} rwl{line} vss {WORDLINE_WIRE_FF}f")
         lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
         lines.append(nfet(f"xload_off{line}", "vdd", f"rwl{line}", "vdd", dummy))
     lines.append(".ends alsrep_array")
@@ -89,7 +97,7 @@ def array():
 
 def main():
     # the tiles go in the array's own file, so that it is whole for LVS and extraction
-    lines = column() + [""] + replica_column() + [""] + array()
+    lines = column() + [""] + replica_column() + [""] + dummy_column() + [""] + array()
     (HERE / "alsrep_array.spice").write_text("\n".join(lines) + "\n")
 
 
