@@ -163,12 +163,14 @@ That run was made without the start-up file that ``signoff sim`` writes
 (``set ngbehavior=hsa``), and the expansion of the kit's binned models is
 far slower without it: 1,000 device instances took 25 s and the 2,327 of
 the extracted array 160 s by hand, but the whole core takes 13 s under the
-start-up file. The parse is not the cost of a whole-array column bench. The
-operating point with the array's presets takes about 40 s and each cycle
-about 10 s at tt, so a sample that tries code 7 and then reads at the kept
-code costs 4 to 5 CPU minutes, and the 50 samples at ss_cold would cost
-about 200. The trial with four reads was withdrawn as before, because it
-read its second polarity from row 0 in place of row 15.
+start-up file. The parse is not the cost of a whole-array column bench, the
+analysis is. One run of ``benches/array_column.sp`` at tt, which tries code 7
+and then reads at the kept code, took 429 s
+(``signoff sim signoff/alsrep_array.toml column --corner tt`` of commit
+f0f6a74, on a machine shared with six other runs), so the 50 samples at
+ss_cold would cost several CPU hours. The trial with four reads was
+withdrawn as before, because it read its second polarity from row 0 in
+place of row 15.
 
 The mismatch samples therefore stay on the column tile bench, which now
 carries the wire capacitance of the extraction in place of the estimates
