@@ -206,5 +206,9 @@ line 7.7 fF, because a row crosses the whole array and a replica word line
 runs only from the replica column to its loads. The gate loads are matched
 by the 6.3 um load devices, but the wire is not, so the replica bitline
 starts early against a row by the difference, which shortens the split.
+On the extracted array the replica word line leads the addressed row by
+56.7 ps at tt (``dt_wl_ps`` of ``signoff sim signoff/alsrep.toml macro
+--corner tt --at pattern=0 --at period_ns=10``, commit f0f6a74), against
+12.9 to 21.1 ps with the schematic's estimates.
 The split rows are judged with that lead in place (the column tile bench
 carries 27 fF and 7.7 fF, the whole-array bench the extraction itself).
