@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep clean
+.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap clean
 
 all: macro
 
@@ -66,6 +66,10 @@ column_against_macro: cosim
 # 20 ns of the macro deck at ss_cold, for the cycle counts and CPU budget
 pilot: cosim
 	-$(SIGNOFF) sim $(CONFIG) macro --corner ss_cold --at cycles=2 --out build/pilot | tee build/pilot.log
+
+# bitline 15 against the replica bitline on the extracted array, small signal
+bitline_cap: layout
+	$(SIGNOFF) sim benches/bitline_cap.toml bitline_cap --corner tt --out build/bitline_cap | tee build/bitline_cap.log
 
 # one read deck at each replica code, slow and fast, through benches/code_sweep.toml
 SWEEP_CODES := 0,1,2,3,4,5,6,7

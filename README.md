@@ -44,6 +44,21 @@ The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subci
                                      dout[15:0]     +--------------+
 ```
 
+## Drawn array core
+
+The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make layout` runs into `build/layout/alsrep_array.gds`. The 6T cell is 5.21 by 1.41 um under the kit's ordinary logic rules, mirrored in row pairs that share their supply and bitline contacts, with the wordline on metal 1 and the bitlines and supplies on metal 2. Each column tile holds its precharge, substrate and well taps at both ends, and an edge cell above and below the sixteen rows. A dummy column stands on each side with its bitlines at vdd. The replica column uses the same cell, with eight cells on rwl0 to rwl7 and the rest tied. The load column beside it gives each replica wordline the gate load of the fifteen other cells of a row. Every edge and tied cell has its word line and q strapped to vss, so it holds 0 from power up.
+
+| Figure | Value | Run |
+|---|---|---|
+| area, with replica, load and dummy columns and precharge | 3,594 um2 (stretch limit 2,560) | `signoff run signoff/alsrep_array.toml --only drc,lvs`, commit f0f6a74 |
+| bitline wire, column 15 | 6.7 fF | extraction of commit f0f6a74 |
+| replica bitline wire | 6.2 fF | same |
+| row wordline wire | 27 fF | same |
+| replica wordline wire | 7.7 fF | same |
+| bitline 15 and replica bitline in the array, wire and devices, small signal | 14.25 and 13.70 fF (rbl 3.9% lower) | `make bitline_cap` at tt, extraction of commit f0f6a74 |
+
+`doc/array_layout.png` shows the array (`make layout_plot`). Both configurations simulate the C-only extraction of the array in place of its schematic: the macro, flag, wlen and leak benches of `signoff/alsrep.toml`, and `benches/array_column.sp`, the whole core read in the critical column, which gives the `split_extracted` row of `signoff/alsrep_array.toml` at every corner. The snm bench keeps the bitcell schematic. The column tile bench, which gives `split_mismatch` over 50 samples at ss_cold, carries the extraction's wire capacitance on the schematic tiles, because a whole-array sample costs several CPU minutes (`doc/design_notes.rst`). The planted fault `short_pitch` shortens the cell pitch by one 5 nm grid step and is caught by drc.
+
 ## Results
 
 No block is drawn yet, so every figure below comes from the schematic, with wire estimates in the array, and none from an extraction.
