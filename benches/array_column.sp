@@ -14,17 +14,20 @@ vclk clk_source 0 pulse(0 {vdd} {t_start} 100p 100p {period_ns*0.5n-100p} {perio
 xclk1 clk_source 0 0 vio vio clk_buffered sky130_fd_sc_hd__buf_2
 xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 
-* requests: read row 0, read row 15, write 0 into row 15, read row 15
-* Inputs pass one buffer less than the clock and change 0.45 ns after the clock source,
-* so they reach the pins at least 0.3 ns after the clock at every corner.
-vaddr addr_source 0 pwl(0 0 {t_start+t_hold} 0 {t_start+t_hold+100p} {vdd})
-vwe we_source 0 pwl(0 0 {t_start+period_ns*1n+t_hold} 0 {t_start+period_ns*1n+t_hold+100p} {vdd}
-+ {t_start+period_ns*2n+t_hold} {vdd} {t_start+period_ns*2n+t_hold+100p} 0)
+* requests: read row 15 and row 0 at the tried code, then at the kept code read row 15,
+* write 0 into it and read it again, so each kept-code read follows a cycle that left the
+* other bitline low. Inputs pass one buffer less than the clock and change
+* 0.45 ns after the clock source, so they reach the pins at least 0.3 ns after the clock
+* at every corner.
+vaddr addr_source 0 pwl(0 {vdd} {t_start+t_hold} {vdd} {t_start+t_hold+100p} 0
++ {t_start+period_ns*1n+t_hold} 0 {t_start+period_ns*1n+t_hold+100p} {vdd})
+vwe we_source 0 pwl(0 0 {t_start+period_ns*2n+t_hold} 0 {t_start+period_ns*2n+t_hold+100p} {vdd}
++ {t_start+period_ns*3n+t_hold} {vdd} {t_start+period_ns*3n+t_hold+100p} 0)
 vwl_en wl_en_source 0 {vdd}
 vdin din_source 0 0
-vcode0 code0_source 0 {vdd}
-vcode1 code1_source 0 {vdd}
-vcode2 code2_source 0 {vdd}
+vcode0 code0_source 0 pwl(0 {vdd} 1 {vdd})
+vcode1 code1_source 0 pwl(0 {vdd} 1 {vdd})
+vcode2 code2_source 0 pwl(0 {vdd} 1 {vdd})
 xbuf_addr0 addr_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
 xbuf_addr1 addr_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
 xbuf_addr2 addr_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
@@ -93,9 +96,13 @@ xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
 c_flag flag 0 10f
 
 * dout starts opposite to the first read, so each read must move it
-.ic v(dout15)={vdd}
+.ic v(dout15)=0
 
 .save v(clk) v(vdd) v(xcore.sae) v(xcore.bl15) v(xcore.blb15) v(dout15)
+
+* trtol as in the co-simulated benches: at the default of 7 and this 100 ps step, SAE came
+* 60 ps late against a 20 ps step
+.option trtol=1
 
 .control
 let code_now = 7
@@ -105,22 +112,28 @@ let failed = 0
 let split_worst = 1e9
 let sae_worst = -1
 let supply = @vcore[dc]
+let half = 0.5*supply
 let period = 10e-9
 let t_first = 1e-9
+let t_switch = t_first + period + 0.45e-9
+let t_switched = t_switch + 100e-12
+let stop = t_first + 4.5*period + 1e-9
 
-* trial reads of rows 0 and 15 from code 7 down, two cycles a run; the code inputs are
-* altered between runs, so the netlist is read once
+* one run a tried code: two trial reads at the code, then the reads of the kept code
+* one step lower, so a first trial that passes needs no second run
 while searching
-  let bit0 = supply*(code_now - 2*floor(code_now/2))
-  let bit1 = supply*(floor(code_now/2) - 2*floor(code_now/4))
-  let bit2 = supply*floor(code_now/4)
-  alter @vcode0[dc] = bit0
-  alter @vcode1[dc] = bit1
-  alter @vcode2[dc] = bit2
-  let stop = t_first + 1.5*period + 1e-9
-  tran 20p $&stop
+  let kept = code_now - (code_now gt 0)
+  let tried0 = supply*(code_now - 2*floor(code_now/2))
+  let tried1 = supply*(floor(code_now/2) - 2*floor(code_now/4))
+  let tried2 = supply*floor(code_now/4)
+  let kept0 = supply*(kept - 2*floor(kept/2))
+  let kept1 = supply*(floor(kept/2) - 2*floor(kept/4))
+  let kept2 = supply*floor(kept/4)
+  alter @vcode0[pwl] = [ 0 $&tried0 $&t_switch $&tried0 $&t_switched $&kept0 ]
+  alter @vcode1[pwl] = [ 0 $&tried1 $&t_switch $&tried1 $&t_switched $&kept1 ]
+  alter @vcode2[pwl] = [ 0 $&tried2 $&t_switch $&tried2 $&t_switched $&kept2 ]
+  tran 100p $&stop
 
-  let half = 0.5*supply
   meas tran rise1 when v(clk)=$&half rise=1
   meas tran fall1 when v(clk)=$&half fall=1
   meas tran rise2 when v(clk)=$&half rise=2
@@ -134,14 +147,38 @@ while searching
   meas tran dout1 find v(dout15) at=$&sample1
   meas tran dout2 find v(dout15) at=$&sample2
   let fired = (sae_start1 lt half) and (sae_peak1 gt half) and (sae_start2 lt half) and (sae_peak2 gt half)
-  let right = (dout1 lt half) and (dout2 gt half)
+  let right = (dout1 gt half) and (dout2 lt half)
 
   if fired and right
     let searching = 0
-    if code_now gt 0
-      let code_now = code_now - 1
+    let calibrated = kept
+    let last = time[length(time)-1]
+    let read = 3
+    while read le 5
+      meas tran rise when v(clk)=$&half rise=$&read
+      meas tran fall when v(clk)=$&half fall=$&read
+      meas tran sae_start find v(xcore.sae) at=$&rise
+      meas tran sae_peak max v(xcore.sae) from=$&rise to=$&last
+      let sample = fall + 0.3e-9
+      meas tran dout find v(dout15) at=$&sample
+      let expected = (read eq 3)
+      if (sae_start lt half) and (sae_peak gt half) and ((dout gt half) eq expected)
+        meas tran sense when v(xcore.sae)=$&half rise=1 td=$&rise
+        meas tran bl_sense find v(xcore.bl15) at=$&sense
+        meas tran blb_sense find v(xcore.blb15) at=$&sense
+        let split_now = 1e3*abs(bl_sense - blb_sense)
+        let sae_now = 1e9*(sense - rise)
+        if split_now lt split_worst
+          let split_worst = split_now
+        end
+        if sae_now gt sae_worst
+          let sae_worst = sae_now
+        end
+      else
+        let failed = 1
+      end
+      let read = read + 2
     end
-    let calibrated = code_now
   else
     if code_now gt 0
       let code_now = code_now - 1
@@ -153,48 +190,7 @@ while searching
   destroy all
 end
 
-* at the calibrated code: row 15 read as 1, written with 0 and read again
-if not failed
-  let bit0 = supply*(code_now - 2*floor(code_now/2))
-  let bit1 = supply*(floor(code_now/2) - 2*floor(code_now/4))
-  let bit2 = supply*floor(code_now/4)
-  alter @vcode0[dc] = bit0
-  alter @vcode1[dc] = bit1
-  alter @vcode2[dc] = bit2
-  let stop = t_first + 3.5*period + 1e-9
-  tran 20p $&stop
-
-  let half = 0.5*supply
-  let last = time[length(time)-1]
-  let read = 2
-  while read le 4
-    meas tran rise when v(clk)=$&half rise=$&read
-    meas tran fall when v(clk)=$&half fall=$&read
-    meas tran sae_start find v(xcore.sae) at=$&rise
-    meas tran sae_peak max v(xcore.sae) from=$&rise to=$&last
-    let sample = fall + 0.3e-9
-    meas tran dout find v(dout15) at=$&sample
-    let expected = (read eq 2)
-    if (sae_start lt half) and (sae_peak gt half) and ((dout gt half) eq expected)
-      meas tran sense when v(xcore.sae)=$&half rise=1 td=$&rise
-      meas tran bl_sense find v(xcore.bl15) at=$&sense
-      meas tran blb_sense find v(xcore.blb15) at=$&sense
-      let split_now = 1e3*abs(bl_sense - blb_sense)
-      let sae_now = 1e9*(sense - rise)
-      if split_now lt split_worst
-        let split_worst = split_now
-      end
-      if sae_now gt sae_worst
-        let sae_worst = sae_now
-      end
-    else
-      let failed = 1
-    end
-    let read = read + 2
-  end
-end
-
-* no passing code, or a final read that fails, reads as no split
+* no passing code, or a kept-code read that fails, reads as no split
 if failed
   let split_worst = 0
 end

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Findings R1 to R13 came from that review, S1 to S5 from a second reading of
 the plan and the specification, and R14 to R18 from the review of the first
-transistor macro and its waveforms. Each row gives the failing case, its severity,
+transistor macro and its waveforms. A1 to A3 were found while the array core
+was drawn and extracted. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Status
 names the run that last showed it, or says plainly that it has not run yet.
 
@@ -231,3 +232,32 @@ names the run that last showed it, or says plainly that it has not run yet.
        column bench keeps its lumped loads until it can be made cheaper.
      - CI time and CPU minutes by bench in the README
      - unmet, 205 CPU minutes in the CI run of commit 5eb4d3f (pending)
+   * - A1
+     - Edge and tied cells are whole 6T cells that no preset reaches, so the
+       operating point may leave both storage nodes at half the supply. The
+       eight tied replica cells are interchangeable, so the extraction could
+       not name their storage nets, and their presets stopped the leak bench.
+     - medium
+     - q of every edge and tied cell is strapped to vss, in the layout and in
+       the schematic, so it holds 0 from power up.
+     - lvs of alsrep_array, the leak bench on the extracted array
+     - lvs passes and the leak bench runs on the extraction (34.37 nA a bit at
+       ff_hot, commit f0f6a74)
+   * - A2
+     - A replica word line carries 7.7 fF of wire against a row's 27 fF, so
+       it leads the addressed row by 56.7 ps at tt on the extraction.
+     - low
+     - Not fixed. The lead makes SAE early, which shortens the split, and
+       every split row is judged with it in place.
+     - split, split_extracted, split_mismatch (tile bench with the
+       extraction's wires)
+     - dt_wl_ps 56.7 at tt, macro bench of commit f0f6a74
+   * - A3
+     - A whole-array column sample costs several CPU minutes, so the 50
+       mismatch samples cannot run on the extracted array within the budget.
+     - medium
+     - split_mismatch stays on the column tile bench with the extraction's
+       wire capacitance, and split_extracted runs the whole extracted core
+       at every corner.
+     - split_mismatch, split_extracted
+     - open, listed as extracted_array in signoff/pending

@@ -509,3 +509,56 @@ an estimate, and the extracted array will add to every bench that holds it.
 
 The total stays over the 180 CPU minutes allowed, so ``cpu_budget`` stays on
 the pending list.
+
+Whole-array column bench
+------------------------
+
+``benches/array_column.sp`` reads the critical column of the whole core on
+the extracted array, for the ``split_extracted`` row. Its first form made
+one run for each tried code and a second for the kept code at a 20 ps step.
+The form kept makes a single run of five cycles (two trial reads at the
+tried code, then a read, a write and a read of row 15 at the kept code) at a
+100 ps step with trtol 1. Runs at tt with ``signoff sim`` on a machine
+shared with six other runs, so the times are only a guide:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - split (mV)
+     - SAE after clock (ns)
+     - code
+     - wall time (s)
+   * - two runs, 20 ps (commit f0f6a74, ``signoff sim signoff/alsrep_array.toml column --corner tt``)
+     - 1217.73
+     - 0.99806
+     - 6
+     - 429
+   * - one run, 100 ps, trtol 7
+     - 1248.44
+     - 1.0576
+     - 6
+     - 203
+   * - one run, 100 ps, trtol 1 (kept)
+     - 1217.8
+     - 0.99628
+     - 6
+     - 288
+
+The last two were run together as two benches of one configuration
+(``signoff sim build/acv.toml column column_t1 --corner tt``, a
+configuration that included ``signoff/alsrep_array.toml`` and the trtol 1
+copy of the deck). At trtol 7 SAE moved by 60 ps, so trtol 1 is kept, which
+holds the split within 0.01% and SAE within 2 ps of the first form. No
+comparison at ss_cold was run.
+
+Bitline capacitance on the extraction
+-------------------------------------
+
+``make bitline_cap`` drives bitline 15 and then the replica bitline of the
+extracted array with a small-signal current at 100 MHz, with both precharged
+and every word line low. At tt on the extraction of commit f0f6a74 it gives
+14.25 fF for bitline 15 and 13.70 fF for the replica bitline, 3.86% lower.
+This covers the array's part only. The sense amplifier gate, write driver
+drain and dummy driver outside the array are compared in the read energy
+work.
