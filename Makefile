@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep clean
+.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep crossings clean
 
 all: macro
 
@@ -64,6 +64,19 @@ code_sweep:
 	$(SIGNOFF) sim benches/code_sweep.toml read --corner ss_cold --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ss_cold | tee build/code_sweep_ss_cold.log
 	$(SIGNOFF) sim benches/code_sweep.toml read --corner ff_hot --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ff_hot | tee build/code_sweep_ff_hot.log
 	$(PYTHON) -m alsrep.sweep build/code_sweep_ss_cold build/code_sweep_ff_hot
+
+# each block's shortest bench at the corner crossings of benches/crossings.toml
+CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_low,tt_high
+RC_CROSSINGS := ss_rc_low,ff_rc_high
+
+# the wire estimates are plain capacitors that no res or cap setting moves, so the
+# rc crossings run only the benches of seconds, to show that they equal ss_cold and ff_hot
+crossings: cosim
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim benches/crossings.toml macro --corner $(CROSSINGS) -j 2 --out build/crossings/macro | tee build/crossings/macro.log
+	-$(SIGNOFF) sim benches/crossings.toml flag --corner $(CROSSINGS) -j 2 --out build/crossings/flag | tee build/crossings/flag.log
+	-$(SIGNOFF) sim benches/crossings.toml wlen snm offset leak --corner $(CROSSINGS),$(RC_CROSSINGS) -j 2 --out build/crossings/blocks | tee build/crossings/blocks.log
+	-$(SIGNOFF) sim benches/crossings.toml wlen snm offset leak --corner ss_cold,ff_hot -j 2 --out build/crossings/locked | tee build/crossings/locked.log
 
 clean:
 	rm -rf build
