@@ -69,11 +69,12 @@ code_sweep:
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_low,tt_high
 RC_CROSSINGS := ss_rc_low,ff_rc_high
 
-# the wire estimates are plain capacitors that no res or cap setting moves, so the
-# rc crossings run only the benches of seconds, to show that they equal ss_cold and ff_hot
+# period_ns=10 keeps the 200 MHz stretch row, specified at tt alone, out of the macro runs.
+# The wire estimates are plain capacitors that no res or cap setting moves, so the rc
+# crossings run only the short block benches, beside ss_cold and ff_hot for comparison.
 crossings: cosim
 	@mkdir -p build/crossings
-	-$(SIGNOFF) sim benches/crossings.toml macro --corner $(CROSSINGS) -j 2 --out build/crossings/macro | tee build/crossings/macro.log
+	-$(SIGNOFF) sim benches/crossings.toml macro --corner $(CROSSINGS) --at period_ns=10 -j 2 --out build/crossings/macro | tee build/crossings/macro.log
 	-$(SIGNOFF) sim benches/crossings.toml flag --corner $(CROSSINGS) -j 2 --out build/crossings/flag | tee build/crossings/flag.log
 	-$(SIGNOFF) sim benches/crossings.toml wlen snm offset leak --corner $(CROSSINGS),$(RC_CROSSINGS) -j 2 --out build/crossings/blocks | tee build/crossings/blocks.log
 	-$(SIGNOFF) sim benches/crossings.toml wlen snm offset leak --corner ss_cold,ff_hot -j 2 --out build/crossings/locked | tee build/crossings/locked.log
