@@ -509,3 +509,304 @@ an estimate, and the extracted array will add to every bench that holds it.
 
 The total stays over the 180 CPU minutes allowed, so ``cpu_budget`` stays on
 the pending list.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the shortest bench of each block at the corners that
+the specified ranges allow beside the five of the lock. The crossings are
+added as corners in ``benches/crossings.toml``, which includes
+``signoff/alsrep.toml``, so no sign-off runs them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - process
+     - vdd (V)
+     - temperature (C)
+     - res and cap
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - ff_low_hot
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - tt_low
+     - tt
+     - 1.62
+     - 25
+     - typical
+   * - tt_high
+     - tt
+     - 1.98
+     - 25
+     - typical
+   * - ss_rc_low
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.98
+     - 85
+     - high
+
+The macro bench is the only one that holds the clock generator, the
+calibration and the whole read at the access limit, so it runs at every
+crossing, at 100 MHz and with both patterns. The flag bench covers the error
+gate, wlen the decoder and wordline drivers with ``wl_en``, snm the bitcell,
+offset the sense amplifier (50 samples) and leak the standby current. The
+column bench was not run, because its read path and replica timing are inside
+the macro bench and its only row is the mismatch row at ss_cold.
+
+Every wire estimate in the array and the benches is a plain capacitor, and the
+kit's res and cap settings change only its resistor and capacitor models, so
+they move no device of this schematic. ss_rc_low and ff_rc_high were therefore
+run with the short block benches only, beside ss_cold and ff_hot, and every
+figure came out equal to the last digit (read SNM 400.73 and 351.51 mV, offset
+sigma 8.280 and 11.454 mV, leakage 0.4634 and 34.38 nA per bit, and the same
+wlen counts). The passives against the transistors are tested only once the
+extracted array, or wire estimates that follow the cap setting, are in the
+benches.
+
+Macro bench, worse of the two patterns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - errors
+     - access (ns)
+     - split (mV)
+     - SAE (ns)
+     - dt_wl (ps)
+     - energy (pJ)
+     - code
+   * - limit
+     - at most 0
+     - at most 4.5
+     - at least 100
+     -
+     -
+     - at most 7, at tt alone
+     -
+   * - ss_hot
+     - 0
+     - 2.0146
+     - 1199.78
+     - 1.4220
+     - 25.38
+     - 5.8468
+     - 6
+   * - ff_cold
+     - 0
+     - 0.9936
+     - 1715.46
+     - 0.6999
+     - 10.57
+     - 8.5010
+     - 6
+   * - ff_low_hot
+     - 0
+     - 1.4201
+     - 1299.94
+     - 0.9990
+     - 18.21
+     - 5.8838
+     - 6
+   * - tt_low
+     - 0
+     - 1.6907
+     - 1358.89
+     - 1.1896
+     - 19.56
+     - 5.7069
+     - 6
+   * - tt_high
+     - 0
+     - 1.1818
+     - 1595.80
+     - 0.8376
+     - 13.57
+     - 8.7186
+     - 6
+
+Flag and block benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - misses
+     - unflagged misses
+     - false flags
+     - wlen flips, written, risen
+     - read SNM (mV)
+     - offset sigma (mV)
+     - leakage (nA per bit)
+   * - limit
+     - at least 1
+     - at most 0
+     - at most 0
+     - 0, at least 16, 0
+     - at least 140
+     - at most 15
+     - at most 2 (stretch, ff_hot)
+   * - ss_hot
+     - 6
+     - 0
+     - 0
+     - 0, 16, 0
+     - 382.33
+     - 9.714
+     - 1.196
+   * - ff_cold
+     - 4
+     - 0
+     - 0
+     - 0, 16, 0
+     - 406.74
+     - 9.661
+     - 0.683
+   * - ff_low_hot
+     - 4
+     - 0
+     - 0
+     - 0, 16, 0
+     - 317.40
+     - 10.403
+     - 17.46
+   * - tt_low
+     - 5
+     - 0
+     - 0
+     - 0, 16, 0
+     - 363.72
+     - 9.296
+     - 0.722
+   * - tt_high
+     - 4
+     - 0
+     - 0
+     - 0, 16, 0
+     - 412.89
+     - 10.385
+     - 1.030
+   * - ss_rc_low
+     - not run
+     - not run
+     - not run
+     - 0, 16, 0
+     - 400.73
+     - 8.280
+     - 0.463
+   * - ff_rc_high
+     - not run
+     - not run
+     - not run
+     - 0, 16, 0
+     - 351.51
+     - 11.454
+     - 34.38
+
+Every row met its limit at every crossing, calibration settled at code 6
+everywhere, and nothing was changed in the circuits. Two figures lie over
+limits that apply elsewhere. The read energy is 8.50 pJ at ff_cold and
+8.72 pJ at tt_high, against a limit specified at tt and 1.8 V alone, and it
+grows roughly with the square of the supply from the 7.13 pJ at tt. The stretch
+leakage row is 17.5 nA per bit at ff_low_hot, half of ff_hot, and the array
+takes 0.056 nA of it. The worst access of the crossings (2.015 ns at ss_hot)
+stays under the 2.110 ns of ss_cold, and the smallest split (1199.8 mV at
+ss_hot) is the lowest seen at any corner so far, twelve times the limit.
+The 200 MHz stretch row was not run, since ``period_ns=10`` holds every macro
+run at 100 MHz.
+
+CPU time of each run as ngspice reports it in the run's log (s). Each
+ngspice runs on one thread, and about eight simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - macro (2 runs)
+     - flag
+     - wlen
+     - offset (50)
+     - snm
+     - leak
+   * - ss_hot
+     - 1238
+     - 464
+     - 103
+     - 189
+     - 0.3
+     - 35
+   * - ff_cold
+     - 1384
+     - 548
+     - 115
+     - 204
+     - 0.6
+     - 34
+   * - ff_low_hot
+     - 1214
+     - 391
+     - 99
+     - 192
+     - 0.5
+     - 43
+   * - tt_low
+     - 1237
+     - 402
+     - 94
+     - 218
+     - 0.6
+     - 43
+   * - tt_high
+     - 1345
+     - 419
+     - 111
+     - 173
+     - 0.4
+     - 39
+   * - ss_rc_low
+     - not run
+     - not run
+     - 109
+     - 195
+     - 0.5
+     - 39
+   * - ff_rc_high
+     - not run
+     - not run
+     - 98
+     - 189
+     - 0.5
+     - 43
+
+The crossings took 184 CPU minutes in all: 107 for the macro bench, 37 for
+the flag bench, 23 for offset, 12 for wlen and 5 for leak.
+The runs are of commit 7275b2c on the schematic, with these commands::
+
+   signoff sim benches/crossings.toml macro --corner ss_hot,ff_cold,ff_low_hot,tt_low,tt_high --at period_ns=10 -j 2 --out build/crossings/macro
+   signoff sim benches/crossings.toml flag --corner ss_hot,ff_cold,ff_low_hot,tt_low,tt_high -j 2 --out build/crossings/flag
+   signoff sim benches/crossings.toml wlen snm offset leak --corner ss_hot,ff_cold,ff_low_hot,tt_low,tt_high,ss_rc_low,ff_rc_high -j 2 --out build/crossings/blocks
+   signoff sim benches/crossings.toml wlen snm offset leak --corner ss_cold,ff_hot -j 2 --out build/crossings/locked
+   signoff sim benches/crossings.toml leak --corner ff_low_hot,tt_low,tt_high,ss_rc_low -j 2 --out build/crossings/leak_rerun
+
+The kernel killed four leak runs of the third command for lack of memory
+while other simulations filled the machine (ngspice exit code -9), and the
+last command ran those four again. The first four commands make up
+``make crossings``. The ss_cold and ff_hot runs of the fourth took 90 and
+102 s (wlen), 32 and 41 s (leak) and gave the figures quoted above.

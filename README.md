@@ -97,7 +97,7 @@ CI took 32 minutes on 8 cores for the whole of `.ci/run` of commit 5eb4d3f in a 
 
 The same benches took 253 CPU minutes in the CI run of commit f2d4a80. No solver or step setting changed between the two commits, so the difference is run-to-run timing, not a saving. 205 CPU minutes is over the 180 allowed, and the drawn array is not counted yet, so the CPU budget stays on the pending list. xtrtol 2 in the macro bench saves about a fifth of its iterations but moves the split at ss_cold by 1.35%, so it was not kept (`doc/recorded_runs.rst`).
 
-Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro` and `make code_sweep`, which reads at each replica code at ss_cold and ff_hot.
+Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, and `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`.
 
 ## Layout of the project
 
