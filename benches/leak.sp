@@ -58,6 +58,35 @@ let leak_na_per_bit = -1e9 * core_current / 256
 let array_leak_na_per_bit = -1e9 * array_current / 256
 echo "leak_na_per_bit = $&leak_na_per_bit"
 echo "array_leak_na_per_bit = $&array_leak_na_per_bit"
+
+* each block group of the core, from its supply meter
+meas tran array_group_current avg i(v.xcore.vmeter_array) from=15n to=20n
+meas tran replica_group_current avg i(v.xcore.vmeter_replica) from=15n to=20n
+meas tran decoder_group_current avg i(v.xcore.vmeter_decoder) from=15n to=20n
+meas tran clock_group_current avg i(v.xcore.vmeter_clock) from=15n to=20n
+meas tran input_group_current avg i(v.xcore.vmeter_input) from=15n to=20n
+meas tran sense_group_current avg i(v.xcore.vmeter_sense) from=15n to=20n
+meas tran output_group_current avg i(v.xcore.vmeter_output) from=15n to=20n
+meas tran write_group_current avg i(v.xcore.vmeter_write) from=15n to=20n
+meas tran flag_group_current avg i(v.xcore.vmeter_flag) from=15n to=20n
+let array_group_na_per_bit = 1e9 * array_group_current / 256
+let replica_group_na_per_bit = 1e9 * replica_group_current / 256
+let decoder_group_na_per_bit = 1e9 * decoder_group_current / 256
+let clock_group_na_per_bit = 1e9 * clock_group_current / 256
+let input_group_na_per_bit = 1e9 * input_group_current / 256
+let sense_group_na_per_bit = 1e9 * sense_group_current / 256
+let output_group_na_per_bit = 1e9 * output_group_current / 256
+let write_group_na_per_bit = 1e9 * write_group_current / 256
+let flag_group_na_per_bit = 1e9 * flag_group_current / 256
+echo "array_group_na_per_bit = $&array_group_na_per_bit"
+echo "replica_group_na_per_bit = $&replica_group_na_per_bit"
+echo "decoder_group_na_per_bit = $&decoder_group_na_per_bit"
+echo "clock_group_na_per_bit = $&clock_group_na_per_bit"
+echo "input_group_na_per_bit = $&input_group_na_per_bit"
+echo "sense_group_na_per_bit = $&sense_group_na_per_bit"
+echo "output_group_na_per_bit = $&output_group_na_per_bit"
+echo "write_group_na_per_bit = $&write_group_na_per_bit"
+echo "flag_group_na_per_bit = $&flag_group_na_per_bit"
 rusage totalcputime
 .endc
 .end

@@ -85,12 +85,12 @@ c_pr1 pr1 vss 10f
 
 * replica word line drivers, the row's own subcircuit; the static enable
 * takes the row's pb place
-xd0 pr0 vdd wl_en rwl0 vdd vss alsrep_wordline_driver
-xd1 pr0 en1 wl_en rwl1 vdd vss alsrep_wordline_driver
-xd2 pr0 en2 wl_en rwl2 vdd vss alsrep_wordline_driver
-xd3 pr0 en3 wl_en rwl3 vdd vss alsrep_wordline_driver
-xd4 pr1 en4 wl_en rwl4 vdd vss alsrep_wordline_driver
-xd5 pr1 en5 wl_en rwl5 vdd vss alsrep_wordline_driver
-xd6 pr1 en6 wl_en rwl6 vdd vss alsrep_wordline_driver
-xd7 pr1 en7 wl_en rwl7 vdd vss alsrep_wordline_driver
+xd0 pr0 vdd wl_en rwl0 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd1 pr0 en1 wl_en rwl1 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd2 pr0 en2 wl_en rwl2 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd3 pr0 en3 wl_en rwl3 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd4 pr1 en4 wl_en rwl4 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd5 pr1 en5 wl_en rwl5 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd6 pr1 en6 wl_en rwl6 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+xd7 pr1 en7 wl_en rwl7 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
 .ends alsrep_replica_select

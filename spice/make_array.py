@@ -76,7 +76,7 @@ def array():
     # are stood in for by two wide access devices, one with its channel on (the
     # side storing 0) and one held off (the side storing 1), as in a real row.
     lines.append("* replica word lines, each loaded as a row")
-    dummy = round(ACCESS_W * (COLUMNS - 1), 4)
+    dummy = round(ACCESS_W * 9, 4)
     for line in range(SWITCHED):
         lines.append(f"c_rwl{line} rwl{line} vss {WORDLINE_WIRE_FF}f")
         lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
