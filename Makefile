@@ -10,7 +10,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice \
 	spice/alsrep_column.spice spice/alsrep_replica_column.spice
 
-.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot clean
+.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot energy_breakdown clean
 
 all: macro
 
@@ -52,6 +52,10 @@ replica_start: cosim
 column_against_macro: cosim
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 --out build/column_tt | tee build/column_tt.log
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/macro_tt | tee build/macro_tt.log
+
+# read energy of each block group, core alone at code 6, typical
+energy_breakdown:
+	$(SIGNOFF) sim $(CONFIG) energy --corner tt --at pattern=0 --at pattern=1 --out build/energy_breakdown | tee build/energy_breakdown.log
 
 # 20 ns of the macro deck at ss_cold, for the cycle counts and CPU budget
 pilot: cosim

@@ -118,3 +118,82 @@ storage nodes at 0 V and settled wherever they fell. It now holds a
 checkerboard from ``benches/leak_preset.inc``. At ff_hot the array's share went
 from 0.087 to 0.073 nA per bit and the macro's figure from 34.34 to 34.38 nA
 per bit (``signoff sim signoff/alsrep.toml leak --corner ff_hot``).
+
+Read energy over 6 pJ after the first cuts
+------------------------------------------
+
+The breakdown by block group (see the recorded runs) showed that the replica
+wordlines and the output latch enables cost more than their loads call for.
+Three changes took the energy bench at tt from 7.147 to 6.601 pJ:
+
+* The replica wordline drivers now use half the row driver (1.5/0.75 um) and
+  each replica wordline carries loads of 3.78 um in place of 6.3 um. The lead
+  of rwl0 over the addressed row stays at 1 to 17 ps at tt, against 6 to 17 ps
+  before. Loads of 1.26 and 2.52 um let rwl0 lead by up to 35 and 29 ps.
+* The output latch enable and set and reset gates were narrowed (the enable
+  pull-ups from 1.68 to 0.64 um, the data pull-ups to 1.0 um, the dout
+  driver to 1.68/0.84 um), which cut the output latches from 1.48 to 1.15 pJ
+  and delays dout by about 40 ps at tt.
+* The rbl load of a sense amplifier input added 0.03 pJ.
+
+The 6 pJ target is not reached. At tt the low bitline is already at 0.34 V
+when SAE crosses half the supply, and below 0.1 V 100 ps later, so a read
+wordline reset once SAE has fired cannot save more than about 0.1 pJ and was
+not built. The remaining energy is in loads that the present wire estimates
+and the drawn precharge fix: the full bitline swing (1.1 pJ), the sense
+amplifier nodes (1.4 pJ, see the note on the narrower latch), pch_b, lat_open,
+pd_clk and oen (1.1 pJ) and SAE. A further cut needs SAE earlier together with
+the wordline reset, which moves the split at every corner (energy bench, tt,
+commit b3a9779).
+
+Replica bitline lighter than a bitline
+--------------------------------------
+
+rbl carried the cells, the precharge and the 10 fF wire estimate of a bitline,
+but not the sense amplifier input gate (2/0.5 um) that every bitline has, so
+once the replica path sets the timing it would fire early. The replica buffer
+now holds one sense amplifier input on rbl, with its drain precharged and its
+tail off as in a real amplifier before SAE, so the column bench gets it too.
+The dummy driver's 4 um pull-down drain stands for the write driver's 1.5 um
+one. SAE moved from 1.028 to 1.033 ns after the clock at tt (mean of four
+reads, energy bench).
+
+Standby leakage by block group
+------------------------------
+
+The leak bench prints each group's share of the idle current from the core's
+supply meters. At ff_hot (commit 7e5f163 with the meters added,
+``signoff sim signoff/alsrep.toml leak --corner ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - nA per bit
+   * - decoder
+     - 11.56
+   * - replica
+     - 6.75
+   * - input
+     - 6.08
+   * - write
+     - 4.39
+   * - clock
+     - 4.33
+   * - sense
+     - 1.05
+   * - flag
+     - 0.46
+   * - output
+     - 0.27
+   * - array
+     - -0.50
+   * - total
+     - 34.38
+
+No group draws more than 3 uA at ff_hot, and the largest are those with the
+widest devices held off (16 row drivers, eight replica drivers, 25 latches and
+32 write pull-downs). No static path was found. The array group returns
+128 nA to the supply in standby, and its cause is not yet known. The leak bench
+was not run at tt, which would separate subthreshold current from any path
+that does not scale with temperature.

@@ -125,3 +125,76 @@ its sense amplifier on a bitline pair of its own. The macro bench was checked
 for the same step effect over its first six cycles at tt: at 20 ps and at
 100 ps its SAE and dout times differ by 2 ps at most, because the
 co-simulation bridges place breakpoints at every edge.
+
+Read energy by block group
+--------------------------
+
+``make energy_breakdown`` runs the energy bench (``benches/energy.sp``) at tt.
+The bench holds the core alone with code tied to 6, the code that every corner
+calibrates to, and reads rows 1 to 6 after one idle cycle. Each block group of
+the core draws its supply through its own zero-volt meter in
+``spice/alsrep_core.spice``, and ``alsrep.energy`` integrates vdd times each
+meter current from one rising edge to the next, as ``alsrep.macro`` does for
+the whole core. The first read is left out because it follows the idle cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Blocks
+     - before (pJ)
+     - after (pJ)
+   * - array
+     - cells, precharge, replica column, replica wordline loads
+     - 1.124
+     - 1.132
+   * - replica
+     - replica select and drivers, dummy driver, replica buffer
+     - 1.339
+     - 1.113
+   * - decoder
+     - predecode and row drivers
+     - 0.314
+     - 0.313
+   * - clock
+     - clock generator
+     - 1.084
+     - 1.084
+   * - input
+     - 25 input latches
+     - 0.146
+     - 0.143
+   * - sense
+     - 16 sense amplifiers
+     - 1.444
+     - 1.437
+   * - output
+     - 16 output latches
+     - 1.481
+     - 1.165
+   * - write
+     - 16 write drivers
+     - 0.001
+     - 0.001
+   * - flag
+     - error gate
+     - 0.213
+     - 0.213
+   * - total
+     -
+     - 7.147
+     - 6.601
+
+Both columns are pattern 0 at tt, run with
+``signoff sim signoff/alsrep.toml energy --corner tt --at pattern=0``. The
+first is the circuit of commit 7e5f163 with the meters added, the second that
+of commit b3a9779. The first total agrees with the 7.13 pJ of the macro bench
+at tt in the CI run of commit f2d4a80. SAE follows the clock by 1.016 ns
+before and 1.033 ns after, and the split at SAE is 1488 mV before and
+1541 mV after.
+
+Split into the three parts of a read (clock rise to SAE, SAE to clock fall,
+clock fall to the next rise), the bitlines and the sense amplifiers are
+recharged in the low phase (1.25 and 1.16 pJ), the replica wordlines and SAE
+take 0.97 pJ before SAE, and the output latches 1.19 pJ between SAE and the
+falling edge, of which the dout loads take about 0.45 pJ (before the changes).
