@@ -7,10 +7,9 @@ CONFIG := signoff/alsrep.toml
 # a core run holds about 2.7 GB, so parallel runs are bounded by memory as well as cores
 JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
 
-GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice \
-	spice/alsrep_column.spice spice/alsrep_replica_column.spice
+GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot energy_breakdown clean
+.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep energy_breakdown clean
 
 all: macro
 
@@ -53,13 +52,23 @@ column_against_macro: cosim
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 --out build/column_tt | tee build/column_tt.log
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/macro_tt | tee build/macro_tt.log
 
-# read energy of each block group, core alone at code 6, typical
-energy_breakdown:
-	$(SIGNOFF) sim $(CONFIG) energy --corner tt --at pattern=0 --at pattern=1 --out build/energy_breakdown | tee build/energy_breakdown.log
-
 # 20 ns of the macro deck at ss_cold, for the cycle counts and CPU budget
 pilot: cosim
 	-$(SIGNOFF) sim $(CONFIG) macro --corner ss_cold --at cycles=2 --out build/pilot | tee build/pilot.log
+
+# one read deck at each replica code, slow and fast, through benches/code_sweep.toml
+SWEEP_CODES := 0,1,2,3,4,5,6,7
+
+code_sweep:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/code_sweep.toml read --corner ss_cold --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ss_cold | tee build/code_sweep_ss_cold.log
+	$(SIGNOFF) sim benches/code_sweep.toml read --corner ff_hot --at code=$(SWEEP_CODES) -j 2 --out build/code_sweep_ff_hot | tee build/code_sweep_ff_hot.log
+	$(PYTHON) -m alsrep.sweep build/code_sweep_ss_cold build/code_sweep_ff_hot
+
+# read energy of each block group, core alone at code 6, typical, through benches/energy.toml
+energy_breakdown:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/energy.toml energy --corner tt --at pattern=0 -j 2 --out build/energy_breakdown | tee build/energy_breakdown.log
 
 clean:
 	rm -rf build

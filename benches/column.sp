@@ -1,8 +1,7 @@
 alsrep column bench, calibration search and bitline split of the critical column
 .param period_ns=10 code=7 stored=1
 .param t_start=1n t_request={t_start+0.45n}
-.include ../spice/alsrep_column.spice
-.include ../spice/alsrep_replica_column.spice
+.include ../spice/alsrep_array.spice
 
 * supplies, the bench's own io supply apart from the core's
 vcore vdd 0 {vdd}
@@ -176,7 +175,9 @@ xdummy wen rbl vdd 0 alsrep_dummy_driver
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 
 * critical column 15, at the far end of the word lines, so its cells open last
-xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b vdd 0 alsrep_column
+xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ c15q0 c15q1 c15q2 c15q3 c15q4 c15q5 c15q6 c15q7 c15q8 c15q9 c15q10 c15q11 c15q12 c15q13 c15q14 c15q15 c15qb0 c15qb1 c15qb2 c15qb3 c15qb4 c15qb5 c15qb6 c15qb7 c15qb8 c15qb9 c15qb10 c15qb11 c15qb12 c15qb13 c15qb14 c15qb15
++ pch_b vdd 0 alsrep_column
 xwrite15 din_l15 wen bl15 blb15 vdd 0 alsrep_write_driver
 xsense15 bl15 blb15 sae sa15 sab15 vdd 0 alsrep_sense_amp
 xout15 sa15 sab15 oen dout15 vdd 0 alsrep_output_latch
@@ -202,7 +203,9 @@ c_wl14 wl14 0 9f
 c_wl15 wl15 0 9f
 
 * replica column and its word line loads
-xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 pch_b vdd 0 alsrep_replica_column
+xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7 rqb8 rqb9 rqb10 rqb11 rqb12 rqb13 rqb14 rqb15
++ pch_b vdd 0 alsrep_replica_column
 c_rwl0 rwl0 0 9f
 xload_on0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xload_off0 vdd rwl0 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
@@ -253,28 +256,28 @@ c_flag flag 0 10f
 * storage as the search's writes leave it. Row 15 holds stored (bit 15 of 0xAAAA in the search)
 * and row 0 its inverse, and every replica cell holds 0. Presets stand in for the two writes,
 * which would double the cycles of each run.
-.ic v(xcol15.q0)={vdd*(1-stored)} v(xcol15.qb0)={vdd*stored}
-.ic v(xcol15.q1)={vdd} v(xcol15.qb1)=0
-.ic v(xcol15.q2)=0 v(xcol15.qb2)={vdd}
-.ic v(xcol15.q3)={vdd} v(xcol15.qb3)=0
-.ic v(xcol15.q4)=0 v(xcol15.qb4)={vdd}
-.ic v(xcol15.q5)={vdd} v(xcol15.qb5)=0
-.ic v(xcol15.q6)=0 v(xcol15.qb6)={vdd}
-.ic v(xcol15.q7)={vdd} v(xcol15.qb7)=0
-.ic v(xcol15.q8)=0 v(xcol15.qb8)={vdd}
-.ic v(xcol15.q9)={vdd} v(xcol15.qb9)=0
-.ic v(xcol15.q10)=0 v(xcol15.qb10)={vdd}
-.ic v(xcol15.q11)={vdd} v(xcol15.qb11)=0
-.ic v(xcol15.q12)=0 v(xcol15.qb12)={vdd}
-.ic v(xcol15.q13)={vdd} v(xcol15.qb13)=0
-.ic v(xcol15.q14)=0 v(xcol15.qb14)={vdd}
-.ic v(xcol15.q15)={vdd*stored} v(xcol15.qb15)={vdd*(1-stored)}
-.ic v(xrep.q0)=0 v(xrep.qb0)={vdd} v(xrep.q1)=0 v(xrep.qb1)={vdd} v(xrep.q2)=0 v(xrep.qb2)={vdd}
-.ic v(xrep.q3)=0 v(xrep.qb3)={vdd} v(xrep.q4)=0 v(xrep.qb4)={vdd} v(xrep.q5)=0 v(xrep.qb5)={vdd}
-.ic v(xrep.q6)=0 v(xrep.qb6)={vdd} v(xrep.q7)=0 v(xrep.qb7)={vdd} v(xrep.q8)=0 v(xrep.qb8)={vdd}
-.ic v(xrep.q9)=0 v(xrep.qb9)={vdd} v(xrep.q10)=0 v(xrep.qb10)={vdd} v(xrep.q11)=0 v(xrep.qb11)={vdd}
-.ic v(xrep.q12)=0 v(xrep.qb12)={vdd} v(xrep.q13)=0 v(xrep.qb13)={vdd} v(xrep.q14)=0 v(xrep.qb14)={vdd}
-.ic v(xrep.q15)=0 v(xrep.qb15)={vdd}
+.ic v(c15q0)={vdd*(1-stored)} v(c15qb0)={vdd*stored}
+.ic v(c15q1)={vdd} v(c15qb1)=0
+.ic v(c15q2)=0 v(c15qb2)={vdd}
+.ic v(c15q3)={vdd} v(c15qb3)=0
+.ic v(c15q4)=0 v(c15qb4)={vdd}
+.ic v(c15q5)={vdd} v(c15qb5)=0
+.ic v(c15q6)=0 v(c15qb6)={vdd}
+.ic v(c15q7)={vdd} v(c15qb7)=0
+.ic v(c15q8)=0 v(c15qb8)={vdd}
+.ic v(c15q9)={vdd} v(c15qb9)=0
+.ic v(c15q10)=0 v(c15qb10)={vdd}
+.ic v(c15q11)={vdd} v(c15qb11)=0
+.ic v(c15q12)=0 v(c15qb12)={vdd}
+.ic v(c15q13)={vdd} v(c15qb13)=0
+.ic v(c15q14)=0 v(c15qb14)={vdd}
+.ic v(c15q15)={vdd*stored} v(c15qb15)={vdd*(1-stored)}
+.ic v(rq0)=0 v(rqb0)={vdd} v(rq1)=0 v(rqb1)={vdd} v(rq2)=0 v(rqb2)={vdd}
+.ic v(rq3)=0 v(rqb3)={vdd} v(rq4)=0 v(rqb4)={vdd} v(rq5)=0 v(rqb5)={vdd}
+.ic v(rq6)=0 v(rqb6)={vdd} v(rq7)=0 v(rqb7)={vdd} v(rq8)=0 v(rqb8)={vdd}
+.ic v(rq9)=0 v(rqb9)={vdd} v(rq10)=0 v(rqb10)={vdd} v(rq11)=0 v(rqb11)={vdd}
+.ic v(rq12)=0 v(rqb12)={vdd} v(rq13)=0 v(rqb13)={vdd} v(rq14)=0 v(rqb14)={vdd}
+.ic v(rq15)=0 v(rqb15)={vdd}
 * the other columns hold the search's words, 0x5555 in row 0 and 0xAAAA in row 15
 .ic v(q0_0)={vdd} v(qb0_0)={0} v(q0_15)={0} v(qb0_15)={vdd}
 .ic v(q1_0)={0} v(qb1_0)={vdd} v(q1_15)={vdd} v(qb1_15)={0}

@@ -119,81 +119,53 @@ checkerboard from ``benches/leak_preset.inc``. At ff_hot the array's share went
 from 0.087 to 0.073 nA per bit and the macro's figure from 34.34 to 34.38 nA
 per bit (``signoff sim signoff/alsrep.toml leak --corner ff_hot``).
 
-Read energy over 6 pJ after the first cuts
-------------------------------------------
+Replica timing at this array size
+---------------------------------
 
-The breakdown by block group (see the recorded runs) showed that the replica
-wordlines and the output latch enables cost more than their loads call for.
-Three changes took the energy bench at tt from 7.147 to 6.601 pJ:
+The replica path cannot set the bitline split of a 16-row array, so the
+calibration has nothing to trim. In a read at tt the addressed wordline
+rises 0.69 ns after the clock, RBL crosses half the supply 30 to 39 ps after
+it, and SAE rises 242 ps after RBL, almost all of it in the replica buffer
+(macro bench of commit 7e5f163, tt, pattern 0). The discharging bitline of
+about 30 fF falls at about 6.7 mV/ps once the cell is fully on and still at
+3.9 mV/ps at SAE, so it has moved about 1.1 V before the buffer even
+switches. For a split of 160 mV the sense amplifier would have to fire about
+40 ps after the wordline, which is a sixth of the buffer's own delay.
 
-* The replica wordline drivers now use half the row driver (1.5/0.75 um) and
-  each replica wordline carries loads of 3.78 um in place of 6.3 um. The lead
-  of rwl0 over the addressed row stays at 1 to 17 ps at tt, against 6 to 17 ps
-  before. Loads of 1.26 and 2.52 um let rwl0 lead by up to 35 and 29 ps.
-* The output latch enable and set and reset gates were narrowed (the enable
-  pull-ups from 1.68 to 0.64 um, the data pull-ups to 1.0 um, the dout
-  driver to 1.68/0.84 um), which cut the output latches from 1.48 to 1.15 pJ
-  and delays dout by about 40 ps at tt.
-* The rbl load of a sense amplifier input added 0.03 pJ.
+The code sweep of ``make code_sweep`` (doc/recorded_runs.rst) shows the
+same. Going from eight replica cells (code 7) down to one (code 0) delays
+SAE after the wordline from 429 to 733 ps at ss_cold and from 203 to 339 ps
+at ff_hot, but codes 3 to 7 lie within 50 ps of each other at ss_cold and
+25 ps at ff_hot, because RBL trips early at any code and the buffer delay
+dominates. The split stays between 1.44 and 1.93 V at every code, and access
+moves by 0.30 ns at ss_cold and 0.14 ns at ff_hot over the whole range.
+Every code therefore passes the search, whose first trial at code 7 passes
+and whose guard step leaves code 6 at every corner. The calibration only
+selects among codes that all pass, and it would catch a slow corner only if
+the replica cells alone set SAE.
 
-The 6 pJ target is not reached. At tt the low bitline is already at 0.34 V
-when SAE crosses half the supply, and below 0.1 V 100 ps later, so a read
-wordline reset once SAE has fired cannot save more than about 0.1 pJ and was
-not built. The remaining energy is in loads that the present wire estimates
-and the drawn precharge fix: the full bitline swing (1.1 pJ), the sense
-amplifier nodes (1.4 pJ, see the note on the narrower latch), pch_b, lat_open,
-pd_clk and oen (1.1 pJ) and SAE. A further cut needs SAE earlier together with
-the wordline reset, which moves the split at every corner (energy bench, tt,
-commit b3a9779).
+RBL also carries less than a bitline: it has no sense amplifier gate, write
+driver drain or equivalent wire. Once the replica set the timing, that
+lighter load would make SAE fire early on the extracted array, so RBL must be
+loaded as a bitline and c_rbl compared with c_bl on the extraction. The
+160 mV target of the plan is withdrawn. A split set by the replica would
+need an SAE path after RBL much faster than the bitline's development, which
+a three-stage buffer driving about 100 fF cannot give at 16 rows.
 
-Replica bitline lighter than a bitline
---------------------------------------
+Column bench on the whole array
+-------------------------------
 
-rbl carried the cells, the precharge and the 10 fF wire estimate of a bitline,
-but not the sense amplifier input gate (2/0.5 um) that every bitline has, so
-once the replica path sets the timing it would fire early. The replica buffer
-now holds one sense amplifier input on rbl, with its drain precharged and its
-tail off as in a real amplifier before SAE, so the column bench gets it too.
-The dummy driver's 4 um pull-down drain stands for the write driver's 1.5 um
-one. SAE moved from 1.028 to 1.033 ns after the clock at tt (mean of four
-reads, energy bench).
-
-Standby leakage by block group
-------------------------------
-
-The leak bench prints each group's share of the idle current from the core's
-supply meters. At ff_hot (commit 7e5f163 with the meters added,
-``signoff sim signoff/alsrep.toml leak --corner ff_hot``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - nA per bit
-   * - decoder
-     - 11.56
-   * - replica
-     - 6.75
-   * - input
-     - 6.08
-   * - write
-     - 4.39
-   * - clock
-     - 4.33
-   * - sense
-     - 1.05
-   * - flag
-     - 0.46
-   * - output
-     - 0.27
-   * - array
-     - -0.50
-   * - total
-     - 34.38
-
-No group draws more than 3 uA at ff_hot, and the largest are those with the
-widest devices held off (16 row drivers, eight replica drivers, 25 latches and
-32 write pull-downs). No static path was found. The array group returns
-128 nA to the supply in standby, and its cause is not yet known. The leak bench
-was not run at tt, which would separate subthreshold current from any path
-that does not scale with temperature.
+The column bench was rebuilt on the whole alsrep_array, so that an
+extracted array could stand in for the lumped loads of the other columns.
+One run of it at tt (commit 6be236f, run by hand with ``rusage all``) took
+222 s of CPU, of which 154 s went to subcircuit and parameter expansion of
+the kit's device models and 68 s to the analysis. Fifty mismatch samples
+at ss_cold would then cost about 185 CPU minutes, against 49 for the lumped
+bench, because every sample parses the netlist again. A trial that read the
+tried code and the kept code in one run of four cycles halved the cost, but
+it read its second polarity from row 0 in place of row 15, with no recorded
+comparison. Both were withdrawn. The column bench keeps the lumped loads of
+commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before
+(``signoff sim signoff/alsrep.toml column --corner tt --samples 0`` of the
+tree committed as 5eb4d3f). The
+array keeps its wire estimates until its layout key brings the extraction.
