@@ -7,12 +7,12 @@ import numpy as np
 from alsrep.macro import bitline_split, sense_delay
 from alsrep.waves import WaveformError, cycles, load, print_figures
 
-GROUPS = ("array", "replica", "decoder", "clock", "input", "sense", "output", "write", "flag")
+GROUPS = ("array", "replica", "decoder", "clock", "input", "sense", "output", "write", "error")
 MINIMUM_READS = 2
 
 
 def meter(group):
-    return f"i(v.xcore.vmeter_{group})"
+    return f"i(v{group})"
 
 
 def measured_reads(waves):

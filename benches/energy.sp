@@ -6,9 +6,20 @@ alsrep read energy by block group, core alone with code tied
 .include ../spice/alsrep_core.spice
 .include preset.inc
 
-* supplies, the bench's own io supply apart from the core's
+* core supply, the bench's own io supply apart from it
 vcore vdd 0 {vdd}
 vio vio 0 {vdd}
+
+* each block group of the core fed through its own zero-volt source, which reads its current
+varray vdd vdd_array 0
+vreplica vdd vdd_replica 0
+vdecoder vdd vdd_decoder 0
+vclock vdd vdd_clock 0
+vinput vdd vdd_input 0
+vsense vdd vdd_sense 0
+voutput vdd vdd_output 0
+vwrite vdd vdd_write 0
+verror vdd vdd_error 0
 
 * clock through the bench buffers, rising at 5 ns + k periods
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {period_ns*0.5e-9-1e-10} {period_ns*1e-9})
@@ -39,7 +50,8 @@ xbuf_code2 vio 0 0 vio vio code2 sky130_fd_sc_hd__buf_2
 * core
 xcore clk addr0 addr1 addr2 addr3 we din din din din din din din din din din din din
 + din din din din wl_en code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd 0 alsrep_core
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag
++ vdd_array vdd_replica vdd_decoder vdd_clock vdd_input vdd_sense vdd_output vdd_write vdd_error 0 alsrep_core
 
 * next stage on every output
 xload_dout0 dout0 0 0 vio vio dout0_next sky130_fd_sc_hd__inv_1
@@ -78,8 +90,7 @@ xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
 c_flag flag 0 10f
 
 .save v(clk) v(vdd) i(vcore) v(we) v(wl_en) v(addr0) v(addr1) v(addr2) v(addr3) v(xcore.sae) v(xcore.rbl)
-.save i(v.xcore.vmeter_array) i(v.xcore.vmeter_replica) i(v.xcore.vmeter_decoder) i(v.xcore.vmeter_clock) i(v.xcore.vmeter_input)
-.save i(v.xcore.vmeter_sense) i(v.xcore.vmeter_output) i(v.xcore.vmeter_write) i(v.xcore.vmeter_flag)
+.save i(varray) i(vreplica) i(vdecoder) i(vclock) i(vinput) i(vsense) i(voutput) i(vwrite) i(verror)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7) v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore.bl13) v(xcore.bl14) v(xcore.bl15)
 .save v(xcore.blb0) v(xcore.blb1) v(xcore.blb2) v(xcore.blb3) v(xcore.blb4) v(xcore.blb5) v(xcore.blb6) v(xcore.blb7) v(xcore.blb8) v(xcore.blb9) v(xcore.blb10) v(xcore.blb11) v(xcore.blb12) v(xcore.blb13) v(xcore.blb14) v(xcore.blb15)

@@ -35,7 +35,8 @@ xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 * macro
 xcore clk addr0 addr1 addr2 addr3 we din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 wl_en code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd 0 alsrep_core
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 alsrep_core
 
 * next stage on every output
 xload_dout0 dout0 0 0 vio vio dout0_next sky130_fd_sc_hd__inv_1

@@ -8,6 +8,17 @@ alsrep standby leakage, idle core with the clock low
 vcore vdd 0 {vdd}
 vio vio 0 {vdd}
 
+* each block group of the core fed through its own zero-volt source, which reads its current
+varray_group vdd vdd_array_group 0
+vreplica vdd vdd_replica 0
+vdecoder vdd vdd_decoder 0
+vclock vdd vdd_clock 0
+vinput vdd vdd_input 0
+vsense vdd vdd_sense 0
+voutput vdd vdd_output 0
+vwrite vdd vdd_write 0
+verror vdd vdd_error 0
+
 * every input held low through the bench buffers, code at 7
 xbuf_clk 0 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 xbuf_addr0 0 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
@@ -21,7 +32,8 @@ xbuf_code vio 0 0 vio vio code sky130_fd_sc_hd__buf_2
 
 xcore clk addr0 addr1 addr2 addr3 we din din din din din din din din din din din din
 + din din din din wl_en code code code dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd 0 alsrep_core
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag
++ vdd_array_group vdd_replica vdd_decoder vdd_clock vdd_input vdd_sense vdd_output vdd_write vdd_error 0 alsrep_core
 
 * next stage on every output
 xload_dout0 dout0 0 0 vio vio dout0_next sky130_fd_sc_hd__inv_1
@@ -59,16 +71,16 @@ let array_leak_na_per_bit = -1e9 * array_current / 256
 echo "leak_na_per_bit = $&leak_na_per_bit"
 echo "array_leak_na_per_bit = $&array_leak_na_per_bit"
 
-* each block group of the core, from its supply meter
-meas tran array_group_current avg i(v.xcore.vmeter_array) from=15n to=20n
-meas tran replica_group_current avg i(v.xcore.vmeter_replica) from=15n to=20n
-meas tran decoder_group_current avg i(v.xcore.vmeter_decoder) from=15n to=20n
-meas tran clock_group_current avg i(v.xcore.vmeter_clock) from=15n to=20n
-meas tran input_group_current avg i(v.xcore.vmeter_input) from=15n to=20n
-meas tran sense_group_current avg i(v.xcore.vmeter_sense) from=15n to=20n
-meas tran output_group_current avg i(v.xcore.vmeter_output) from=15n to=20n
-meas tran write_group_current avg i(v.xcore.vmeter_write) from=15n to=20n
-meas tran flag_group_current avg i(v.xcore.vmeter_flag) from=15n to=20n
+* each block group of the core
+meas tran array_group_current avg i(varray_group) from=15n to=20n
+meas tran replica_group_current avg i(vreplica) from=15n to=20n
+meas tran decoder_group_current avg i(vdecoder) from=15n to=20n
+meas tran clock_group_current avg i(vclock) from=15n to=20n
+meas tran input_group_current avg i(vinput) from=15n to=20n
+meas tran sense_group_current avg i(vsense) from=15n to=20n
+meas tran output_group_current avg i(voutput) from=15n to=20n
+meas tran write_group_current avg i(vwrite) from=15n to=20n
+meas tran error_group_current avg i(verror) from=15n to=20n
 let array_group_na_per_bit = 1e9 * array_group_current / 256
 let replica_group_na_per_bit = 1e9 * replica_group_current / 256
 let decoder_group_na_per_bit = 1e9 * decoder_group_current / 256
@@ -77,7 +89,7 @@ let input_group_na_per_bit = 1e9 * input_group_current / 256
 let sense_group_na_per_bit = 1e9 * sense_group_current / 256
 let output_group_na_per_bit = 1e9 * output_group_current / 256
 let write_group_na_per_bit = 1e9 * write_group_current / 256
-let flag_group_na_per_bit = 1e9 * flag_group_current / 256
+let error_group_na_per_bit = 1e9 * error_group_current / 256
 echo "array_group_na_per_bit = $&array_group_na_per_bit"
 echo "replica_group_na_per_bit = $&replica_group_na_per_bit"
 echo "decoder_group_na_per_bit = $&decoder_group_na_per_bit"
@@ -86,7 +98,7 @@ echo "input_group_na_per_bit = $&input_group_na_per_bit"
 echo "sense_group_na_per_bit = $&sense_group_na_per_bit"
 echo "output_group_na_per_bit = $&output_group_na_per_bit"
 echo "write_group_na_per_bit = $&write_group_na_per_bit"
-echo "flag_group_na_per_bit = $&flag_group_na_per_bit"
+echo "error_group_na_per_bit = $&error_group_na_per_bit"
 rusage totalcputime
 .endc
 .end

@@ -1,18 +1,6 @@
 * alsrep core: array, periphery and timing, with code as an input
 .include alsrep_array.spice
-.subckt alsrep_core clk addr0 addr1 addr2 addr3 we din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wl_en code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd vss
-
-* supply rail of each block group, through a zero-volt meter so that the energy and
-* leak benches can read its current; the macro sees one vdd
-vmeter_array vdd vdd_array 0
-vmeter_replica vdd vdd_replica 0
-vmeter_decoder vdd vdd_decoder 0
-vmeter_clock vdd vdd_clock 0
-vmeter_input vdd vdd_input 0
-vmeter_sense vdd vdd_sense 0
-vmeter_output vdd vdd_output 0
-vmeter_write vdd vdd_write 0
-vmeter_flag vdd vdd_flag 0
+.subckt alsrep_core clk addr0 addr1 addr2 addr3 we din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wl_en code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 flag vdd_array vdd_replica vdd_decoder vdd_clock vdd_input vdd_sense vdd_output vdd_write vdd_error vss
 
 * request latches
 xlat_addr0 addr0 lat_open a_l0 vdd_input vss alsrep_input_latch
@@ -123,5 +111,5 @@ xout14 sa14 sab14 oen dout14 vdd_output vss alsrep_output_latch
 xout15 sa15 sab15 oen dout15 vdd_output vss alsrep_output_latch
 
 * error flag
-xerror sae clk arm flag vdd_flag vss alsrep_error_gate
+xerror sae clk arm flag vdd_error vss alsrep_error_gate
 .ends alsrep_core
