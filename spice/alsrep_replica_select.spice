@@ -63,34 +63,27 @@ xe7n3 e7b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xe7ip en7 en7b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xe7in en7 en7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dummy predecode lines, built and loaded as pa0 to pa3 with four drivers each
+* dummy predecode line for all eight drivers, loaded twice as heavily as pa0
+* with its driver half again as wide, so it rises with pa0
 xr0n1 r0n pd_clk r0n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0n2 r0n1 vdd r0n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0n3 r0n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0p1 r0n pd_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xr0p2 r0n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xr0p3 r0n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xr0dp pr0 r0n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr0dn pr0 r0n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0dp pr0 r0n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr0dn pr0 r0n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 c_pr0 pr0 vss 10f
-xr1n1 r1n pd_clk r1n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1n2 r1n1 vdd r1n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1n3 r1n2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1p1 r1n pd_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xr1p2 r1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xr1p3 r1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xr1dp pr1 r1n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1dn pr1 r1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-c_pr1 pr1 vss 10f
 
 * replica word line drivers, the row's own subcircuit; the static enable
-* takes the row's pb place
-xd0 pr0 vdd wl_en rwl0 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd1 pr0 en1 wl_en rwl1 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd2 pr0 en2 wl_en rwl2 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd3 pr0 en3 wl_en rwl3 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd4 pr1 en4 wl_en rwl4 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd5 pr1 en5 wl_en rwl5 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd6 pr1 en6 wl_en rwl6 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
-xd7 pr1 en7 wl_en rwl7 vdd vss alsrep_wordline_driver wp=1.5 wn=0.75
+* takes the row's pb place. The output stage is scaled down with the replica
+* line's lighter load, so the line still rises with the addressed row.
+xd0 pr0 vdd wl_en rwl0 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd1 pr0 en1 wl_en rwl1 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd2 pr0 en2 wl_en rwl2 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd3 pr0 en3 wl_en rwl3 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd4 pr0 en4 wl_en rwl4 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd5 pr0 en5 wl_en rwl5 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd6 pr0 en6 wl_en rwl6 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
+xd7 pr0 en7 wl_en rwl7 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
 .ends alsrep_replica_select

@@ -74,11 +74,12 @@ def array():
     lines.append("* row word line wires")
     lines += [f"c_wl{row} wl{row} vss {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
 
-    # A replica word line reaches one replica cell. The other 15 cells of a row
-    # are stood in for by two wide access devices, one with its channel on (the
-    # side storing 0) and one held off (the side storing 1), as in a real row.
-    lines.append("* replica word lines, each loaded as a row")
-    dummy = round(ACCESS_W * 9, 4)
+    # A replica word line reaches one replica cell, the row's wire and two access
+    # devices, one with its channel on (the side storing 0) and one held off (the
+    # side storing 1). Its driver is scaled down with this load in
+    # alsrep_replica_select, so the line rises with a row at a third of its charge.
+    lines.append("* replica word lines, each with a row's wire and a scaled load")
+    dummy = round(ACCESS_W, 4)
     for line in range(SWITCHED):
         lines.append(f"c_rwl{line} rwl{line} vss {WORDLINE_WIRE_FF}f")
         lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
