@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep energy_breakdown clean
+.PHONY: all generated macro plot check test signoff replica_start column_against_macro pilot code_sweep energy_breakdown bitline_load clean
 
 all: macro
 
@@ -69,6 +69,11 @@ code_sweep:
 energy_breakdown:
 	@mkdir -p build
 	$(SIGNOFF) sim benches/energy.toml energy --corner tt --at pattern=0 -j 2 --out build/energy_breakdown | tee build/energy_breakdown.log
+
+# bitline and replica bitline capacitance, typical
+bitline_load:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/energy.toml load --corner tt --out build/bitline_load | tee build/bitline_load.log
 
 clean:
 	rm -rf build

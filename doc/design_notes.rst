@@ -169,3 +169,103 @@ commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before
 (``signoff sim signoff/alsrep.toml column --corner tt --samples 0`` of the
 tree committed as 5eb4d3f). The
 array keeps its wire estimates until its layout key brings the extraction.
+
+Read energy over 6 pJ
+---------------------
+
+The read energy was 7.13 pJ at tt (CI run of commit f2d4a80), and 6 pJ is the
+target on the schematic so that the drawn array's wire stays under 7 pJ. The
+energy bench splits it by block group (recorded runs). The bitlines cannot be
+spared: the low bitline is at 0.24 V when SAE crosses half the supply, so a
+read wordline reset once SAE has fired would save under 0.1 pJ and was not
+built. The cuts were made in the loads that switch in every read:
+
+* Replica wordlines. Each carries one replica cell, the row's 9 fF wire and
+  two 0.42 um access devices in place of two 6.3 um ones, and its driver
+  output stage is 0.84/0.42 um in place of the row's 3/1.5 um. One dummy
+  predecode line, loaded by all eight drivers and driven at 3/1.5 um, replaces
+  the two lines of four. The replica wordline now lags or leads the addressed
+  row by under 10 ps at tt (dt_wl_ps 7.64 ps in the macro bench).
+* Sense amplifiers. The cross-coupled nfets went from 2/0.3 to 1.5/0.3 um,
+  the cross-coupled pfets from 1/0.3 to 0.42/0.3 um and the tail from 1.5 to
+  0.64 um. The pfets turn on only once a node has fallen by a threshold, so
+  they hardly enter the offset. The offset sigma over 50 samples is 9.85 mV
+  at tt and 8.53 mV at ss_cold (9.80 mV before).
+* Output latches. The enable inverter, the series pull-ups of the set and
+  reset gates and the dout driver (1.26/0.64 um) were narrowed. dout has over
+  2 ns of slack at ss_cold.
+* SAE driver. Its load fell with the amplifier tails, so its output stage
+  went from 6/3 to 4.5/2.25 um.
+
+A stronger output keeper (feedback devices at 0.42/0.3 um in place of
+0.42/0.5 um) was tried as well and raised the output latches' energy by
+0.06 pJ through the fight with the dout driver, so it was dropped. The
+recorded runs give each step and the final breakdown.
+
+Replica wordline behind the row at ss_cold
+------------------------------------------
+
+With the replica wordline driver scaled to 0.84/0.42 um, rwl0 rises up to
+7.6 ps after the addressed row at tt and up to 26.1 ps after it at ss_cold,
+and leads it by up to 6.6 ps at ff_hot (macro bench of commit 1a9ac9a). The
+replica line keeps a row's 9 fF wire while its gate load and driver are
+scaled down, so its own driver's weakness at ss_cold counts for more than
+in a row. A lag only delays SAE, which raises the split and the access time
+(2.38 ns at ss_cold, 2.11 ns before), so it was kept. A driver of 1.0/0.5 um
+put rwl0 up to 21 ps ahead of the row at tt with the two dummy predecode
+lines, which costs split, and was not tried with the single line for lack of
+time.
+
+Replica bitline lighter than a bitline
+--------------------------------------
+
+rbl lacked the sense amplifier input gate (2/0.5 um) that every bitline
+carries, so once the replica path set the timing SAE would fire early. The
+replica buffer now holds one sense amplifier input on rbl, with its drain
+precharged and its tail off as in an amplifier before SAE, so the column
+bench gets it too. The dummy driver's 4 um pull-down drain stands for a write
+driver's 1.5 um one, and the array gives rbl the same 10 fF wire as a
+bitline. At tt rbl now measures 21.8 fF against 19.2 fF for a bitline, and
+the extra input delays SAE by 5.4 ps (recorded runs, commit 1a9ac9a).
+
+Standby leakage by block group
+------------------------------
+
+Each block group of the core has its own supply port, and the leak bench
+feeds each through its own source. At ff_hot (commit 1a9ac9a,
+``signoff sim signoff/alsrep.toml leak --corner ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - nA per bit
+   * - decoder
+     - 11.66
+   * - input
+     - 6.09
+   * - write
+     - 4.39
+   * - clock
+     - 4.33
+   * - replica
+     - 3.11
+   * - sense
+     - 0.94
+   * - error
+     - 0.46
+   * - output
+     - 0.25
+   * - array
+     - -0.51
+   * - total
+     - 30.71
+
+No group draws more than 3 uA, and the largest are those with the widest
+devices held off: 16 row drivers, 25 latches and 32 write pull-downs. The
+replica group fell from 6.75 nA per bit (commit 7e5f163) with its smaller
+wordline drivers. No static path was found. The array group returns 131 nA
+to its supply in standby, where the array alone on its own supply draws
+0.076 nA per bit, and the cause is not yet known. The leak bench was not run
+at tt, which would separate subthreshold current from a path that does not
+scale with temperature.

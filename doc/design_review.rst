@@ -47,11 +47,14 @@ names the run that last showed it, or says plainly that it has not run yet.
      - A replica wordline carried a tenth of a row's load and led the row by
        80 to 130 ps, costing split.
      - medium
-     - Each replica wordline carries a row's load: its own cell and two
-       6.3 um access-gate loads for the other fifteen columns.
+     - Each replica wordline carries its own cell, a row's wire and two
+       0.42 um access loads, and its driver output stage is scaled down with
+       that load (0.84/0.42 um). One dummy predecode line drives all eight.
      - macro bench prints ``dt_wl_ps`` at every corner
-     - 12.9 to 21.1 ps in the CI runs of commits fdbcaf2 and f2d4a80, over the 10 ps
-       intent (design notes)
+     - dt_wl 7.64 ps at tt (rwl0 behind the row), 26.11 ps at ss_cold
+       (behind) and 6.55 ps at ff_hot (ahead), macro bench of commit
+       1a9ac9a. ss_cold is over the 10 ps intent on the side that delays
+       SAE (design notes); sf_hot and fs_cold not run
    * - R4
      - The output latch window ran into the low phase, so a write's late SAE
        changed dout.
@@ -187,22 +190,29 @@ names the run that last showed it, or says plainly that it has not run yet.
        extraction will add wire capacitance. The bitlines and sense nodes
        swing fully and seven replica wordlines each carry a row's load.
      - high
-     - Not fixed yet. The plan is a breakdown by block group, then a read
-       wordline reset once SAE has fired and lighter replica wordline
-       drivers and loads, to 6 pJ on the schematic.
-     - read_energy, and a recorded breakdown by block group (not made yet)
-     - unmet, 7.13 pJ in the CI run of commit f2d4a80 (pending)
+     - A breakdown by block group (energy bench), then lighter replica
+       wordline loads and drivers, one dummy predecode line, smaller sense
+       amplifier tail and latch devices, a lighter output latch and SAE
+       driver. A read wordline reset was not built, because the low bitline
+       is already at 0.24 V when SAE fires.
+     - read_energy, ``make energy_breakdown``
+     - 5.79 and 5.84 pJ at tt on the schematic (macro bench of commit
+       1a9ac9a); not run on an extracted array
    * - R15
      - SAE follows RBL by the replica buffer's delay, so every code passes
        and the search always ends at code 6. RBL lacks the sense amplifier
        gate, write driver drain and part of the wire of a bitline.
      - medium
      - The analysis is in the design notes (SAE comes 242 ps after RBL
-       trips while the bitline falls about 4 to 7 mV/ps). RBL is not yet
-       loaded as a bitline, and c_rbl is not yet compared on an extraction.
-     - ``make code_sweep`` at ss_cold and ff_hot (recorded runs)
-     - split 1.44 to 1.93 V at every code on the schematic; the extracted
-       sweep has not run
+       trips while the bitline falls about 4 to 7 mV/ps). RBL carries a
+       sense amplifier input as every bitline does, besides the dummy
+       driver's drain and a bitline's wire. c_rbl is not yet compared on an
+       extraction.
+     - ``make code_sweep`` at ss_cold and ff_hot, ``make bitline_load``
+       (recorded runs)
+     - split 1.44 to 1.93 V at every code on the schematic (commit 7e5f163);
+       c_rbl 21.8 fF against c_bl 19.2 fF at tt on the schematic (commit
+       1a9ac9a); the extracted sweep and loads have not run
    * - R16
      - A blocked write never drives the bitlines, so a shorted wl_en series
        device only reads its row and wl_en_blocks stays at 0.
@@ -216,10 +226,12 @@ names the run that last showed it, or says plainly that it has not run yet.
      - The macro leaks 34.4 nA a bit at ff_hot, 470 times the array's share,
        and no breakdown rules out a static path.
      - low
-     - Not done yet: the leak bench still prints only the total and the
-       array's share.
-     - leakage (stretch)
-     - not run by group
+     - alsrep_core has one supply port for each block group, and the leak
+       bench prints each group's current beside the total.
+     - leakage (stretch), figures of the leak bench by group
+     - 30.71 nA per bit at ff_hot, decoder 11.66, input 6.09, write 4.39,
+       clock 4.33, replica 3.11 (commit 1a9ac9a); no static path found, the
+       array group's negative current not explained
    * - R18
      - The sign-off took 253 CPU minutes, over 120 minutes of CI on a
        2-core machine.

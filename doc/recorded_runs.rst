@@ -509,3 +509,212 @@ an estimate, and the extracted array will add to every bench that holds it.
 
 The total stays over the 180 CPU minutes allowed, so ``cpu_budget`` stays on
 the pending list.
+
+Read energy by block group
+--------------------------
+
+``make energy_breakdown`` runs the energy bench (``benches/energy.sp``) through
+``benches/energy.toml``, which no sign-off runs. The bench holds the core
+alone with code tied to 6, the code that every corner calibrates to, and
+reads rows 1 to 6 of pattern 0 after one idle cycle. alsrep_core has one
+supply port for each block group, and the bench feeds each through its own
+zero-volt source from the core supply. ``alsrep.energy`` integrates vdd times
+each source's current from one rising edge to the next, and the core's total
+as ``alsrep.macro`` does. The first read is left out because it follows the
+idle cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Blocks
+     - before (pJ)
+     - after (pJ)
+   * - array
+     - cells, precharge, replica column, replica wordline loads
+     - 1.132
+     - 1.133
+   * - replica
+     - replica select and drivers, dummy driver, replica buffer
+     - 1.113
+     - 0.780
+   * - decoder
+     - predecode and row drivers
+     - 0.313
+     - 0.312
+   * - clock
+     - clock generator
+     - 1.084
+     - 1.057
+   * - input
+     - 25 input latches
+     - 0.143
+     - 0.139
+   * - sense
+     - 16 sense amplifiers
+     - 1.437
+     - 1.136
+   * - output
+     - 16 output latches
+     - 1.165
+     - 1.064
+   * - write
+     - 16 write drivers
+     - 0.001
+     - 0.001
+   * - error
+     - error gate
+     - 0.213
+     - 0.213
+   * - total
+     -
+     - 6.601
+     - 5.833
+
+The first column is the tree of commit cf3c74d, whose circuit is that of
+the earlier cuts (half-size replica drivers, 3.78 um replica wordline loads,
+lighter output latch), run with ``signoff sim benches/energy.toml energy
+--corner tt --at pattern=0``. The second is commit 1a9ac9a, run by ``make
+energy_breakdown`` (the same command). SAE follows the clock by 1.033 ns
+before and 1.029 ns after, and the split at SAE is 1541 mV before and
+1579 mV after.
+
+In a read of the first column, 1.23 pJ of the array group goes to recharging
+the bitlines in the low phase. The low bitline is at 0.24 V when SAE crosses
+half the supply and at 0 V by the falling edge, and the sense amplifier's
+input device kicks the high bitline down to 1.50 V when SAE fires. The sense
+amplifiers take 1.15 pJ in the same phase to restore their nodes, and the
+output latches 0.94 pJ between SAE and the falling edge, about 0.4 pJ of it
+in the dout loads of the bench.
+
+Each step below was tried on the tree of commit cf3c74d with the same
+command, and the kept ones are in commit 1a9ac9a. The replica wordline lag
+is the delay of rwl0 after the addressed row over the four reads at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Energy (pJ)
+     - Replica wordline against the row (ps)
+   * - none
+     - 6.601
+     - 0.9 to 10.9 ahead
+   * - replica wordline loads 0.42 um, drivers 1.0/0.5 um
+     - 6.384
+     - 8.5 to 21.2 ahead
+   * - replica wordline loads 0.42 um, drivers 0.84/0.42 um
+     - 6.387
+     - 3.0 to 12.1 ahead
+   * - sense amplifier pfets 0.42/0.3 um, tail 1.0 um; output set and reset
+       data pull-ups 0.64 um
+     - 6.414
+     -
+   * - the row above, and the output latch enable pull-ups, enable inverter
+       and dout driver narrowed
+     - 6.331
+     -
+   * - both rows above with drivers 0.84/0.42 um, and the cross-coupled nfets
+       1.5/0.3 um
+     - 6.031
+     - 2.6 to 12.1 ahead
+   * - the row above with SAE driver 4.5/2.25 um and output keeper at
+       0.42/0.3 um
+     - 6.079
+     -
+   * - the row above with SAE driver 4.5/2.25 um, tail 0.64 um and set and
+       reset data pull-ups 0.42 um, keeper as before
+     - 5.900
+     - 2.9 to 12.1 ahead
+   * - the row above with one dummy predecode line for the eight replica
+       drivers (commit 1a9ac9a)
+     - 5.833
+     - 4.9 behind to 1.9 ahead
+
+Offset sigma over 50 samples (``signoff sim signoff/alsrep.toml offset
+--samples 50``) with the sense amplifier of commit 1a9ac9a: 9.85 mV at tt and
+8.53 mV at ss_cold. With the pfets and tail changed but the nfets at 2/0.3 um
+it was 9.36 mV at tt, and with the nfets at 1.5/0.3 um as well 10.40 mV at tt
+(before the tail went to 0.64 um).
+
+Replica bitline load
+--------------------
+
+``make bitline_load`` runs ``benches/load.sp`` at tt: the array with the
+sense amplifier, write driver, dummy driver and replica buffer that the core
+hangs on bl0 and rbl, precharge off and every wordline low. Equal 20 uA sinks
+discharge bl0 and rbl, and the capacitance is the current times the time from
+1.5 V to 0.9 V over 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - c_bl (fF)
+     - c_rbl (fF)
+     - SAE after the clock, energy bench (ns)
+   * - commit 1a9ac9a, rbl with a sense amplifier input
+     - 19.17
+     - 21.81
+     - 1.0287
+   * - the same without the sense amplifier input on rbl
+     - 19.17
+     - 19.47
+     - 1.0233
+
+The second row is the tree of commit 1a9ac9a with the three ``xload_``
+devices removed from ``spice/alsrep_replica_buffer.spice``, run with the same
+commands (``signoff sim benches/energy.toml load --corner tt`` and ``energy
+--corner tt --at pattern=0``). rbl carries what a bitline carries (16 cells,
+the precharge, the 10 fF wire and a sense amplifier input), and beyond that
+the dummy driver's 4 um drain in place of a write driver's 1.5 um one and the
+replica buffer's first stage, so it is 2.6 fF (14%) heavier than a bitline
+at tt. The sense amplifier input delays SAE by 5.4 ps at tt. Neither figure
+has been compared on an extraction.
+
+Checks of commit 1a9ac9a
+------------------------
+
+Each command below was run on commit 1a9ac9a in its own ``--out`` folder,
+one bench at a time on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``signoff sim signoff/alsrep.toml macro --corner tt``
+     - errors 0 at both patterns, at 100 and 200 MHz. Access 1.464 and
+       1.475 ns, split 1557 and 1555 mV, read energy 5.793 and 5.836 pJ,
+       dt_wl 7.64 and 7.49 ps, code 6 (patterns 0 and 1, 100 MHz).
+       function_tt, function, access, split, read_energy and speed_200 met.
+   * - ``signoff sim signoff/alsrep.toml macro --corner ss_cold``
+     - errors 0, access 2.369 and 2.377 ns, split 1535 and 1534 mV, dt_wl
+       25.76 and 26.11 ps, code 6 (100 MHz). The 200 MHz run of pattern 0
+       also read with no error (access 2.367 ns). The 200 MHz run of
+       pattern 1 was stopped to free the machine.
+   * - ``signoff sim signoff/alsrep.toml macro --corner ff_hot --at
+       pattern=0,1 --at period_ns=10``
+     - errors 0, access 1.094 and 1.099 ns, split 1575 mV, dt_wl 6.55 ps,
+       code 6. The read energy is 7.33 and 7.38 pJ at 1.98 V, which no row
+       judges at this corner.
+   * - ``signoff sim signoff/alsrep.toml flag --corner tt``
+     - 5 misses, 0 unflagged misses, 0 false flags
+   * - ``signoff sim signoff/alsrep.toml wlen --corner tt``
+     - flips 0, written 16, risen wordlines 0
+   * - ``signoff sim signoff/alsrep.toml offset --corner tt --samples 50``
+       and ``--corner ss_cold``
+     - sigma 9.85 mV at tt and 8.53 mV at ss_cold
+   * - ``signoff sim signoff/alsrep.toml leak --corner ff_hot``
+     - 30.71 nA per bit (34.38 before), by group in the design notes
+   * - ``make energy_breakdown``
+     - 5.833 pJ (table above)
+   * - ``signoff sim signoff/alsrep.toml column --corner ss_cold --samples 2``
+     - COLUMN
+
+The two offset runs and the energy trials were made on copies of the tree
+with the same circuit files. The flag and wlen benches were run at tt alone,
+the macro at tt, ss_cold and ff_hot, and sf_hot and fs_cold were not run. The
+column bench ran two mismatch samples, not the 50 of split_mismatch. With
+``--corner`` every row is judged at the corner given, so the read_energy and
+speed_200 lines printed for ff_hot stand for no row.
