@@ -206,8 +206,9 @@ Replica wordline behind the row at ss_cold
 ------------------------------------------
 
 With the replica wordline driver scaled to 0.84/0.42 um, rwl0 rises up to
-7.6 ps after the addressed row at tt and up to 26.1 ps after it at ss_cold,
-and leads it by up to 6.6 ps at ff_hot (macro bench of commit 1a9ac9a). The
+7.6 ps after the addressed row at tt, 11.6 ps after it at sf_hot and 26.1 ps
+after it at ss_cold, and leads it by up to 6.6 ps at ff_hot (macro bench of
+commit 1a9ac9a). The
 replica line keeps a row's 9 fF wire while its gate load and driver are
 scaled down, so its own driver's weakness at ss_cold counts for more than
 in a row. A lag only delays SAE, which raises the split and the access time
@@ -263,8 +264,9 @@ feeds each through its own source. At ff_hot (commit 1a9ac9a,
 
 No group draws more than 3 uA, and the largest are those with the widest
 devices held off: 16 row drivers, 25 latches and 32 write pull-downs. The
-replica group fell from 6.75 nA per bit (commit 7e5f163) with its smaller
-wordline drivers. No static path was found. The array group returns 131 nA
+replica group's share fell by half with its smaller wordline drivers (6.75 nA
+per bit for the circuit of commit 7e5f163 with supply meters added). No
+group's current points to a static path. The array group returns 131 nA
 to its supply in standby, where the array alone on its own supply draws
 0.076 nA per bit, and the cause is not yet known. The leak bench was not run
 at tt, which would separate subthreshold current from a path that does not

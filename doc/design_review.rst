@@ -52,9 +52,9 @@ names the run that last showed it, or says plainly that it has not run yet.
        that load (0.84/0.42 um). One dummy predecode line drives all eight.
      - macro bench prints ``dt_wl_ps`` at every corner
      - dt_wl 7.64 ps at tt (rwl0 behind the row), 26.11 ps at ss_cold
-       (behind) and 6.55 ps at ff_hot (ahead), macro bench of commit
-       1a9ac9a. ss_cold is over the 10 ps intent on the side that delays
-       SAE (design notes); sf_hot and fs_cold not run
+       (behind), 6.55 ps at ff_hot (ahead), 11.55 ps at sf_hot (behind) and
+       6.96 ps at fs_cold, macro bench of commit 1a9ac9a. ss_cold and sf_hot
+       are over the 10 ps intent on the side that delays SAE (design notes)
    * - R4
      - The output latch window ran into the low phase, so a write's late SAE
        changed dout.

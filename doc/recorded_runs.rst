@@ -698,8 +698,18 @@ one bench at a time on the schematic.
      - errors 0, access 1.094 and 1.099 ns, split 1575 mV, dt_wl 6.55 ps,
        code 6. The read energy is 7.33 and 7.38 pJ at 1.98 V, which no row
        judges at this corner.
+   * - ``signoff sim signoff/alsrep.toml macro --corner fs_cold --at
+       pattern=0,1 --at period_ns=10``
+     - errors 0, access 1.809 and 1.812 ns, split 1324 and 1323 mV, dt_wl
+       6.83 and 6.96 ps, code 6
+   * - ``signoff sim signoff/alsrep.toml macro --corner sf_hot --at
+       pattern=0 --at period_ns=10``
+     - errors 0, access 1.786 ns, split 1492 mV, dt_wl 11.55 ps (rwl0
+       behind the row), code 6
    * - ``signoff sim signoff/alsrep.toml flag --corner tt``
      - 5 misses, 0 unflagged misses, 0 false flags
+   * - ``signoff sim signoff/alsrep.toml flag --corner ss_cold``
+     - 6 misses, 0 unflagged misses, 0 false flags
    * - ``signoff sim signoff/alsrep.toml wlen --corner tt``
      - flips 0, written 16, risen wordlines 0
    * - ``signoff sim signoff/alsrep.toml offset --corner tt --samples 50``
@@ -710,11 +720,13 @@ one bench at a time on the schematic.
    * - ``make energy_breakdown``
      - 5.833 pJ (table above)
    * - ``signoff sim signoff/alsrep.toml column --corner ss_cold --samples 2``
-     - COLUMN
+     - split 1645 and 1647 mV over two mismatch samples, code 6
 
 The two offset runs and the energy trials were made on copies of the tree
-with the same circuit files. The flag and wlen benches were run at tt alone,
-the macro at tt, ss_cold and ff_hot, and sf_hot and fs_cold were not run. The
-column bench ran two mismatch samples, not the 50 of split_mismatch. With
+with the same circuit files, and later commits change only comments and
+documents. The flag bench was run at tt and ss_cold, the wlen bench at tt
+alone, and the macro bench at every corner, with one pattern at sf_hot. The
+snm bench was not run, because the bitcell did not change. The column bench
+ran two mismatch samples, not the 50 of split_mismatch. With
 ``--corner`` every row is judged at the corner given, so the read_energy and
 speed_200 lines printed for ff_hot stand for no row.

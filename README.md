@@ -68,7 +68,7 @@ No block is drawn yet, so every figure below comes from the schematic, with wire
 | speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | schematic | met |
 | leakage (stretch) | at most 2 nA per bit | 34.4 nA per bit (array 0.073) | ff_hot | schematic | not met |
 
-The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit 5eb4d3f in a clean clone (2026-12-24), whose figures equal those of commit f2d4a80. The planted fault `wlen_short` was caught by wl_en_no_wordline in the same run. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 12.9 to 21.1 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`). The read energy comes from `signoff sim signoff/alsrep.toml macro --corner tt` of commit 1a9ac9a, whose lighter replica wordlines, sense amplifiers and output latches moved other figures too: at ss_cold the access is now 2.377 ns and the replica wordline lags the row by up to 26.1 ps, and sf_hot and fs_cold have not been rerun (`doc/recorded_runs.rst`).
+The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit 5eb4d3f in a clean clone (2026-12-24), whose figures equal those of commit f2d4a80. The planted fault `wlen_short` was caught by wl_en_no_wordline in the same run. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 12.9 to 21.1 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`). The read energy comes from `signoff sim signoff/alsrep.toml macro --corner tt` of commit 1a9ac9a. Its lighter replica wordlines, sense amplifiers and output latches moved other figures too: at ss_cold the access is now 2.377 ns and the replica wordline lags the row by up to 26.1 ps. That commit's macro bench was rerun at every corner, its flag bench at tt and ss_cold and its wlen bench at tt, with no error (`doc/recorded_runs.rst`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
