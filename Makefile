@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings clean
+.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load clean
 
 all: macro
 
@@ -93,6 +93,16 @@ crossings: cosim
 	-$(SIGNOFF) sim benches/crossings.toml flag --corner $(CROSSINGS) -j 2 --out build/crossings/flag | tee build/crossings/flag.log
 	-$(SIGNOFF) sim benches/crossings.toml wlen snm offset leak --corner $(CROSSINGS),$(RC_CROSSINGS) -j 2 --out build/crossings/blocks | tee build/crossings/blocks.log
 	-$(SIGNOFF) sim benches/crossings.toml wlen snm offset leak --corner ss_cold,ff_hot -j 2 --out build/crossings/locked | tee build/crossings/locked.log
+
+# read energy of each block group, core alone at code 6, typical, through benches/energy.toml
+energy_breakdown:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/energy.toml energy --corner tt --at pattern=0 -j 2 --out build/energy_breakdown | tee build/energy_breakdown.log
+
+# bitline and replica bitline capacitance, typical
+bitline_load:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/energy.toml load --corner tt --out build/bitline_load | tee build/bitline_load.log
 
 clean:
 	rm -rf build

@@ -229,10 +229,10 @@ foreach name {alsrep_dummy_left alsrep_dummy_right} {
     via_stack [expr {$width - 0.865}] $vdd_rail
 }
 
-# replica wordline load: 14 fingers of 0.45/0.15 on vss and 14 on vdd, drawn in the
-# bitcell's frame so it mirrors with the rows
-set finger_width 0.45
-set fingers 14
+# replica wordline load: one access-sized device of 0.42/0.15 on vss and one on vdd,
+# drawn in the bitcell's frame so it mirrors with the rows
+set finger_width 0.42
+set fingers 1
 load alsrep_wordline_load
 set pitch 0.45
 set strip_low 0.235

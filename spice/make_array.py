@@ -83,11 +83,11 @@ def array():
     lines.append("xdummy_left vdd vss alsrep_dummy_column")
     lines.append("xdummy_right vdd vss alsrep_dummy_column")
 
-    # A replica word line reaches one replica cell. The other 15 cells of a row
-    # are stood in for by two wide access devices, one with its channel on (the
-    # side storing 0) and one held off (the side storing 1), as in a real row.
-    lines.append("* replica word lines, each loaded as a row")
-    dummy = round(ACCESS_W * (COLUMNS - 1), 4)
+    # A replica word line reaches one replica cell and two access devices, one with
+    # its channel on (the side storing 0) and one held off (the side storing 1). Its
+    # driver is scaled down with this load in alsrep_replica_select.
+    lines.append("* replica word lines, each with a scaled load")
+    dummy = round(ACCESS_W, 4)
     for line in range(SWITCHED):
         lines.append(nfet(f"xload_on{line}", "vss", f"rwl{line}", "vss", dummy))
         lines.append(nfet(f"xload_off{line}", "vdd", f"rwl{line}", "vdd", dummy))

@@ -46,11 +46,11 @@ The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subci
 
 ## Drawn array core
 
-The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make layout` runs into `build/layout/alsrep_array.gds`. The 6T cell is 5.21 by 1.41 um under the kit's ordinary logic rules, mirrored in row pairs that share their supply and bitline contacts, with the wordline on metal 1 and the bitlines and supplies on metal 2. Each column tile holds its precharge, substrate and well taps at both ends, and an edge cell above and below the sixteen rows. A dummy column stands on each side with its bitlines at vdd. The replica column uses the same cell, with eight cells on rwl0 to rwl7 and the rest tied. The load column beside it gives each replica wordline the gate load of the fifteen other cells of a row. Every edge and tied cell has its word line and q strapped to vss, so it holds 0 from power up.
+The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make layout` runs into `build/layout/alsrep_array.gds`. The 6T cell is 5.21 by 1.41 um under the kit's ordinary logic rules, mirrored in row pairs that share their supply and bitline contacts, with the wordline on metal 1 and the bitlines and supplies on metal 2. Each column tile holds its precharge, substrate and well taps at both ends, and an edge cell above and below the sixteen rows. A dummy column stands on each side with its bitlines at vdd. The replica column uses the same cell, with eight cells on rwl0 to rwl7 and the rest tied. The load column beside it holds the two access-sized devices that load each replica wordline, whose driver is scaled down with them. Every edge and tied cell has its word line and q strapped to vss, so it holds 0 from power up.
 
 | Figure | Value | Run |
 |---|---|---|
-| area, with replica, load and dummy columns and precharge | 3,594 um2 (stretch limit 2,560) | `signoff run signoff/alsrep_array.toml --only drc,lvs`, commit f0f6a74 |
+| area, with replica, load and dummy columns and precharge | 3,224 um2 (stretch limit 2,560) | `signoff run signoff/alsrep_array.toml --only drc,lvs` on the merge of the read energy work |
 | bitline wire, column 15 | 6.7 fF | extraction of commit f0f6a74 |
 | replica bitline wire | 6.2 fF | same |
 | row wordline wire | 27 fF | same |
@@ -78,12 +78,12 @@ No block is drawn yet, so every figure below comes from the schematic, with wire
 | flag_on_miss, unflagged misses | 0 | 0 | every corner | schematic | met |
 | flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | schematic | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | schematic | met |
-| read_energy | at most 7 pJ | 7.128 pJ | tt, pattern 1 | schematic | not met, pending |
+| read_energy | at most 7 pJ | 5.836 pJ | tt, pattern 1 | schematic | met |
 | model_agreement, logic rows | | | | | not built, pending |
 | speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | schematic | met |
 | leakage (stretch) | at most 2 nA per bit | 34.4 nA per bit (array 0.073) | ff_hot | schematic | not met |
 
-The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit 5eb4d3f in a clean clone (2026-12-24), whose figures equal those of commit f2d4a80. The planted fault `wlen_short` was caught by wl_en_no_wordline in the same run. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 12.9 to 21.1 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`).
+The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit 5eb4d3f in a clean clone (2026-12-24), whose figures equal those of commit f2d4a80. The planted fault `wlen_short` was caught by wl_en_no_wordline in the same run. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 12.9 to 21.1 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`). The read energy comes from `signoff sim signoff/alsrep.toml macro --corner tt` of commit 1a9ac9a. Its lighter replica wordlines, sense amplifiers and output latches moved other figures too: at ss_cold the access is now 2.377 ns and the replica wordline lags the row by up to 26.1 ps. That commit's macro bench was rerun at every corner, its flag bench at tt and ss_cold and its wlen bench at tt, with no error (`doc/recorded_runs.rst`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
