@@ -299,7 +299,10 @@ c_flag flag 0 10f
 
 .save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
 
-.tran 20p {t_start+1.5*period_ns*1n+1n}
+* trtol 1 and a 100 ps step, as the macro bench runs under its bridges; the idle parts of each
+* cycle then take few points, where a 20 ps step at the default trtol took 890 points a run
+.options trtol=1
+.tran 100p {t_start+1.5*period_ns*1n+1n}
 
 .control
 let code_now = 7
@@ -310,35 +313,63 @@ let failed = 0
 let finals = 0
 let split_worst = 1e9
 let sae_worst = -1
+let trials = 0
+let final_stop = 0
 
 * search down from eight cells, then read row 15 in both polarities at the calibrated code
 while finals lt 2
-  alterparam code=$&code_now
-  alterparam stored=$&stored_now
-  reset
-  run
+  * the first trial runs the deck as parsed. A new code is set by alter, and only the second
+  * polarity, whose storage is in .ic, needs a reset, because a reset parses the deck again.
+  if trials gt 0
+    if stored_now eq 1
+      let bit0 = supply*(code_now - 2*floor(code_now/2))
+      let bit1 = supply*(floor(code_now/2) - 2*floor(code_now/4))
+      let bit2 = supply*floor(code_now/4)
+      alter vcode0 dc = $&bit0
+      alter vcode1 dc = $&bit1
+      alter vcode2 dc = $&bit2
+    else
+      alterparam code=$&code_now
+      alterparam stored=$&stored_now
+      reset
+    end
+  end
+
+  * the final runs stop 3 ns after the second rising edge, before the falling edge
+  if searching
+    run
+  else
+    tran 100p $&final_stop
+  end
+  let trials = trials + 1
 
   let half = 0.5*v(vdd)[0]
+  let supply = v(vdd)[0]
   let stop = time[length(time)-1]
-  meas tran rise1 when v(clk)=$&half rise=1
-  meas tran fall1 when v(clk)=$&half fall=1
   meas tran rise2 when v(clk)=$&half rise=2
-  meas tran fall2 when v(clk)=$&half fall=2
-  meas tran sae_start1 find v(sae) at=$&rise1
-  meas tran sae_peak1 max v(sae) from=$&rise1 to=$&fall1
   meas tran sae_start2 find v(sae) at=$&rise2
-  meas tran sae_peak2 max v(sae) from=$&rise2 to=$&fall2
   meas tran sae_after2 max v(sae) from=$&rise2 to=$&stop
-  let sample1 = fall1 + 0.3e-9
-  let sample2 = fall2 + 0.3e-9
-  meas tran dout1 find v(dout15) at=$&sample1
-  meas tran dout2 find v(dout15) at=$&sample2
-
-  let fired1 = (sae_start1 lt half) and (sae_peak1 gt half)
-  let fired2 = (sae_start2 lt half) and (sae_peak2 gt half)
-  let right = ((dout1 gt half) ne stored_now) and ((dout2 gt half) eq stored_now)
 
   if searching
+    meas tran rise1 when v(clk)=$&half rise=1
+    meas tran fall1 when v(clk)=$&half fall=1
+    meas tran fall2 when v(clk)=$&half fall=2
+    meas tran sae_start1 find v(sae) at=$&rise1
+    meas tran sae_peak1 max v(sae) from=$&rise1 to=$&fall1
+    meas tran sae_peak2 max v(sae) from=$&rise2 to=$&fall2
+    let sample1 = fall1 + 0.3e-9
+    let sample2 = fall2 + 0.3e-9
+    meas tran dout1 find v(dout15) at=$&sample1
+    meas tran dout2 find v(dout15) at=$&sample2
+
+    let fired1 = (sae_start1 lt half) and (sae_peak1 gt half)
+    let fired2 = (sae_start2 lt half) and (sae_peak2 gt half)
+    let right = ((dout1 gt half) ne stored_now) and ((dout2 gt half) eq stored_now)
+    let final_stop = rise2 + 3e-9
+    if final_stop gt fall2
+      let final_stop = fall2
+    end
+
     if fired1 and fired2 and right
       let searching = 0
       if code_now gt 0
@@ -354,7 +385,9 @@ while finals lt 2
       end
     end
   else
-    if (sae_start2 lt half) and (sae_after2 gt half)
+    * a final run ends before the falling edge, so sae must have fired by its end
+    let fired2 = (sae_start2 lt half) and (sae_after2 gt half)
+    if fired2
       meas tran sense when v(sae)=$&half rise=1 td=$&rise2
       meas tran bl_sense find v(bl15) at=$&sense
       meas tran blb_sense find v(blb15) at=$&sense
@@ -366,8 +399,7 @@ while finals lt 2
       if sae_now gt sae_worst
         let sae_worst = sae_now
       end
-    end
-    if not fired2
+    else
       let failed = 1
     end
     let finals = finals + 1

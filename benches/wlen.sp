@@ -124,7 +124,9 @@ c_flag flag 0 10f
 .include wlen_save.inc
 .save v(xcore.rwl0) v(xcore.rwl1) v(xcore.rwl2) v(xcore.rwl3) v(xcore.rwl4) v(xcore.rwl5)
 + v(xcore.rwl6) v(xcore.rwl7)
-.tran 100p {10*period_ns*1n+5n} uic
+* largest step 500 ps: half of the points at 100 ps were quiet steps at that limit, and
+* the highest wordline in a blocked access moves by under 0.01% of the supply
+.tran 500p {10*period_ns*1n+5n} uic
 
 .control
 run

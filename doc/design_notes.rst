@@ -92,7 +92,10 @@ left the steps across the edge coarse. At 20 ps the column bench gives SAE at
 first six cycles, so it keeps 100 ps and the column bench runs at 20 ps. The
 column bench also takes real input latches, precharge circuits, sense
 amplifiers and the cells of the two rows that it reads for the fifteen
-columns that it leaves out, in place of lumped estimates.
+columns that it leaves out, in place of lumped estimates. The column bench later moved to trtol 1 with a 100 ps
+step, as the macro bench runs under its bridges, which puts SAE at 0.9744 ns
+at tt (doc/recorded_runs.rst). Its edges are then set by the truncation error
+and not by the step limit.
 
 Split far above its target, replica wordline lead over 10 ps
 ------------------------------------------------------------

@@ -470,6 +470,142 @@ the eight raw files of those runs, and the ff_hot runs used the fixed script.
 At code 6 the read bench agrees with the macro bench at ss_cold within 7 ps on
 access (2.1002 against 2.1063 ns).
 
+Column bench at trtol 1 with two parses
+---------------------------------------
+
+The column deck ran each trial and each final run from a fresh parse, with a
+20 ps largest step at ngspice's default trtol of 7. Nearly every point lay
+at the 20 ps limit, quiet parts of the cycle included. It now runs at trtol 1
+with a 100 ps largest step, the setting of the macro bench, and three changes
+cut its parses and its final runs:
+
+- the first trial runs the deck as parsed (code 7, row 15 holding 1), with no
+  reset before it;
+- a new code is set with ``alter`` on the three code sources, so the trials
+  and the first final run share one parse, and only the second polarity,
+  whose storage is preset by ``.ic``, is reset;
+- a final run stops 3 ns after its second rising edge, before the falling
+  edge, and counts SAE as fired only when it rises by then.
+
+The runs are ``signoff sim signoff/alsrep.toml column --corner ss_cold
+--samples 2`` and ``--corner tt --samples 0``, on the deck of commit 40eb6ad
+(with rusage lines after each run, as a copy under another bench name) and on
+the deck of this commit. A copy with only the new step and tolerance gave the
+same figures as the deck of this commit to the last digit printed, so the
+reuse of the parse and the shorter final runs change no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - split, 40eb6ad (mV)
+     - split, this commit (mV)
+     - SAE, 40eb6ad (ns)
+     - SAE, this commit (ns)
+     - iterations, 40eb6ad
+     - iterations, this commit
+   * - ss_cold, sample 1
+     - 1148.32
+     - 1152.34
+     - 1.48752
+     - 1.49005
+     - 9,351
+     - 6,814
+   * - ss_cold, sample 2
+     - 1474.49
+     - 1471.78
+     - 1.47779
+     - 1.47968
+     - 9,434
+     - 6,848
+   * - tt, no mismatch
+     - 1506.79
+     - 1504.74
+     - 0.97641
+     - 0.97441
+     - not counted
+     - not counted
+
+The split moves by 0.35% at most and SAE by 2.5 ps (0.17%), so every figure
+lies within 1%. SAE at tt now agrees with the macro bench (0.9745 ns, pattern
+0) within 0.1 ps, where the 20 ps step put it 2 ps late. Every run calibrated
+to code 6 with no fail. A sample now parses twice (3.6 s and 1.2 s here) in
+place of four times, and its three runs take 2,464, 2,175 and 2,175
+iterations in place of about 3,120 each. At the rate of the old runs that is
+31 s a sample in place of 42.5 s, 28% less. On the whole array, whose parse
+took 154 s of a 222 s run (design notes), the two parses saved matter more.
+
+wlen bench at a 500 ps step
+---------------------------
+
+Half of the points of a wlen run at 100 ps were quiet steps at that limit, and
+the deck has no bridges, so it runs at ngspice's default trtol of 7. The
+largest step is now 500 ps. The figures are counts, so the table also gives
+the highest row or replica wordline in an access whose wl_en is low, which
+must stay far under the 10% of ``risen_wordlines``. The runs are ``signoff sim
+signoff/alsrep.toml wlen --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` of this
+commit, and the 100 ps runs are the deck of 40eb6ad at tt and ss_cold (as a
+copy with ``rusage all``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - flips, written, risen
+     - highest blocked line, 100 ps
+     - highest blocked line, 500 ps
+     - iterations, 100 ps
+     - iterations, 500 ps
+     - CPU, 100 ps (s)
+     - CPU, 500 ps (s)
+   * - tt
+     - 0, 16, 0
+     - rwl0 at 0.441%
+     - rwl0 at 0.442%
+     - 6,513
+     - 4,830
+     - 87.7
+     - 65.7
+   * - ss_cold
+     - 0, 16, 0
+     - rwl0 at 0.268%
+     - rwl0 at 0.267%
+     - 6,382
+     - 4,853
+     - 90.6
+     - 64.3
+   * - ff_hot
+     - 0, 16, 0
+     - not run
+     - rwl0 at 0.554%
+     - not run
+     - 4,704
+     - not run
+     - 66.7
+   * - sf_hot
+     - 0, 16, 0
+     - not run
+     - rwl0 at 0.502%
+     - not run
+     - 4,582
+     - not run
+     - 63.6
+   * - fs_cold
+     - 0, 16, 0
+     - not run
+     - rwl0 at 0.411%
+     - not run
+     - 5,159
+     - not run
+     - 70.1
+
+The counts equal those of commit 5eb4d3f at every corner (README). The planted fault
+is still caught: with ``faults/wlen_short.patch`` applied to a copy of this
+tree, ``signoff sim signoff/alsrep.toml wlen --corner tt`` gave 0 flips, 16
+bits written and 1 risen wordline (wl10 at 100% of the supply in its blocked
+write), so wl_en_no_wordline fails as it must. The faulted copy was run at tt
+alone.
+
 CPU budget by bench
 -------------------
 
