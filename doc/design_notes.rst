@@ -38,6 +38,9 @@ makes d_cosim cut the step, and the analog solver then backed up behind the
 time that Icarus had already reached. The delay is now 200 ps, four times the
 largest step, so every output is passed on directly. It also places each
 request 0.3 ns after the clock at the core pin, after the latches' hold time.
+The macro bench later moved to a 1 ns largest step. Its controller outputs
+follow clock edges, where the steps are short, and none of its runs since
+has printed a reversal (doc/recorded_runs.rst).
 
 Non-numbers accepted by the noise margin measure
 ------------------------------------------------

@@ -3,8 +3,9 @@ Recorded runs
 
 These runs are too long for CI or compare two benches. Most are make targets.
 The figures below are copied from the logs of the runs named, all on the
-schematic. Runs before commit 7e5f163 used a 100 ps TSTEP and trtol 1 in the
-macro bench, and so does the macro bench of this commit.
+schematic. The macro runs before the section on where the sign-off time goes
+used a 100 ps TSTEP and trtol 1. The macro bench now runs at trtol 1 with a
+1 ns largest step and reltol 1.25e-3.
 
 Pilot of the macro deck
 -----------------------
@@ -470,6 +471,293 @@ the eight raw files of those runs, and the ff_hot runs used the fixed script.
 At code 6 the read bench agrees with the macro bench at ss_cold within 7 ps on
 access (2.1002 against 2.1063 ns).
 
+Where the sign-off time goes
+----------------------------
+
+One run of the macro, flag and wlen benches was made at tt and at ss_cold on
+the working tree of commit 40eb6ad, and one column sample at ss_cold, with
+``rusage all`` in place of ``rusage totalcputime`` (the column deck with a
+count after each run) as a copy of the deck under another bench name, whose
+figures equal the deck's. The offset and leak benches, 3.6 CPU minutes
+together in CI, were not measured. The
+macro runs are ``signoff sim signoff/alsrep.toml macro --corner tt,ss_cold
+--at pattern=0 --at period_ns=10``, unchanged. Times are the CPU seconds that
+ngspice reports. Six to eight other simulations shared the eight cores, so a
+time can be 15% off, and the iteration count is the steadier measure of cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - parse and expansion (s)
+     - analysis (s)
+     - accepted points
+     - rejected points
+     - iterations
+     - total (s)
+   * - macro, tt, pattern 0
+     - 13.7
+     - 649.7
+     - 10,589
+     - 3,423
+     - 55,313
+     - 663.7
+   * - macro, ss_cold, pattern 0
+     - 13.3
+     - 639.5
+     - 10,234
+     - 3,573
+     - 56,045
+     - 653.0
+   * - flag, tt
+     - 11.5
+     - 469.0
+     - 6,355
+     - 2,065
+     - 33,484
+     - 480.7
+   * - flag, ss_cold
+     - 12.9
+     - 464.7
+     - 6,092
+     - 2,142
+     - 33,573
+     - 477.8
+   * - wlen, tt
+     - 13.0
+     - 74.6
+     - 1,479
+     - 131
+     - 6,513
+     - 87.7
+   * - wlen, ss_cold
+     - 12.6
+     - 77.9
+     - 1,414
+     - 106
+     - 6,382
+     - 90.6
+   * - column, ss_cold, sample 1 (four parses, three runs)
+     - 7.3
+     - 35.2
+     - 2,661 tried
+     - not counted
+     - 9,351
+     - 42.5
+
+The macro and flag runs spend 97% of their time in the analysis, and 70% of
+that in device evaluation. Their cost follows the iteration count, about four
+a point, and a quarter of the points tried are rejected. trtol 1, which
+ngspice imposes because of the bridges, sets the steps at every clock edge.
+The flag run ends with three idle cycles after its plan (231 to 255 ns at
+ss_cold, about 440 points). Parsing and expanding the netlist takes 12 to
+14 s a run, a seventh of a wlen run, whose other points are half quiet steps
+at its 100 ps limit (trtol 7, no bridges). A column sample parsed its netlist
+four times (3.6 s, then 1.2 s before each of its three runs) and each run
+took 887 points, nearly all at its 20 ps limit.
+
+Macro bench at a 1 ns step and reltol 1.25e-3
+---------------------------------------------
+
+A read cycle of the macro bench at tt takes about 265 points: about 97 in the
+2 ns after the rising edge, 88 in the 2 ns after the falling edge, and about
+40 quiet steps at the 100 ps limit. A reset or idle cycle takes about 195.
+The run held 40 cycles (two of reset, five of the search, 32 accesses and
+one idle cycle) and the first 5 ns of a 41st. Only the checks of an idle
+cycle (no wordline, no dout change) read past the rising edge that ends the
+last read. Two settings and one cut were compared, each as a copy of
+``benches/macro.sp`` under another bench name, with ``signoff sim ...
+--corner tt,ss_cold --at pattern=0,1 --at period_ns=10`` on the working tree
+of commit 40eb6ad:
+
+- the run ends at 400 ns, before the falling edge of the idle cycle, in place
+  of 410 ns, so the idle cycle keeps its high phase. This alone changes no
+  point before 400 ns;
+- the largest step is 1 ns in place of 100 ps (TSTEP);
+- ``.options reltol=1.25e-3`` in place of 1e-3. trtol stays at 1 under the
+  bridges, and xtrtol takes whole numbers only, so reltol is the finer control
+  of the truncation error. It also loosens the Newton test by the same factor.
+
+The reference for ss_cold, pattern 1 is the run of commit 7e5f163 in
+"Solver settings of the macro bench" above. The three other references were
+run again on 40eb6ad and gave the figures of 7e5f163 to the last digit at tt
+and ss_cold, pattern 0. CPU times are those that ngspice reported while six to
+eight other simulations shared the machine, so they scatter by about 10% for
+equal work, and the iteration counts are the measure used for the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, corner, pattern
+     - errors
+     - access (ns)
+     - split (mV)
+     - SAE (ns)
+     - dt_wl (ps)
+     - energy (pJ)
+     - iterations
+     - CPU (s)
+   * - 100 ps to 410 ns, tt, 0 (reference)
+     - 0
+     - 1.3743
+     - 1481.49
+     - 0.9745
+     - 15.93
+     - 7.0878
+     - 55,313
+     - 663.7
+   * - 1 ns to 400 ns, tt, 0
+     - 0
+     - 1.3743
+     - 1481.90
+     - 0.9744
+     - 16.10
+     - 7.0886
+     - 49,505
+     - 562.2
+   * - 1 ns, reltol 1.5e-3, tt, 0
+     - 0
+     - 1.3774
+     - 1477.16
+     - 0.9763
+     - 16.42
+     - 7.0939
+     - 43,220
+     - 528.7
+   * - 1 ns, reltol 1.25e-3, tt, 0
+     - 0
+     - 1.3768
+     - 1480.30
+     - 0.9750
+     - 16.40
+     - 7.0894
+     - 47,060
+     - 844.8
+   * - 100 ps to 410 ns, tt, 1 (reference)
+     - 0
+     - 1.3805
+     - 1480.84
+     - 0.9748
+     - 15.93
+     - 7.1278
+     - 55,497
+     - 667.3
+   * - 1 ns to 400 ns, tt, 1
+     - 0
+     - 1.3805
+     - 1481.79
+     - 0.9744
+     - 16.11
+     - 7.1287
+     - 49,466
+     - 572.0
+   * - 1 ns, reltol 1.25e-3, tt, 1
+     - 0
+     - 1.3813
+     - 1480.36
+     - 0.9751
+     - 16.35
+     - 7.1295
+     - 47,149
+     - 865.8
+   * - 100 ps to 410 ns, ss_cold, 0 (reference)
+     - 0
+     - 2.1063
+     - 1429.89
+     - 1.4795
+     - 21.07
+     - 5.6167
+     - 56,045
+     - 653.0
+   * - 1 ns to 400 ns, ss_cold, 0
+     - 0
+     - 2.1016
+     - 1439.72
+     - 1.4794
+     - 21.06
+     - 5.6177
+     - 53,399
+     - 605.9
+   * - 1 ns, reltol 1.5e-3, ss_cold, 0
+     - 0
+     - 2.1115
+     - 1428.13
+     - 1.4814
+     - 23.01
+     - 5.6172
+     - 45,695
+     - 527.1
+   * - 1 ns, reltol 1.25e-3, ss_cold, 0
+     - 0
+     - 2.1053
+     - 1433.55
+     - 1.4819
+     - 21.07
+     - 5.6170
+     - 49,003
+     - 651.7
+   * - 100 ps to 410 ns, ss_cold, 1 (reference, 7e5f163)
+     - 0
+     - 2.1101
+     - 1436.18
+     - 1.4796
+     - 21.09
+     - 5.6517
+     - 56,319
+     - not recorded
+   * - 1 ns to 400 ns, ss_cold, 1
+     - 0
+     - 2.1070
+     - 1435.21
+     - 1.4794
+     - 21.38
+     - 5.6530
+     - 53,414
+     - 622.0
+   * - 1 ns, reltol 1.25e-3, ss_cold, 1
+     - 0
+     - 2.1081
+     - 1433.84
+     - 1.4819
+     - 21.04
+     - 5.6526
+     - 48,992
+     - 641.7
+
+Every run read all 16 words with no error and calibrated to code 6. With
+the 1 ns step and reltol 1.25e-3, which ``benches/macro.sp`` now uses, the
+largest changes against the references are 0.26% on the split (ss_cold,
+pattern 0), 0.18% on access (tt, pattern 0), 2.4 ps or 0.16% on SAE
+(ss_cold), 0.47 ps on dt_wl (tt) and 0.02% on the energy, so every figure
+lies within 1%. The iterations fall by 15% at tt and 13% at ss_cold. The
+tt runs of this setting ended while the machine was at its busiest, which is
+why their CPU times are the highest of the table.
+
+reltol 1.5e-3 saved 22% at tt and 18% at ss_cold, but moved dt_wl by
+1.94 ps at ss_cold, against the 2 ps allowed, so it was not kept and its
+pattern 1 runs were not made. The 1 ns step alone saved 10.5% at tt and 5% at
+ss_cold.
+
+The split at ss_cold is the smallest of 256 bitline pairs over 16 reads, and
+the split of single reads moves by up to 14 mV between two runs that differ
+only in their time steps (1429.9 to 1467.4 mV over the reads of the pattern 0
+reference, 1439.7 to 1464.9 mV with the 1 ns step alone). The worst read can
+change from one run to the next, so the split figure scatters by about 0.7%
+at ss_cold whatever the setting, which is most of the 1% allowed.
+
+The controller's d_cosim delay of 200 ps was chosen as four times the old
+largest step (design notes). With 1 ns steps no run of this table, and none
+of the two 200 MHz runs below, printed a time reversal, because the
+controller's outputs follow clock edges, which are breakpoints with short
+steps around them.
+
+The 200 MHz runs of the ``speed_200`` row were made on the deck of this
+commit with ``signoff sim signoff/alsrep.toml macro --corner tt --at
+pattern=0,1 --at period_ns=5``. Both read every word with no error (errors 0,
+code 6) and took 44,670 and 44,841 iterations, against 47,289 with the 1 ns
+step alone (pattern 0). No 200 MHz reference was run at 100 ps, so their
+saving is not measured.
+
 Column bench at trtol 1 with two parses
 ---------------------------------------
 
@@ -609,39 +897,81 @@ alone.
 CPU budget by bench
 -------------------
 
-The first column is the sum of the runs' CPU time in the CI run of commit
-f2d4a80 (README). The second keeps the macro, column and flag benches as they were and adds the fault ``wlen_short``,
-which reruns the wlen bench at every corner (five runs of about 86 s at tt).
-No whole ``signoff run`` was made with these changes, so the second column is
-an estimate, and the extracted array will add to every bench that holds it.
+The first column is the CPU time of each bench in the clean-clone CI run of
+commit 5eb4d3f (README), whose benches equal those of 40eb6ad. The second
+scales each bench by the ratio of its cost after and before the changes
+above: the iteration counts for the macro and wlen benches (with the parse of
+about 13 s a run kept fixed for wlen), and the parses and iterations of a
+sample for the column bench. The macro ratio is the mean of the four runs
+compared (0.85 at tt, 0.87 at ss_cold), applied to all twelve runs, since
+the runs at ff_hot, sf_hot and fs_cold and the 200 MHz runs have no
+reference count. No whole ``signoff run`` was made with these changes, so
+the second column is an estimate. CI times scatter as well: the CI run of
+commit f2d4a80 took 253 CPU minutes with the same solver settings (README).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CI of f2d4a80 (CPU min)
+     - runs
+     - CI of 5eb4d3f (CPU min)
+     - ratio
      - with this commit, estimated (CPU min)
-   * - macro (12 runs)
-     - 157
-     - 157
-   * - column (50 samples)
-     - 49
-     - 49
-   * - flag (5 runs)
-     - 35
-     - 35
-   * - wlen (5 runs)
-     - 8
-     - 8
-   * - fault wlen_short (5 runs)
-     - 0
-     - 7
-   * - snm, offset, leak
-     - 4
-     - 4
+   * - macro
+     - 12
+     - 113.6
+     - 0.86
+     - 97.7
+   * - column
+     - 50 samples
+     - 36.5
+     - 0.72
+     - 26.3
+   * - flag
+     - 5
+     - 35.5
+     - 1
+     - 35.5
+   * - wlen
+     - 5
+     - 7.6
+     - 0.79
+     - 6.0
+   * - fault wlen_short
+     - 5
+     - 7.8
+     - 0.79
+     - 6.2
+   * - offset, leak, snm
+     - 50, 1, 5
+     - 3.7
+     - 1
+     - 3.7
    * - total
-     - 253
-     - 260
+     -
+     - 204.6
+     -
+     - 175.4
 
-The total stays over the 180 CPU minutes allowed, so ``cpu_budget`` stays on
-the pending list.
+The estimate is under the 180 CPU minutes allowed, but by less than the
+extracted array and the five whole-array column runs may add, so
+``cpu_budget`` stays on the pending list. One whole-array column run took
+222 s at tt, 154 s of it in subcircuit expansion (design notes). The column
+deck now parses twice a sample in place of four times, which halves that
+share for a configuration that uses this deck on the whole array. Those runs
+are not estimated here.
+
+Not done, with what each would bring:
+
+- The flag bench (35.5 CPU minutes) has the bridges and the settings that the
+  macro bench had before this commit. The same 1 ns step and reltol would
+  save about 14%, 5 CPU minutes, but its miss counts come from cut reads 20 ps
+  either side of SAE, so a comparison needs all five corners, before and
+  after (ten runs of about 8 minutes).
+- The flag bench runs three idle cycles after its plan (from 231 to 255 ns
+  at ss_cold, 7% of its points). Ending the run after the plan saves about
+  1.5 CPU minutes, but leaves no margin for a search that takes one more
+  trial, so it would need a check in ``alsrep.flag`` that the whole plan ran.
+- One of the two reset cycles of the macro and flag benches, about 2% each.
+- reltol 1.5e-3 in the macro bench, a further 7%, if dt_wl can be shown to
+  stay within 2 ps at ss_cold.

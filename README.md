@@ -97,6 +97,8 @@ CI took 32 minutes on 8 cores for the whole of `.ci/run` of commit 5eb4d3f in a 
 
 The same benches took 253 CPU minutes in the CI run of commit f2d4a80. No solver or step setting changed between the two commits, so the difference is run-to-run timing, not a saving. 205 CPU minutes is over the 180 allowed, and the drawn array is not counted yet, so the CPU budget stays on the pending list. xtrtol 2 in the macro bench saves about a fifth of its iterations but moves the split at ss_cold by 1.35%, so it was not kept (`doc/recorded_runs.rst`).
 
+The macro bench now runs with a 1 ns largest step and reltol 1.25e-3 and stops before the falling edge of its idle cycle, the column bench runs at trtol 1 with a 100 ps step and parses twice a sample in place of four times, and the wlen bench runs with a 500 ps step. Each was compared with the bench before it at tt and ss_cold, and every figure moved by less than 1% (`doc/recorded_runs.rst`, which also shows where the time of each bench goes). Scaled from the CI run of 5eb4d3f by the iteration counts of those comparisons, the whole sign-off comes to about 175 CPU minutes: macro 97.7, column 26.3, flag 35.5, wlen 6.0, fault 6.2, offset, leak and snm 3.7. No CI run has been made with these benches yet.
+
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro` and `make code_sweep`, which reads at each replica code at ss_cold and ff_hot.
 
 ## Layout of the project
