@@ -776,11 +776,12 @@ cut its parses and its final runs:
   edge, and counts SAE as fired only when it rises by then.
 
 The runs are ``signoff sim signoff/alsrep.toml column --corner ss_cold
---samples 2`` and ``--corner tt --samples 0``, on the deck of commit 40eb6ad
+--samples 5`` and ``--corner tt --samples 0``, on the deck of commit 40eb6ad
 (with rusage lines after each run, as a copy under another bench name) and on
 the deck of this commit. A copy with only the new step and tolerance gave the
-same figures as the deck of this commit to the last digit printed, so the
-reuse of the parse and the shorter final runs change no figure.
+same figures as the deck of this commit to the last digit printed (samples 1
+and 2 at ss_cold, and tt), so the reuse of the parse and the shorter final
+runs change no figure.
 
 .. list-table::
    :header-rows: 1
@@ -806,18 +807,42 @@ reuse of the parse and the shorter final runs change no figure.
      - 1.47968
      - 9,434
      - 6,848
+   * - ss_cold, sample 3
+     - 1409.26
+     - 1402.52
+     - 1.46932
+     - 1.47129
+     - 9,394
+     - not counted
+   * - ss_cold, sample 4
+     - 1151.72
+     - 1149.64
+     - 1.46095
+     - 1.46098
+     - 9,404
+     - not counted
+   * - ss_cold, sample 5
+     - 1318.22
+     - 1316.46
+     - 1.46400
+     - 1.46420
+     - 9,438
+     - not counted
    * - tt, no mismatch
      - 1506.79
      - 1504.74
      - 0.97641
      - 0.97441
-     - not counted
-     - not counted
+     - 9,425
+     - 6,561
 
-The split moves by 0.35% at most and SAE by 2.5 ps (0.17%), so every figure
-lies within 1%. SAE at tt now agrees with the macro bench (0.9745 ns, pattern
-0) within 0.1 ps, where the 20 ps step put it 2 ps late. Every run calibrated
-to code 6 with no fail. A sample now parses twice (3.6 s and 1.2 s here) in
+The split moves by 0.48% at most and SAE by 2.5 ps (0.17%), so every figure
+lies within 1%, and the smallest split of the five samples moves from
+1148.32 to 1149.64 mV. The iterations of samples 3 to 5 with the new deck
+were not counted, because the deck itself has no count after each run. SAE
+at tt now agrees with the macro bench (0.9745 ns, pattern 0) within 0.1 ps,
+where the 20 ps step put it 2 ps late. Every run calibrated to code 6 with
+no fail. A sample now parses twice (3.6 s and 1.2 s here) in
 place of four times, and its three runs take 2,464, 2,175 and 2,175
 iterations in place of about 3,120 each. At the rate of the old runs that is
 31 s a sample in place of 42.5 s, 28% less. On the whole array, whose parse
