@@ -299,8 +299,8 @@ c_flag flag 0 10f
 
 .save v(clk) v(vdd) v(sae) v(bl15) v(blb15) v(dout15)
 
-* trtol 1 and a 100 ps step, as the macro bench runs under its bridges; the idle parts of each
-* cycle then take few points, where a 20 ps step at the default trtol took 890 points a run
+* trtol 1 and a 100 ps step, as the macro bench runs under its bridges. The quiet parts of a
+* cycle then take few points, where a 20 ps step at the default trtol took 887 points a run.
 .options trtol=1
 .tran 100p {t_start+1.5*period_ns*1n+1n}
 
