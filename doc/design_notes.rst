@@ -38,6 +38,9 @@ makes d_cosim cut the step, and the analog solver then backed up behind the
 time that Icarus had already reached. The delay is now 200 ps, four times the
 largest step, so every output is passed on directly. It also places each
 request 0.3 ns after the clock at the core pin, after the latches' hold time.
+The macro bench later moved to a 1 ns largest step. Its controller outputs
+follow clock edges, where the steps are short, and none of its runs since
+has printed a reversal (doc/recorded_runs.rst).
 
 Non-numbers accepted by the noise margin measure
 ------------------------------------------------
@@ -92,7 +95,10 @@ left the steps across the edge coarse. At 20 ps the column bench gives SAE at
 first six cycles, so it keeps 100 ps and the column bench runs at 20 ps. The
 column bench also takes real input latches, precharge circuits, sense
 amplifiers and the cells of the two rows that it reads for the fifteen
-columns that it leaves out, in place of lumped estimates.
+columns that it leaves out, in place of lumped estimates. The column bench later moved to trtol 1 with a 100 ps
+step, as the macro bench runs under its bridges, which puts SAE at 0.9744 ns
+at tt (doc/recorded_runs.rst). Its edges are then set by the truncation error
+and not by the step limit.
 
 Split far above its target, replica wordline lead over 10 ps
 ------------------------------------------------------------
