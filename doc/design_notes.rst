@@ -221,18 +221,6 @@ lead is that of the scaled driver against the extracted row. The split
 rows are judged with whatever lead remains (the column tile bench carries
 27 fF and 7.7 fF, the whole-array bench the extraction itself).
 
-222 s of CPU, of which 154 s went to subcircuit and parameter expansion of
-the kit's device models and 68 s to the analysis. Fifty mismatch samples
-at ss_cold would then cost about 185 CPU minutes, against 49 for the lumped
-bench, because every sample parses the netlist again. A trial that read the
-tried code and the kept code in one run of four cycles halved the cost, but
-it read its second polarity from row 0 in place of row 15, with no recorded
-comparison. Both were withdrawn. The column bench keeps the lumped loads of
-commit 8e78331 on the renamed tiles, and gives 1506.8 mV at tt as before
-(``signoff sim signoff/alsrep.toml column --corner tt --samples 0`` of the
-tree committed as 5eb4d3f). The
-array keeps its wire estimates until its layout key brings the extraction.
-
 Read energy over 6 pJ
 ---------------------
 

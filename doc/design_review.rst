@@ -238,10 +238,13 @@ names the run that last showed it, or says plainly that it has not run yet.
        2-core machine.
      - high
      - Measured first (``rusage`` of the macro at ss_cold and tt, recorded
-       runs). No solver setting tried kept every macro figure within 1%, so
-       none is kept. One run of a column bench on the whole array took 3.7
-       CPU minutes at tt (design notes), most of it in subcircuit expansion, so the
-       column bench keeps its lumped loads until it can be made cheaper.
+       runs). The macro bench runs at a 1 ns largest step with reltol
+       1.25e-3, the column tile bench at trtol 1 and 100 ps with two parses a
+       sample, and the wlen bench at a 500 ps step, each kept with a
+       comparison at tt and ss_cold within 1% (recorded runs). The
+       subcircuit expansion once blamed for the whole-array column cost came
+       from a run by hand without the simulator's start-up file (design
+       notes).
      - CI time and CPU minutes by bench in the README
      - unmet, 205 CPU minutes in the CI run of commit 5eb4d3f (pending)
    * - A1

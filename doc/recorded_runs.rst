@@ -845,8 +845,9 @@ where the 20 ps step put it 2 ps late. Every run calibrated to code 6 with
 no fail. A sample now parses twice (3.6 s and 1.2 s here) in
 place of four times, and its three runs take 2,464, 2,175 and 2,175
 iterations in place of about 3,120 each. At the rate of the old runs that is
-31 s a sample in place of 42.5 s, 28% less. On the whole array, whose parse
-took 154 s of a 222 s run (design notes), the two parses saved matter more.
+31 s a sample in place of 42.5 s, 28% less. The 154 s of parse once measured on the
+whole array came from a run by hand without the simulator's start-up file
+(design notes), so the saving there is no larger than here.
 
 wlen bench at a 500 ps step
 ---------------------------
@@ -1555,11 +1556,8 @@ speed_200 lines printed for ff_hot stand for no row.
 
 The estimate is under the 180 CPU minutes allowed, but by less than the
 extracted array and the five whole-array column runs may add, so
-``cpu_budget`` stays on the pending list. One whole-array column run took
-222 s at tt, 154 s of it in subcircuit expansion (design notes). The column
-deck now parses twice a sample in place of four times, which halves that
-share for a configuration that uses this deck on the whole array. Those runs
-are not estimated here.
+``cpu_budget`` stays on the pending list. The whole-array column runs of the drawn
+array's configuration are not estimated here.
 
 Not done, with what each would bring:
 
