@@ -132,9 +132,10 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 * largest step 1 ns: trtol 1 under the bridges sets the steps at every edge, and the quiet
 * parts of a cycle no longer run at 100 ps. reltol 1.25e-3 loosens the truncation test a
 * quarter, since xtrtol takes whole numbers only and 2 moved SAE by 8 ps at ss_cold. The run
-* ends before the falling edge of the idle cycle after the last read, since nothing later is measured.
+* keeps all its cycles: at ff_hot the reset is released a cycle later, and the last read
+* then needs the idle cycle to end.
 .options reltol=1.25e-3
-.tran 1n {(cycles-1)*period_ns*1e-9} uic
+.tran 1n {cycles*period_ns*1e-9} uic
 
 .control
 run
