@@ -322,3 +322,15 @@ to its supply in standby, where the array alone on its own supply draws
 0.076 nA per bit, and the cause is not yet known. The leak bench was not run
 at tt, which would separate subthreshold current from a path that does not
 scale with temperature.
+
+Last read cut off at ff_hot
+---------------------------
+
+The CI run of commit 40b5094 counted one missing access in both macro runs
+at ff_hot. The macro bench had been shortened to 400 ns, to stop before the
+falling edge of the idle cycle after the last read, as the runs at tt
+showed. At ff_hot the controller leaves reset one cycle later (ready at
+75.4 ns against 65.5 ns at the other corners), so the last read started at
+395.2 ns and its cycle had not ended when the run stopped. Every read that
+ended was right. The bench runs its whole 410 ns again (commit 2efef9f),
+which keeps the 1 ns step and reltol of the budget work.

@@ -198,7 +198,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        is already at 0.24 V when SAE fires.
      - read_energy, ``make energy_breakdown``
      - 5.79 and 5.84 pJ at tt on the schematic (macro bench of commit
-       1a9ac9a); not run on an extracted array
+       1a9ac9a), 5.786 pJ at tt on the extracted array (CI run of commit
+       40b5094)
    * - R15
      - SAE follows RBL by the replica buffer's delay, so every code passes
        and the search always ends at code 6. RBL lacks the sense amplifier
@@ -231,7 +232,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        bench prints each group's current beside the total.
      - leakage (stretch), figures of the leak bench by group
      - 30.71 nA per bit at ff_hot, decoder 11.66, input 6.09, write 4.39,
-       clock 4.33, replica 3.11 (commit 1a9ac9a); no static path found, the
+       clock 4.33, replica 3.11 (commit 1a9ac9a); 30.72 nA per bit on the
+       extracted array (CI run of commit 40b5094); no static path found, the
        array group's negative current not explained
    * - R18
      - The sign-off took 253 CPU minutes, over 120 minutes of CI on a
@@ -246,7 +248,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        from a run by hand without the simulator's start-up file (design
        notes).
      - CI time and CPU minutes by bench in the README
-     - unmet, 205 CPU minutes in the CI run of commit 5eb4d3f (pending)
+     - unmet, 296 CPU minutes with the extracted array in the CI run of
+       commit 40b5094 (pending)
    * - A1
      - Edge and tied cells are whole 6T cells that no preset reaches, so the
        operating point may leave both storage nodes at half the supply. The
@@ -266,7 +269,9 @@ names the run that last showed it, or says plainly that it has not run yet.
        every split row is judged with it in place.
      - split, split_extracted, split_mismatch (tile bench with the
        extraction's wires)
-     - dt_wl_ps 56.7 at tt, macro bench of commit f0f6a74
+     - dt_wl_ps 56.7 at tt with the 6.3 um loads (commit f0f6a74), and 68
+       to 108 ps at the five corners with the scaled loads and drivers of
+       the read energy work (CI run of commit 40b5094)
    * - A3
      - A whole-array column sample costs several CPU minutes, so the 50
        mismatch samples cannot run on the extracted array within the budget.

@@ -61,29 +61,30 @@ The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make 
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematic, with wire estimates in the array, and none from an extraction.
+The array core is drawn, and every macro bench simulates its C-only extraction with the periphery from its schematic. The column tile bench keeps schematic tiles with the extraction's wire capacitance, and the snm and offset benches simulate their block's schematic.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, errors | 0 | 0 | tt, both patterns | schematic | met |
-| function, errors | 0 | 0 | every corner, both patterns | schematic | met |
-| access | at most 4.5 ns | 2.110 ns | ss_cold | schematic | met |
-| split | at least 100 mV | 1230 mV | fs_cold | schematic | met |
-| split_mismatch, 50 samples | at least 100 mV | 1095 mV | ss_cold, sample 43 | schematic | met |
-| offset_sigma, 50 samples | at most 15 mV | 9.80 mV | tt | schematic | met |
-| read_snm | at least 140 mV | 285.9 mV | sf_hot | schematic | met |
-| wl_en_blocks, cells flipped | 0 | 0 | every corner | schematic | met |
-| wl_en_enabled_write, bits written | at least 16 | 16 | every corner | schematic | met |
-| wl_en_no_wordline, wordlines raised | 0 | 0 | every corner | schematic | met |
-| flag_on_miss, unflagged misses | 0 | 0 | every corner | schematic | met |
-| flag_misses_seen | at least 1 | 3 to 7 | ff_hot has 3 | schematic | met |
-| flag_calibrated, false flags | 0 | 0 | every corner | schematic | met |
-| read_energy | at most 7 pJ | 5.836 pJ | tt, pattern 1 | schematic | met |
+| function_tt, errors | 0 | 0 | tt, both patterns | extracted array | met |
+| function, errors | 0 | see below | every corner, both patterns | extracted array | see below |
+| access | at most 4.5 ns | 2.328 ns | ss_cold, pattern 1 | extracted array | met |
+| split | at least 100 mV | 745.6 mV | fs_cold, pattern 0 | extracted array | met |
+| split_extracted (alsrep_array) | at least 100 mV | 787.4 mV | fs_cold | extracted array, schematic periphery | met, pending because the periphery is not drawn |
+| split_mismatch, 50 samples | at least 100 mV | 987.9 mV | ss_cold, sample 45 | schematic tiles, extracted wires | met, pending (extracted_array) |
+| offset_sigma, 50 samples | at most 15 mV | 9.85 mV | tt | schematic | met |
+| read_snm | at least 140 mV | 285.9 mV | sf_hot | schematic bitcell | met |
+| wl_en_blocks, cells flipped | 0 | 0 | every corner | extracted array | met |
+| wl_en_enabled_write, bits written | at least 16 | 16 | every corner | extracted array | met |
+| wl_en_no_wordline, wordlines raised | 0 | 0 | every corner | extracted array | met |
+| flag_on_miss, unflagged misses | 0 | 0 | every corner | extracted array | met |
+| flag_misses_seen | at least 1 | 3 to 6 | ff_hot has 3 | extracted array | met |
+| flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
+| read_energy | at most 7 pJ | 5.786 pJ | tt, pattern 1 | extracted array | met |
 | model_agreement, logic rows | | | | | not built, pending |
-| speed_200 (stretch), errors | 0 | 0 | tt, 200 MHz | schematic | met |
-| leakage (stretch) | at most 2 nA per bit | 34.4 nA per bit (array 0.073) | ff_hot | schematic | not met |
+| area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
+| leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
-The figures come from `signoff run signoff/alsrep.toml` in the `.ci/run` of commit 5eb4d3f in a clean clone (2026-12-24), whose figures equal those of commit f2d4a80. The planted fault `wlen_short` was caught by wl_en_no_wordline in the same run. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split is far above the 160 mV target because SAE follows the wordline by about 0.3 ns at tt, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The replica wordline leads the addressed row by 12.9 to 21.1 ps (`dt_wl_ps` of the macro bench, same run), against the 10 ps intent. `doc/read_tt.png` shows one read at tt (`make plot`). The read energy comes from `signoff sim signoff/alsrep.toml macro --corner tt` of commit 1a9ac9a. Its lighter replica wordlines, sense amplifiers and output latches moved other figures too: at ss_cold the access is now 2.377 ns and the replica wordline lags the row by up to 26.1 ps. That commit's macro bench was rerun at every corner, its flag bench at tt and ss_cold and its wlen bench at tt, with no error (`doc/recorded_runs.rst`).
+The figures come from `signoff run` of both configurations in the `.ci/run` of commit 40b5094 in a clean clone (2026-12-24). In that run one access was missing at ff_hot in both patterns: the reset is released a cycle later there, and the macro bench, shortened by 10 ns in the same commit, stopped before the last read's cycle ended. Commit 2efef9f gives the bench its whole 410 ns again, and its own CI run is named below. The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -96,25 +97,24 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-CI took 32 minutes on 8 cores for the whole of `.ci/run` of commit 5eb4d3f in a clean clone. The simulations add up to 205 CPU minutes, summed from the time that each ngspice run reports in its log:
+The `.ci/run` of commit 40b5094 in a clean clone took 49 minutes on 8 cores for both configurations. The simulations add up to 296 CPU minutes, summed from the time that each ngspice run reports in its log (`Total elapsed time`):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 12 | 113.6 |
-| column | 50 | 36.5 |
-| flag | 5 | 35.5 |
-| wlen | 5 | 7.6 |
-| fault wlen_short | 5 | 7.8 |
-| offset | 50 | 3.0 |
+| macro | 12 | 166.4 |
+| flag | 5 | 50.3 |
+| column (tile, 50 samples) | 50 | 40.5 |
+| column (whole extracted core, alsrep_array) | 5 | 17.7 |
+| wlen | 5 | 8.5 |
+| fault wlen_short (wlen) | 5 | 8.7 |
+| offset | 50 | 3.1 |
+| leak | 1 | 1.0 |
 | snm | 5 | under 0.1 |
-| leak | 1 | 0.6 |
-| total | | 204.6 |
+| total | | 296.2 |
 
-The same benches took 253 CPU minutes in the CI run of commit f2d4a80. No solver or step setting changed between the two commits, so the difference is run-to-run timing, not a saving. 205 CPU minutes is over the 180 allowed, and the drawn array is not counted yet, so the CPU budget stays on the pending list. xtrtol 2 in the macro bench saves about a fifth of its iterations but moves the split at ss_cold by 1.35%, so it was not kept (`doc/recorded_runs.rst`).
+This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
 
-The macro bench now runs with a 1 ns largest step and reltol 1.25e-3 and stops before the falling edge of its idle cycle, the column bench runs at trtol 1 with a 100 ps step and parses twice a sample in place of four times, and the wlen bench runs with a 500 ps step. Each was compared with the bench before it at tt and ss_cold, and every figure moved by less than 1% (`doc/recorded_runs.rst`, which also shows where the time of each bench goes). Scaled from the CI run of 5eb4d3f by the iteration counts of those comparisons, the whole sign-off comes to about 175 CPU minutes: macro 97.7, column 26.3, flag 35.5, wlen 6.0, fault 6.2, offset, leak and snm 3.7. No CI run has been made with these benches yet.
-
-Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, and `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`.
+Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown` and `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`.
 
 ## Layout of the project
 
@@ -125,5 +125,7 @@ Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: 
 | benches/ | ngspice decks, their SystemVerilog drivers and `make_preset.py`, which types the presets. |
 | alsrep/ | Measurement code that the benches call after each run. |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/. |
-| signoff/ | The locked limits, the configuration and the pending list. |
+| layout/ | The Magic script of the array core. |
+| faults/ | The planted faults, as patches. |
+| signoff/ | The locked limits, the two configurations and the pending list. |
 | doc/ | Design review, design notes and recorded runs. |
