@@ -263,10 +263,10 @@ names the run that last showed it, or says plainly that it has not run yet.
        ff_hot, commit f0f6a74)
    * - A2
      - A replica word line carries 7.7 fF of wire against a row's 27 fF, so
-       it leads the addressed row by 56.7 ps at tt on the extraction.
+       on the extraction it no longer rises with the addressed row.
      - low
-     - Not fixed. The lead makes SAE early, which shortens the split, and
-       every split row is judged with it in place.
+     - Not fixed. The replica timing moves SAE against the row by the
+       difference, and every split row is judged with it in place.
      - split, split_extracted, split_mismatch (tile bench with the
        extraction's wires)
      - dt_wl_ps 56.7 at tt with the 6.3 um loads (commit f0f6a74), and 68
