@@ -2,7 +2,7 @@
 .subckt alsrep_replica_buffer rbl sae vdd vss
 * rbl load: one sense amplifier input as every bitline carries it, held as before sae
 * rises (input drain precharged, tail off). The dummy driver's pull-down drain stands
-* for the write driver's, and the array gives rbl the same wire estimate as a bitline.
+* for the write driver's, and the drawn array gives rbl its own wire.
 xload_in load_drain rbl load_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_pre load_drain vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_tail load_tail vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -77,7 +77,7 @@ c_pr0 pr0 vss 10f
 
 * replica word line drivers, the row's own subcircuit; the static enable
 * takes the row's pb place. The output stage is scaled down with the replica
-* line's lighter load; the line trails the addressed row by up to 26 ps at ss_cold.
+* line's lighter load.
 xd0 pr0 vdd wl_en rwl0 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
 xd1 pr0 en1 wl_en rwl1 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
 xd2 pr0 en2 wl_en rwl2 vdd vss alsrep_wordline_driver wp=0.84 wn=0.42
