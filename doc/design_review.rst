@@ -248,8 +248,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        from a run by hand without the simulator's start-up file (design
        notes).
      - CI time and CPU minutes by bench in the README
-     - unmet, 296 CPU minutes with the extracted array in the CI run of
-       commit 40b5094 (pending)
+     - unmet, 273 CPU minutes with the extracted array in the CI run of
+       commit 2efef9f (pending)
    * - A1
      - Edge and tied cells are whole 6T cells that no preset reaches, so the
        operating point may leave both storage nodes at half the supply. The

@@ -66,7 +66,7 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, errors | 0 | 0 | tt, both patterns | extracted array | met |
-| function, errors | 0 | see below | every corner, both patterns | extracted array | see below |
+| function, errors | 0 | 0 | every corner, both patterns | extracted array | met |
 | access | at most 4.5 ns | 2.328 ns | ss_cold, pattern 1 | extracted array | met |
 | split | at least 100 mV | 745.6 mV | fs_cold, pattern 0 | extracted array | met |
 | split_extracted (alsrep_array) | at least 100 mV | 787.4 mV | fs_cold | extracted array, schematic periphery | met, pending because the periphery is not drawn |
@@ -84,7 +84,7 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
-The figures come from `signoff run` of both configurations in the `.ci/run` of commit 40b5094 in a clean clone (2026-12-24). In that run one access was missing at ff_hot in both patterns: the reset is released a cycle later there, and the macro bench, shortened by 10 ns in the same commit, stopped before the last read's cycle ended. Commit 2efef9f gives the bench its whole 410 ns again, and its own CI run is named below. The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
+The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -97,20 +97,20 @@ make check    # what CI runs: the measurement tests, then signoff run signoff/al
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The `.ci/run` of commit 40b5094 in a clean clone took 49 minutes on 8 cores for both configurations. The simulations add up to 296 CPU minutes, summed from the time that each ngspice run reports in its log (`Total elapsed time`):
+The `.ci/run` of commit 2efef9f in a clean clone took about 45 minutes on 8 cores for both configurations. The simulations add up to 273 CPU minutes, summed from the time that each ngspice run reports in its log (`Total elapsed time`):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 12 | 166.4 |
-| flag | 5 | 50.3 |
-| column (tile, 50 samples) | 50 | 40.5 |
-| column (whole extracted core, alsrep_array) | 5 | 17.7 |
-| wlen | 5 | 8.5 |
-| fault wlen_short (wlen) | 5 | 8.7 |
-| offset | 50 | 3.1 |
-| leak | 1 | 1.0 |
+| macro | 12 | 154.9 |
+| flag | 5 | 45.8 |
+| column (tile, 50 samples) | 50 | 39.4 |
+| column (whole extracted core, alsrep_array) | 5 | 14.5 |
+| wlen | 5 | 7.8 |
+| fault wlen_short (wlen) | 5 | 7.3 |
+| offset | 50 | 2.7 |
+| leak | 1 | 0.9 |
 | snm | 5 | under 0.1 |
-| total | | 296.2 |
+| total | | 273.3 |
 
 This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
 
