@@ -205,34 +205,34 @@ c_wl13 wl13 0 27f
 c_wl14 wl14 0 27f
 c_wl15 wl15 0 27f
 
-* replica column and its word line loads; the replica word lines carry 7.7 fF of wire
+* replica column and its word line loads; the replica word lines carry 3.6 fF of wire
 * in the extraction, the replica bitline 6.2 fF
 c_rbl rbl 0 6.2f
 xrep rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 rqb6 rqb7
 + pch_b vdd 0 alsrep_replica_column
-c_rwl0 rwl0 0 7.7f
+c_rwl0 rwl0 0 3.6f
 xload_on0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off0 vdd rwl0 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl1 rwl1 0 7.7f
+c_rwl1 rwl1 0 3.6f
 xload_on1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off1 vdd rwl1 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl2 rwl2 0 7.7f
+c_rwl2 rwl2 0 3.6f
 xload_on2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off2 vdd rwl2 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl3 rwl3 0 7.7f
+c_rwl3 rwl3 0 3.6f
 xload_on3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off3 vdd rwl3 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl4 rwl4 0 7.7f
+c_rwl4 rwl4 0 3.6f
 xload_on4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off4 vdd rwl4 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl5 rwl5 0 7.7f
+c_rwl5 rwl5 0 3.6f
 xload_on5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off5 vdd rwl5 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl6 rwl6 0 7.7f
+c_rwl6 rwl6 0 3.6f
 xload_on6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off6 vdd rwl6 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-c_rwl7 rwl7 0 7.7f
+c_rwl7 rwl7 0 3.6f
 xload_on7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_off7 vdd rwl7 vdd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -219,7 +219,12 @@ scaled the replica drivers down with them (below), so the load column now
 holds one 0.42 um device on each side of each replica word line, and the
 lead is that of the scaled driver against the extracted row. The split
 rows are judged with whatever lead remains (the column tile bench carries
-27 fF and 7.7 fF, the whole-array bench the extraction itself).
+27 fF and, since the narrower load column, 3.6 fF of replica word line
+wire, the whole-array bench the extraction itself). The CI runs of commits
+40b5094 and 2efef9f still gave the tile bench 7.7 fF. With 3.6 fF it gives
+1164.0 mV at tt with no mismatch (``signoff sim signoff/alsrep.toml column
+--corner tt --samples 0``), and its 50 samples at ss_cold have not been
+run again.
 
 Read energy over 6 pJ
 ---------------------

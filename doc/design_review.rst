@@ -262,7 +262,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - lvs passes and the leak bench runs on the extraction (34.37 nA a bit at
        ff_hot, commit f0f6a74)
    * - A2
-     - A replica word line carries 7.7 fF of wire against a row's 27 fF, so
+     - A replica word line carries 7.7 fF of wire (3.6 fF with the present
+       load column) against a row's 27 fF, so
        on the extraction it no longer rises with the addressed row.
      - low
      - Not fixed. The replica timing moves SAE against the row by the
