@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load clean
+.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
 
 all: macro
 
@@ -103,6 +103,11 @@ energy_breakdown:
 bitline_load:
 	@mkdir -p build
 	$(SIGNOFF) sim benches/energy.toml load --corner tt --out build/bitline_load | tee build/bitline_load.log
+
+# the dummy driver writing the eight switched replica cells at once, at every corner
+replica_flip:
+	@mkdir -p build
+	$(SIGNOFF) sim benches/energy.toml replica_flip --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --out build/replica_flip | tee build/replica_flip.log
 
 clean:
 	rm -rf build
