@@ -339,3 +339,20 @@ showed. At ff_hot the controller leaves reset one cycle later (ready at
 395.2 ns and its cycle had not ended when the run stopped. Every read that
 ended was right. The bench runs its whole 410 ns again (commit 2efef9f),
 which keeps the 1 ns step and reltol of the budget work.
+
+Replica bitline heavier than a bitline on the extraction
+--------------------------------------------------------
+
+With the array extracted, ``make bitline_load`` gave 19.97 fF on rbl against
+17.88 fF on bitline 0 at tt (12% heavier; commit e3b7753), where the
+specification's plan wants the replica bitline to carry a bitline's load.
+The array itself gives rbl 4% less than a bitline (``make bitline_cap``), so
+the excess came from the periphery: the dummy driver's 4 um pull-down, whose
+drain and overlap stood for a write driver's 1.5 um one. The 4 um had been
+sized for eight cell pull-ups at their full current, but each cell carries
+that current only until it flips. The pull-down is now a write driver's
+1.5 um device with the same drain, and rbl measures 18.31 fF against
+17.88 fF (2.4% heavier, the replica buffer's first stage; commit bb2bb47).
+``make replica_flip`` shows all eight switched cells that start at 1 flip
+within 285 ps of wen at every corner (ss_cold the slowest). A two-finger
+4 um device with a shared drain, tried first, left rbl at 19.29 fF (7.9%).

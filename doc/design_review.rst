@@ -207,14 +207,16 @@ names the run that last showed it, or says plainly that it has not run yet.
      - medium
      - The analysis is in the design notes (SAE comes 242 ps after RBL
        trips while the bitline falls about 4 to 7 mV/ps). RBL carries a
-       sense amplifier input as every bitline does, besides the dummy
-       driver's drain and a bitline's wire. c_rbl is not yet compared on an
-       extraction.
-     - ``make code_sweep`` at ss_cold and ff_hot, ``make bitline_load``
-       (recorded runs)
+       sense amplifier input as every bitline does, and the dummy driver's
+       pull-down is a write driver's 1.5 um device (it was 4 um), so
+       rbl's periphery matches a bitline's but for the replica buffer's
+       first stage.
+     - ``make code_sweep`` at ss_cold and ff_hot, ``make bitline_load``,
+       ``make bitline_cap``, ``make replica_flip`` (recorded runs)
      - split 1.44 to 1.93 V at every code on the schematic (commit 7e5f163);
-       c_rbl 21.8 fF against c_bl 19.2 fF at tt on the schematic (commit
-       1a9ac9a); the extracted sweep and loads have not run
+       c_rbl 18.31 fF against c_bl 17.88 fF at tt on the extracted array
+       (+2.4%, commit bb2bb47; +11.7% with the 4 um pull-down); the code
+       sweep has not run on the extraction
    * - R16
      - A blocked write never drives the bitlines, so a shorted wl_en series
        device only reads its row and wl_en_blocks stays at 0.

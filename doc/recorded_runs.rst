@@ -1155,6 +1155,63 @@ replica buffer's first stage, so it is 2.6 fF (14%) heavier than a bitline
 at tt. The sense amplifier input delays SAE by 5.4 ps at tt. Neither figure
 has been compared on an extraction.
 
+Since the array is drawn, the same target simulates its extraction (built
+by ``make layout`` from the script of the commit named), with the other
+blocks on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - c_bl (fF)
+     - c_rbl (fF)
+     - rbl against bl
+   * - commit e3b7753, dummy pull-down 4 um
+     - 17.876
+     - 19.973
+     - +11.7%
+   * - the same with the pull-down as two 2 um fingers sharing a drain
+     - 17.876
+     - 19.294
+     - +7.9%
+   * - commit bb2bb47, dummy pull-down 1.5 um as a write driver's
+     - 17.876
+     - 18.314
+     - +2.4%
+
+The second row was a copy of ``spice/alsrep_dummy_driver.spice`` in the
+working tree, not committed. ``make replica_flip`` on commit bb2bb47 runs
+``benches/replica_flip.sp``: the extracted array with its eight switched
+replica cells at 1, the eight replica wordlines and wen raised together as
+in a search write at code 7, and the dummy driver. Time from wen at half
+the supply to q crossing qb in replica cells 0 and 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cell 0 (ps)
+     - cell 7 (ps)
+   * - tt
+     - 218.3
+     - 218.2
+   * - ss_cold
+     - 284.7
+     - 284.5
+   * - ff_hot
+     - 181.1
+     - 180.9
+   * - sf_hot
+     - 228.6
+     - 228.4
+   * - fs_cold
+     - 280.2
+     - 280.0
+
+A trial deck, not committed, gave the pull-down as a plain device of 4, 2,
+1.5 and 1 um with the same inverters: every width flipped all eight cells at
+tt, ss_cold and fs_cold, the slowest (1 um at fs_cold) within 300 ps of wen.
+
 Checks of commit 1a9ac9a
 ------------------------
 
@@ -1573,3 +1630,163 @@ Not done, with what each would bring:
 - One of the two reset cycles of the macro and flag benches, about 2% each.
 - reltol 1.5e-3 in the macro bench, a further 7%, if dt_wl can be shown to
   stay within 2 ps at ss_cold.
+
+Solver settings on the extracted macro
+--------------------------------------
+
+The second attempt at the CPU budget, after the 1 ns step and reltol above.
+Each row is a copy of a macro run folder of the clean-clone CI run of commit
+2efef9f (pattern 0, 100 MHz, the extracted array), with its ``.options``
+line extended by the setting named and run by hand with ngspice and
+``python3 -m alsrep.macro``. The references are that CI run's own tt folder
+and a rerun of its ss_cold folder unchanged. Four to eight other
+simulations shared the machine, so the CPU times scatter, and the
+iteration counts are the measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, corner
+     - iterations
+     - accepted / rejected points
+     - CPU (s)
+     - access (ns)
+     - split (mV)
+     - SAE (ns)
+     - dt_wl (ps)
+     - energy (pJ)
+   * - reference, tt
+     - 44,361
+     - 7,746 / 2,771
+     - 788
+     - 1.4437
+     - 986.12
+     - 0.9637
+     - 77.85
+     - 5.7438
+   * - reference, ss_cold
+     - 47,397
+     - 8,060 / 3,020
+     - 802
+     - 2.3208
+     - 969.92
+     - 1.4787
+     - 108.17
+     - 4.7317
+   * - abstol 1e-10, ss_cold
+     - 47,329
+     - 8,052 / 3,019
+     - 787
+     - 2.3218
+     - 972.69
+     - 1.4787
+     - 108.04
+     - 4.7318
+   * - vntol 1e-4, ss_cold
+     - 45,333
+     - 8,058 / 3,062
+     - 770
+     - 2.3217
+     - 976.18
+     - 1.4789
+     - 108.08
+     - 4.7262
+   * - vntol 1e-4 and abstol 1e-10, tt
+     - 42,139
+     - 7,744 / 2,751
+     - 687
+     - 1.4440
+     - 987.15
+     - 0.9638
+     - 78.04
+     - 5.7414
+   * - itl4 4, and itl4 30, ss_cold
+     - 47,397
+     - 8,060 / 3,020
+     - 977, 986
+     - 2.3208
+     - 969.92
+     - 1.4787
+     - 108.17
+     - 4.7317
+   * - method gear, ss_cold
+     - 65,746
+     - 11,942 / 4,688
+     - 1,097
+     - 2.3147
+     - 988.05
+     - 1.4793
+     - 106.29
+     - 4.7109
+   * - method gear, tt
+     - 59,520
+     - 11,048 / 4,182
+     - 1,011
+     - 1.4373
+     - 1000.61
+     - 0.9627
+     - 78.10
+     - 5.7214
+   * - xtrtol 2, ss_cold
+     - 37,879
+     - 5,981 / 2,071
+     - 630
+     - 2.3310
+     - 1026.01
+     - 1.4796
+     - 99.32
+     - 4.7268
+   * - xtrtol 2, tt
+     - 36,164
+     - 5,884 / 2,068
+     - 615
+     - 1.4570
+     - 1004.81
+     - 0.9659
+     - 78.34
+     - 5.7470
+   * - xtrtol 3, ss_cold
+     - 33,079
+     - 4,980 / 1,716
+     - 641
+     - 2.3530
+     - 941.43
+     - 1.4874
+     - 111.73
+     - 4.7340
+   * - xtrtol 3, tt
+     - 31,261
+     - 4,964 / 1,530
+     - 626
+     - 1.4525
+     - 981.69
+     - 0.9650
+     - 82.72
+     - 5.7475
+
+None is kept. The Newton tolerances save at most 5% of the iterations, and
+vntol already moves the split by 0.6% at ss_cold. The transient iteration
+limit itl4 at 4 or 30 gave the reference's counts and figures to the last
+digit; if ngspice applies it as its manual says, no solve there needed more
+than four Newton iterations, and the rejected points come from the
+truncation test or the bridges' events, not from failed solves (this was
+not traced further). Gear takes 39% more iterations. A
+truncation tolerance of 2 or 3 under the bridges saves 20 to 30%, but moves
+the access time by 13 and 32 ps and the split by up to 5.8%, against the 1%
+(or 2 ps) that a setting must hold.
+
+The flag bench was tried at the macro bench's 1 ns step and reltol 1.25e-3
+on copies of the same CI run's tt and ss_cold folders: 507 and 509 s in
+place of 554 and 548 s, with 4 misses in place of 5 at tt and 6 as before at
+ss_cold. Its clock is cut at times that Icarus takes from the sensed SAE of
+earlier reads, so the cut edges moved by up to 30 ps and one cut read at tt
+no longer missed. It is not kept.
+
+Where the time goes, from the ngspice statistics of the ss_cold reference:
+3,777 transistors, each a BSIM4 instance whose kit model has rbodymod 1, make
+20,353 equations; loading them takes 545 s (11.5 ms an iteration), factoring
+164 s and the rest about 120 s. A run needs about 47,000 iterations over
+11,000 points, and the points are those that trtol 1 under the bridges
+needs at every clock, wordline, SAE and output edge (about 270 in a read
+cycle). The twelve macro runs then cost about 155 CPU minutes under CI's
+load of eight simulations, which alone is most of the 180 allowed.
