@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
+.PHONY: all generated layout layout_plot macro reset plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
 
 all: macro
 
@@ -32,6 +32,10 @@ layout_plot: layout
 
 macro: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+# reset test of alsrep_cal in Icarus, the logic_reset row alone
+reset:
+	$(SIGNOFF) sim $(CONFIG) reset --corner tt --out build/reset
 
 # doc/read_tt.png from the typical macro run of make
 plot:
