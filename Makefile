@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro reset plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
+.PHONY: all generated layout layout_plot macro reset plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare clean
 
 all: macro
 
@@ -36,6 +36,11 @@ macro: cosim
 # reset test of alsrep_cal in Icarus, the logic_reset row alone
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset --corner tt --out build/reset
+
+# spicelib's reading of every raw file of a sign-off run against a direct read of the binary data
+RAW_RUN ?= build/signoff
+raw_compare:
+	PYTHONPATH=. $(PYTHON) doc/compare_raw.py $(RAW_RUN)
 
 # doc/read_tt.png from the typical macro run of make
 plot:

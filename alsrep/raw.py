@@ -1,9 +1,10 @@
-"""Reader of ngspice raw files with one real plot, binary or ascii."""
+"""Reader of ngspice raw files with one real plot, binary or ascii, through spicelib's RawRead."""
 
 import re
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 
 class RawFileError(ValueError):
@@ -33,13 +34,16 @@ def read(path):
     check_flags(path, header["flags"])
     names = parse_variables(path, variables, count)
 
+    # RawRead reads a file cut in its header as empty, and passes over trailing bytes, a
+    # Dimensions line and misnumbered variables, so the header and data size are checked here
     if binary:
-        data = binary_values(path, body, count, points)
+        check_binary_size(path, body, count, points)
     else:
-        data = ascii_values(path, body, count, points)
-    if not np.all(np.isfinite(data)):
+        check_ascii_size(path, body, count, points)
+    vectors = spicelib_values(path, names, points)
+    if not all(np.all(np.isfinite(values)) for values in vectors.values()):
         raise RawFileError(f"{path}: values that are not finite")
-    return {name: data[:, column].copy() for column, name in enumerate(names)}
+    return vectors
 
 
 def split_header(path, blob):
@@ -117,24 +121,29 @@ def parse_variables(path, lines, count):
     return names
 
 
-def binary_values(path, body, count, points):
+def check_binary_size(path, body, count, points):
     expected = 8 * count * points
     if len(body) != expected:
         raise RawFileError(f"{path}: {len(body)} data bytes, header needs {expected}")
-    return np.frombuffer(body, dtype="<f8").reshape(points, count)
 
 
-def ascii_values(path, body, count, points):
+def check_ascii_size(path, body, count, points):
+    words = len(body.split())
+    if words != points * (count + 1):
+        raise RawFileError(f"{path}: {words} data words, header needs {points * (count + 1)}")
+
+
+def spicelib_values(path, names, points):
     try:
-        words = body.decode("ascii").split()
-    except UnicodeDecodeError:
-        raise RawFileError(f"{path}: data is not text") from None
-    if len(words) != points * (count + 1):
-        raise RawFileError(f"{path}: {len(words)} data words, header needs {points * (count + 1)}")
-    try:
-        table = np.array(words, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise RawFileError(f"{path}: a data word is not a real number") from None
-    if not np.array_equal(table[:, 0], np.arange(points)):
-        raise RawFileError(f"{path}: point numbers out of sequence")
-    return table[:, 1:]
+        plots = RawRead(path, dialect="ngspice", verbose=False)
+        traces = plots.get_trace_names()
+        plot_count = plots.get_nr_plots()
+        values = [np.array(plots.get_trace(trace).get_wave(0), dtype=float) for trace in traces]
+    except Exception as error:
+        # spicelib raises its own exception, ValueError, KeyError or IndexError on a bad file
+        raise RawFileError(f"{path}: spicelib: {type(error).__name__}: {error}") from error
+    if plot_count != 1 or [vector_name(trace) for trace in traces] != names:
+        raise RawFileError(f"{path}: spicelib read {plot_count} plots of {len(traces)} vectors")
+    if any(len(vector) != points for vector in values):
+        raise RawFileError(f"{path}: spicelib read a vector of other than {points} points")
+    return dict(zip(names, values))
