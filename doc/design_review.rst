@@ -41,9 +41,11 @@ names the run that last showed it, or says plainly that it has not run yet.
      - high
      - Code register resets to 7 and the search writes at code 7. Every
        bench starts the eight switched replica cells at 1.
-     - reset test and logic bench (not built yet), macro bench with the
-       replica cells from 1 and from 0 (``make replica_start``)
-     - code 6 and no errors from 0 and from 1 (``doc/recorded_runs.rst``)
+     - reset test (code at release), logic bench (not built yet), macro
+       bench with the replica cells from 1 and from 0 (``make replica_start``)
+     - code 7 at release in all four searches of the reset test (``make
+       reset``, commit f8dfe0c), code 6 and no errors from 0 and from 1
+       (``doc/recorded_runs.rst``)
    * - R3
      - A replica wordline carried a tenth of a row's load and led the row by
        80 to 130 ps, costing split.

@@ -1790,3 +1790,59 @@ Where the time goes, from the ngspice statistics of the ss_cold reference:
 needs at every clock, wordline, SAE and output edge (about 270 in a read
 cycle). The twelve macro runs then cost about 155 CPU minutes under CI's
 load of eight simulations, which alone is most of the 180 allowed.
+
+Raw files read through spicelib
+-------------------------------
+
+``alsrep/raw.py`` hands the data of every raw file to the ``RawRead`` class
+of spicelib 1.6.4 (dialect ngspice), so the benches' figures depend on how
+that version reads ngspice's binary output. It was compared with a direct
+read of the binary data (the header parsed by ``alsrep/raw.py`` and the data
+taken as little-endian doubles, as the reader before it did) on every raw
+file of the CI run of commit 2efef9f, by ``make raw_compare
+RAW_RUN=/tmp/ci/build/signoff`` at commit 2e265f5, where /tmp/ci held a
+clone of 2efef9f with the build of its ``.ci/run``. The 22 files are the 12
+macro and 5 flag runs, each with 110 vectors including the co-simulation bus
+voltages after the bridges, and the 5 wlen runs with 290 vectors. Every
+vector had the same name, length, type and value, bit for bit, in all 22
+files. The configuration ``alsrep_array`` wrote no raw file in that run,
+because its column bench saves none, so none of it was compared.
+
+The post scripts ``alsrep.macro``, ``alsrep.flag`` and ``alsrep.wlen`` were
+then run in each of the 22 run folders with ``SIGNOFF_DIR`` set to it, once
+with the reader of commit f8dfe0c and once with that of 2e265f5. Both printed
+the same 126 figures. The 22 post runs took 18.9 s of CPU in place of 15.9 s,
+because ``RawRead`` takes about 0.7 s for a 7 MB macro file against 0.03 s.
+Installing spicelib also installs matplotlib, scipy, psutil and clipin.
+
+``RawRead`` does not check a file as closely as the reader before it, so
+``alsrep/raw.py`` still parses the header and checks the data size before
+``RawRead`` is called. Of the malformed files of ``tests/test_raw.py``,
+spicelib 1.6.4 alone accepted these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - File
+     - RawRead
+   * - binary file cut inside its header
+     - returned no vectors
+   * - 24 bytes after the binary data
+     - read the 7 points and ignored the bytes
+   * - No. Variables 4 with three listed
+     - read the three
+   * - a Dimensions line, or a header line that is no key
+     - kept it as a property and read the data
+   * - a variable numbered 2 in place of 1
+     - read it in its place
+   * - two variables of the same name, ascii
+     - returned one of them
+
+On the others it raised its own SpiceReadException, or a ValueError,
+KeyError or IndexError, which the reader turns into ``RawFileError``.
+
+``get_axis()`` raised "This RAW file does not have an axis" on the bench
+files, so the reader takes time from ``get_trace("time")`` like any other
+vector. The version is pinned in ``.ci/run``, and this comparison must be
+repeated before another version is taken.

@@ -80,11 +80,14 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | flag_misses_seen | at least 1 | 3 to 6 | ff_hot has 3 | extracted array | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
 | read_energy | at most 7 pJ | 5.786 pJ | tt, pattern 1 | extracted array | met |
-| model_agreement, logic rows | | | | | not built, pending |
+| logic_reset, unknown output bits | 0 | 0 | tt | RTL in Icarus | met |
+| model_agreement, logic_bench, logic slack and route | | | | | not built, pending |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
 The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
+
+The logic_reset figure comes from `make reset` (`signoff sim signoff/alsrep.toml reset --corner tt`) of commit f8dfe0c, not from a CI run. The reset bench compiles `benches/reset_tb.sv` with `rtl/alsrep_cal.sv` in Icarus and runs four searches, in which a behavioural stand-in of the core returns the written word at codes up to 7, 4, 0 or none and its inverse above. Every input and register starts unknown, and the user requests stay unknown until ready. The figure counts the output bits of alsrep_cal that are x or z after rst_n falls with the clock stopped, before every clock edge of reset and of the 68 cycles after release, and at the end of the run, summed over the four searches. Every search leaves reset with code 7, and ready rises 6, 12, 20 and 20 clock edges after release (the last with fail). The planted test bug `tests/faults/code_reset.patch` drops the code register from the reset branch, and its pytest counts the three code bits in every search.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -93,9 +96,10 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 ```
 make          # builds the co-simulation images and runs the macro bench at tt
 make check    # what CI runs: the measurement tests, then signoff run signoff/alsrep.toml
+make reset    # the reset test of the calibration logic alone
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`, and the Python packages numpy, pytest and spicelib 1.6.4, whose RawRead reads the raw files. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The `.ci/run` of commit 2efef9f in a clean clone took about 45 minutes on 8 cores for both configurations. The simulations add up to 273 CPU minutes, summed from the time that each ngspice run reports in its log (`Total elapsed time`):
 
@@ -114,7 +118,7 @@ The `.ci/run` of commit 2efef9f in a clean clone took about 45 minutes on 8 core
 
 This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
 
-Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown` and `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`.
+Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown`, `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`, and `make raw_compare`, which compares spicelib's reading of a sign-off run's raw files with a direct read of their data.
 
 ## Layout of the project
 
@@ -122,9 +126,9 @@ Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: 
 |---|---|
 | spice/ | One subcircuit a block. `alsrep_array.spice` and its tiles are typed by `spice/make_array.py`. |
 | rtl/ | The calibration controller. |
-| benches/ | ngspice decks, their SystemVerilog drivers and `make_preset.py`, which types the presets. |
-| alsrep/ | Measurement code that the benches call after each run. |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/. |
+| benches/ | ngspice decks, their SystemVerilog drivers, the reset testbench and `make_preset.py`, which types the presets. |
+| alsrep/ | Measurement code that the benches call after each run, and the reset bench's command. |
+| tests/ | pytest tests of the measurement code and of the reset test, with their inputs in tests/cases/ and the reset test's planted bug in tests/faults/. |
 | layout/ | The Magic script of the array core. |
 | faults/ | The planted faults, as patches. |
 | signoff/ | The locked limits, the two configurations and the pending list. |
