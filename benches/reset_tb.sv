@@ -31,7 +31,6 @@ module reset_tb;
     int          rising_edges = 0;
     int          ready_edge = -1;
     logic [2:0]  release_code;
-    logic        released = 1'b0;
 
     logic [15:0] memory [16];
     logic        read_cycle = 1'b0;
