@@ -44,7 +44,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - reset test (code at release), logic bench (not built yet), macro
        bench with the replica cells from 1 and from 0 (``make replica_start``)
      - code 7 at release in all four searches of the reset test (``make
-       reset``, commit f8dfe0c), code 6 and no errors from 0 and from 1
+       reset``, commit 60ba578), code 6 and no errors from 0 and from 1
        (``doc/recorded_runs.rst``)
    * - R3
      - A replica wordline carried a tenth of a row's load and led the row by
