@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
+.PHONY: all generated layout layout_plot macro plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
 
 all: macro
 
@@ -50,6 +50,10 @@ signoff: cosim layout
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "SIGNOFF (PASS|OPEN)"
 	@tail -n 1 build/signoff_array.log | grep -Eq "SIGNOFF (PASS|OPEN)"
+
+# the calibration logic routed by the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
 
 # recorded runs outside CI, results kept in doc/recorded_runs.rst
 

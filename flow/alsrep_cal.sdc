@@ -1,0 +1,40 @@
+current_design alsrep_cal
+
+create_clock -name clk -period 10.0 [get_ports clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# the benches drive every macro pin through buf_2 and load every output with 10 fF
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# The core takes clk from the macro pin and not through this tree, so every port delay
+# counts from the clock at the port.
+
+# processor requests, launched on the rising edge and changed 0.3 ns after it as in the benches
+set processor_inputs [get_ports {rst_n addr[*] we din[*] wl_en}]
+set_input_delay -clock clk -max 0.3 $processor_inputs
+set_input_delay -clock clk -min 0.3 $processor_inputs
+
+# core request pins, against the input latches' setup and hold of 0.3 ns at the rising edge
+set request_outputs [get_ports {core_addr[*] core_we core_din[*] core_wl_en code[*]}]
+set_output_delay -clock clk -max 0.3 $request_outputs
+set_output_delay -clock clk -min -0.3 $request_outputs
+
+# The core also gates its wordlines with the live wl_en pin, so core_wl_en may change only
+# while clk is low. This hold check keeps it behind the falling edge that launches it.
+set_output_delay -clock clk -clock_fall -min 0.0 -add_delay [get_ports core_wl_en]
+
+# the processor samples ready and fail as the core samples a request
+set status_outputs [get_ports {ready fail}]
+set_output_delay -clock clk -max 0.3 $status_outputs
+set_output_delay -clock clk -min -0.3 $status_outputs
+
+# Read data and flag hold from the falling edge that ends the read until after the next
+# rising edge, where the search samples them. The 0.2 ns after the fall is the d_cosim
+# delay of the macro bench, which stands in for a clock-to-output that no routed flop
+# has shown yet.
+set core_results [get_ports {core_dout[*] core_flag}]
+set_input_delay -clock clk -clock_fall -max 0.2 $core_results
+set_input_delay -clock clk -clock_fall -min 0.2 $core_results
