@@ -1790,3 +1790,45 @@ Where the time goes, from the ngspice statistics of the ss_cold reference:
 needs at every clock, wordline, SAE and output edge (about 270 in a read
 cycle). The twelve macro runs then cost about 155 CPU minutes under CI's
 load of eight simulations, which alone is most of the 180 allowed.
+
+Flow of the calibration logic
+-----------------------------
+
+``signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck`` on
+commit ae78199 ran ``flow/run.sh`` once, through the stock flow to detailed
+routing and the timing of the extracted routed design at both corners. Yosys
+mapped the controller to 160 cells, 25 of them flip-flops, and the routed
+core holds 2,311 um2 of cells at 49% utilisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - worst setup slack (ns)
+     - worst hold slack (ns)
+   * - slow, ss_n40C_1v60
+     - 1.429 (core_dout[2] to code[2])
+     - 0.326 (removal, rst_n to search_addr[2])
+   * - fast, ff_n40C_1v95
+     - 4.026 (core_dout[1] to code[2])
+     - 0.266 (fail to its output)
+
+The detailed router ended with 0 violations (an empty
+``5_route_drc.rpt``), and ``check_setup`` reported no unconstrained
+endpoint. The worst setup path starts 0.2 ns after the falling edge, at the
+read data, so it has half a cycle. With the derate set to 1.0 in an OpenSTA
+session on the routed database of the run before that commit, which had the
+same constraints and gave the same slacks, the slow setup slack was 1.639 ns
+and the fast hold slack 0.295 ns, so the derate is applied. This session is
+not kept in the repository.
+
+To meet the removal time of the reset flip-flops at the slow corner (1.0 ns
+in the library), the flow put a sky130_fd_sc_hd__dlygate4sd3_1 on rst_n.
+Every port buffer but one is a sky130_fd_sc_hd__clkdlybuf4s15_1 (66 of 67).
+
+The run took 120.5 s of user and 12.1 s of system CPU time, 131 s of wall
+time, on one core (``/usr/bin/time`` around ``signoff sim``). Global routing
+took 36 s and detailed routing 49 s, most of each in pin access, and every
+other step less than 3 s. Before that commit, with the same constraints, the
+flow took 127 s of CPU on two cores and 111 s on one (``/usr/bin/time``
+around the ORFS make and around ``flow/run.sh``), so the script uses one.

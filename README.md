@@ -59,6 +59,20 @@ The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make 
 
 `doc/array_layout.png` shows the array (`make layout_plot`). Both configurations simulate the C-only extraction of the array in place of its schematic: the macro, flag, wlen and leak benches of `signoff/alsrep.toml`, and `benches/array_column.sp`, the whole core read in the critical column, which gives the `split_extracted` row of `signoff/alsrep_array.toml` at every corner. The snm bench keeps the bitcell schematic. The column tile bench, which gives `split_mismatch` over 50 samples at ss_cold, carries the extraction's wire capacitance on the schematic tiles, because a whole-array sample costs several CPU minutes (`doc/design_notes.rst`). The planted fault `short_pitch` shortens the cell pitch by one 5 nm grid step and is caught by drc.
 
+## Calibration logic flow
+
+`flow/run.sh` takes `rtl/alsrep_cal.sv` through the stock OpenROAD flow scripts in `$FLOW_HOME` on platform sky130hd, from synthesis (Yosys with read_slang) to detailed routing, on one core. `flow/config.mk` gives the flow two corners in one session, slow (`sky130_fd_sc_hd__ss_n40C_1v60`) and fast (`sky130_fd_sc_hd__ff_n40C_1v95`), with a setup and hold margin of 0.1 ns for its repairs. `flow/report.tcl` then extracts the routed wires with the platform's OpenRCX rules, times both corners against `flow/alsrep_cal.sdc`, and prints the worst setup and hold slack over both corners (recovery and removal included) and the number of violations in the detailed router's report. A missing report or a design with no timed path stops the script with an error. The `flow` bench of `signoff/alsrep.toml` runs the script in its own folder, and `make flow` runs it into `build/flow`.
+
+The SDC sets a 10 ns clock and a 5% derate, early and late, on every cell and net. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 10 fF, as in the macro benches. The macro core takes clk from the macro pin and not through the controller's clock tree, so every port delay counts from the clock at the port.
+
+| Ports | Constraint | Source |
+|---|---|---|
+| rst_n, addr, we, din, wl_en | arrive 0.3 ns after the rising edge | the benches change every request 0.3 ns after the edge, right after the macro's hold time |
+| core_addr, core_we, core_din, core_wl_en, code | set up 0.3 ns before the rising edge and held 0.3 ns after it | the input latches' setup and hold of under 0.3 ns (alsrep_input_latch in the architecture) |
+| core_wl_en | held until the falling edge | wl_en at the core gates the wordlines unlatched, so it may change only while clk is low |
+| ready, fail | as the core's request pins | the processor samples them as the core samples a request, since the macro has no pin timing of its own for them |
+| core_dout, core_flag | arrive 0.2 ns after the falling edge | flag is set at the falling edge that ends a read, and dout changes only in the high phase of a read. The 0.2 ns is the d_cosim delay of the macro bench, which stands in for a clock-to-output that no routed design has shown yet. |
+
 ## Results
 
 The array core is drawn, and every macro bench simulates its C-only extraction with the periphery from its schematic. The column tile bench keeps schematic tiles with the extraction's wire capacitance, and the snm and offset benches simulate their block's schematic.
@@ -80,11 +94,16 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | flag_misses_seen | at least 1 | 3 to 6 | ff_hot has 3 | extracted array | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
 | read_energy | at most 7 pJ | 5.786 pJ | tt, pattern 1 | extracted array | met |
-| model_agreement, logic rows | | | | | not built, pending |
+| logic_setup_slack | at least 0 ns | 1.429 ns | slow corner, core_dout to code[2] | routed logic, flow bench | met |
+| logic_hold_slack | at least 0 ns | 0.266 ns | fast corner, fail to its output | routed logic, flow bench | met |
+| logic_route, violations | 0 | 0 | | routed logic, flow bench | met |
+| model_agreement, logic_bench, logic_reset | | | | | not built, pending |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
 The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
+
+The three rows of the routed logic come from `signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck` of commit ae78199, which took 2.2 CPU minutes (`doc/recorded_runs.rst`). They have not run in CI yet.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -127,5 +146,6 @@ Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: 
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/. |
 | layout/ | The Magic script of the array core. |
 | faults/ | The planted faults, as patches. |
+| flow/ | The OpenROAD configuration, SDC, report script and run script of the calibration logic. |
 | signoff/ | The locked limits, the two configurations and the pending list. |
 | doc/ | Design review, design notes and recorded runs. |
