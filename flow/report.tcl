@@ -44,6 +44,15 @@ while { [gets $stream line] >= 0 } {
 }
 close $stream
 
+# the report must agree with the router's own count after its last iteration
+set route_log $::env(LOG_DIR)/5_2_route.log
+set stream [open $route_log r]
+set logged [regexp -all -inline {Number of violations = ([0-9]+)} [read $stream]]
+close $stream
+if { [llength $logged] == 0 || [lindex $logged end] != $violations } {
+  error "$drc_report and $route_log disagree on the route violations"
+}
+
 puts [format "setup_slack_ns = %.3f" $setup_slack]
 puts [format "hold_slack_ns = %.3f" $hold_slack]
 puts "route_violations = $violations"

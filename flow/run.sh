@@ -15,6 +15,8 @@ fail() {
     exit 1
 }
 
+# every run starts from synthesis
+rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 "${orfs[@]}" route > "$work/route.log" 2>&1 || fail "$work/route.log" "route failed"
 
