@@ -1795,7 +1795,7 @@ Flow of the calibration logic
 -----------------------------
 
 ``signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck`` on
-commit ae78199 ran ``flow/run.sh`` once, through the stock flow to detailed
+commit c45c2c9 ran ``flow/run.sh`` once, through the stock flow to detailed
 routing and the timing of the extracted routed design at both corners. Yosys
 mapped the controller to 160 cells, 25 of them flip-flops, and the routed
 core holds 2,311 um2 of cells at 49% utilisation.
@@ -1826,9 +1826,11 @@ To meet the removal time of the reset flip-flops at the slow corner (1.0 ns
 in the library), the flow put a sky130_fd_sc_hd__dlygate4sd3_1 on rst_n.
 Every port buffer but one is a sky130_fd_sc_hd__clkdlybuf4s15_1 (66 of 67).
 
-The run took 120.5 s of user and 12.1 s of system CPU time, 131 s of wall
+The run took 105.2 s of user and 10.3 s of system CPU time, 114 s of wall
 time, on one core (``/usr/bin/time`` around ``signoff sim``). Global routing
-took 36 s and detailed routing 49 s, most of each in pin access, and every
-other step less than 3 s. Before that commit, with the same constraints, the
-flow took 127 s of CPU on two cores and 111 s on one (``/usr/bin/time``
-around the ORFS make and around ``flow/run.sh``), so the script uses one.
+took 34 s and detailed routing 42 s, 30 s of each in pin access, and every
+other step less than 4 s. The same run on commit ae78199, whose report did
+not yet compare the router's count, gave the same figures in 132.5 s of CPU
+time. Before that commit, with the same constraints, the flow took 127 s of
+CPU on two cores and 111 s on one (``/usr/bin/time`` around the ORFS make and
+around ``flow/run.sh``), so the script uses one.

@@ -103,7 +103,7 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 
 The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
 
-The three rows of the routed logic come from `signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck` of commit ae78199, which took 2.2 CPU minutes (`doc/recorded_runs.rst`). They have not run in CI yet.
+The three rows of the routed logic come from `signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck` of commit c45c2c9, which took 1.9 CPU minutes (`doc/recorded_runs.rst`). They have not run in CI yet.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
