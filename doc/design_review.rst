@@ -286,3 +286,18 @@ names the run that last showed it, or says plainly that it has not run yet.
        at every corner.
      - split_mismatch, split_extracted
      - open, listed as extracted_array in signoff/pending
+   * - A4
+     - The planted fault of the specification's plan, both bitcell
+       pull-downs typed at the access width, leaves the read SNM at
+       173.9 mV at sf_hot, above the 140 mV limit, so read_snm does not
+       catch it. The cell's long pull-ups hold the read SNM up at a cell
+       ratio of 1 (285.9 mV at the ratio of 2).
+     - medium
+     - Not fixed: the bitcell is not weakened to make the fault caught. The
+       fault stays planted as ``pulldown_narrow`` and listed as a miss. The
+       macro benches simulate the drawn array, so a change to the bitcell
+       schematic reaches only the snm bench and the column tile bench.
+     - planted fault ``pulldown_narrow`` (read_snm)
+     - ``signoff sim signoff/alsrep.toml snm`` at the five corners on a
+       patched copy of commit 99d82cc: 173.9 mV at sf_hot, 191.2 at ff_hot,
+       275.4 at tt; listed miss in signoff/pending
