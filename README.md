@@ -56,6 +56,7 @@ The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make 
 | row wordline wire | 27 fF | same |
 | replica wordline wire | 7.7 fF with the 6.3 um loads, 3.6 fF with the 0.42 um loads of the present load column | same, and `signoff extract signoff/alsrep_array.toml alsrep_array` of commit 5188078 |
 | bitline 15 and replica bitline in the array, wire and devices, small signal | 14.25 and 13.70 fF (rbl 3.9% lower) | `make bitline_cap` at tt, extraction of commit f0f6a74 |
+| bitline 0 and replica bitline with what the core hangs on them (sense amplifier input, write or dummy driver, replica buffer) | 17.88 and 18.31 fF (rbl 2.4% higher) | `make bitline_load` at tt, extracted array and schematic periphery of commit bb2bb47 |
 
 `doc/array_layout.png` shows the array (`make layout_plot`). Both configurations simulate the C-only extraction of the array in place of its schematic: the macro, flag, wlen and leak benches of `signoff/alsrep.toml`, and `benches/array_column.sp`, the whole core read in the critical column, which gives the `split_extracted` row of `signoff/alsrep_array.toml` at every corner. The snm bench keeps the bitcell schematic. The column tile bench, which gives `split_mismatch` over 50 samples at ss_cold, carries the extraction's wire capacitance on the schematic tiles, because a whole-array sample costs several CPU minutes (`doc/design_notes.rst`). The planted fault `short_pitch` shortens the cell pitch by one 5 nm grid step and is caught by drc.
 
