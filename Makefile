@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro reset plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare clean
+.PHONY: all generated layout layout_plot macro reset plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare clean
 
 all: macro
 
@@ -25,9 +25,13 @@ generated:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/alsrep_array.tcl
 
+# plot targets stop here, with the install line, when an import is missing
+require = @for module in $(2); do $(1) -c "import $$module" 2>/dev/null || { echo "make $@: $(1) cannot import $$module, install it with $(1) -m pip install $$module" >&2; exit 1; }; done
+
 # doc/array_layout.png, with the klayout module of the flow's python
 PYTHON_EXE ?= python3
 layout_plot: layout
+	$(call require,$(PYTHON_EXE),klayout)
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/alsrep_array.gds doc/array_layout.png
 
 macro: cosim
@@ -42,9 +46,36 @@ RAW_RUN ?= build/signoff
 raw_compare:
 	PYTHONPATH=. $(PYTHON) doc/compare_raw.py $(RAW_RUN)
 
-# doc/read_tt.png from the typical macro run of make
+# doc/read_tt.png from the typical macro run of make, or from READ_RUN
+READ_RUN ?= build/signoff/alsrep.sim.macro/spec/macro/tt_pattern_0
+
 plot:
-	PYTHONPATH=. $(PYTHON) doc/plot_read.py build/signoff/alsrep.sim.macro/spec/macro/tt_pattern_0 doc/read_tt.png
+	$(call require,$(PYTHON),numpy matplotlib spicelib)
+	PYTHONPATH=. $(PYTHON) doc/plot_read.py $(READ_RUN) doc/read_tt.png
+
+plots: plot code_sweep_plot split_plot butterfly_plot
+
+# doc/code_sweep.png from the recorded table, or from the run folders of make code_sweep in SWEEP_RUNS
+SWEEP_RUNS ?=
+
+code_sweep_plot:
+	$(call require,$(PYTHON),numpy matplotlib)
+	PYTHONPATH=. $(PYTHON) doc/plot_code_sweep.py doc/code_sweep.png $(SWEEP_RUNS)
+
+# doc/split_ss_cold.png from the split_mismatch samples of a sign-off or sim run
+SPLIT_VALUES ?= build/signoff/alsrep/spec/values.csv
+
+split_plot:
+	$(call require,$(PYTHON),matplotlib)
+	$(PYTHON) doc/plot_split.py $(SPLIT_VALUES) doc/split_ss_cold.png
+
+# doc/butterfly_sf_hot.png from one snm run at sf_hot
+build/snm_sf_hot/spec/snm/sf_hot/snm_curves.txt:
+	$(SIGNOFF) sim $(CONFIG) snm --corner sf_hot --out build/snm_sf_hot
+
+butterfly_plot: build/snm_sf_hot/spec/snm/sf_hot/snm_curves.txt
+	$(call require,$(PYTHON),numpy matplotlib)
+	PYTHONPATH=. $(PYTHON) doc/plot_butterfly.py build/snm_sf_hot/spec/snm/sf_hot doc/butterfly_sf_hot.png
 
 check: test signoff
 

@@ -1,0 +1,656 @@
+alsrep datasheet
+================
+
+alsrep is a 16-word by 16-bit single-port SRAM hard macro on sky130 (sky130A,
+``sky130_fd_pr__nfet_01v8`` and ``pfet_01v8``) for the register file of a
+small in-order processor core. It is specified for a read access of at most
+4.5 ns at 100 MHz at every corner, with one supply of 1.62 to 1.98 V and a
+temperature range of -40 to 85 C.
+
+The macro contains two parts. ``alsrep_core`` is the analog core in SPICE: a
+6T array of 16 column tiles, a replica column, precharge, write drivers, a
+NAND3 row decoder with a series device on ``wl_en``, latch-type sense
+amplifiers with output latches, a replica buffer and an error-window gate.
+``alsrep_cal`` is the calibration controller in SystemVerilog, built with
+``sky130_fd_sc_hd`` through the OpenROAD flow. The array core is drawn in
+Magic. The periphery is not drawn and is simulated from its schematic.
+
+Read timing
+-----------
+
+A read starts on the rising clock edge. The input latches close, precharge
+turns off and the clocked predecoder raises the addressed wordline. In the
+same cycle the replica select raises the replica wordlines of the first
+c + 1 replica cells, where c is the 3-bit code. Those cells discharge the
+replica bitline (``rbl``), which carries the load of a data bitline, and the
+inverting replica buffer turns the falling ``rbl`` into sense enable (SAE) for
+all 16 sense amplifiers. The output latches open on SAE while clk is high in
+a read cycle, so dout changes only then. In the low phase the wordlines fall,
+the latches reopen and the bitlines are precharged again.
+
+SAE therefore follows the read current of real cells at every corner, and the
+code sets how many cells share that discharge. At 16 rows this tracking does
+not set the bitline split. The replica buffer takes about 0.24 ns to drive
+the SAE load at tt, while a 16-cell bitline discharges almost fully in that
+time, so the split at SAE is 0.75 to 1.1 V on the extracted array at every
+corner and every code passes. The 160 mV split that the architecture aimed at
+is not reached, and the read energy pays for the full bitline swing.
+
+The error-window gate arms on every enabled read and raises ``flag`` at the
+falling edge that closes a read whose SAE has not risen by that edge less a
+guard of four long-channel gate delays. The flag holds until the next falling
+edge.
+
+Calibration
+-----------
+
+The code register resets to 7. After reset release ``alsrep_cal`` writes
+0x5555 to row 0 and 0xAAAA to row 15 at code 7, which also writes every
+switched replica cell to 0 through the dummy driver. It then reads row 0 and
+row 15 at the present code. A trial passes when both words match and flag
+stayed low in both reads. On the first passing trial the code is lowered by
+one more step as guard (unless it is 0) and ``ready`` rises. When the trial
+at code 0 fails, ``fail`` and ``ready`` rise with code 0. Requests at the
+macro pins are ignored until ``ready``.
+
+``ready`` rises 4 + 2n rising edges after reset release, where n is the
+number of trials, so a search that passes at once takes 6 edges and the
+longest search takes 20.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - The rising edge starts an access. The high phase holds the wordline and
+       sensing, and the low phase precharges.
+   * - rst_n
+     - in
+     - Active-low reset of the controller. The search runs after release.
+   * - addr[3:0], we, din[15:0]
+     - in
+     - Access request for the next rising edge.
+   * - wl_en
+     - in
+     - Active high, taken with the request. Low blocks every row and replica
+       wordline and SAE of that access, so nothing is written or read, dout
+       holds and no flag is raised.
+   * - dout[15:0]
+     - out
+     - Read data, held outside the high phase of a read.
+   * - flag
+     - out
+     - SAE missed the falling edge that closed the last read.
+   * - ready
+     - out
+     - Calibration finished.
+   * - fail
+     - out
+     - No code passed the search. The core runs at code 0.
+   * - code[2:0]
+     - out
+     - Calibrated code, for observation. Code c enables c + 1 replica cells.
+   * - vdd, vss
+     - supply
+     - One domain for the core and the controller.
+
+``alsrep_core`` has the same data pins, with ``code[2:0]`` as an input and no
+``rst_n``, ``ready`` or ``fail``. Its supply is split into nine ports by block
+group (``vdd_array``, ``vdd_replica``, ``vdd_decoder``, ``vdd_clock``,
+``vdd_input``, ``vdd_sense``, ``vdd_output``, ``vdd_write``,
+``vdd_error``) so that the benches can measure each group. They must all be
+connected to vdd.
+
+Pin timing
+----------
+
+The controller passes the request pins to the core through a multiplexer
+once ``ready`` is high, and registers ``wl_en`` on the falling edge. The
+timing below is that of ``flow/alsrep_cal.sdc``, against which the routed
+controller is timed, and of the transistor benches, which drive every pin
+through ``sky130_fd_sc_hd__buf_2`` and load every output with a
+``sky130_fd_sc_hd__inv_1`` input and 10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Pin
+     - Timing
+   * - clk
+     - 10 ns period (100 MHz). 5 ns (200 MHz) is a stretch figure, shown at tt
+       only. The benches run a 5 ns low phase at 100 MHz. The low phase must
+       be long enough for the wordlines to fall, the latches to open and precharge to
+       finish. A 1.2 ns low phase is too short at ss_cold, and the next
+       request is then lost.
+   * - addr, we, din, wl_en
+     - Launched by the processor on the rising edge and held until 0.3 ns
+       after it (SDC input delay of 0.3 ns, minimum and maximum).
+   * - request at the core pins
+     - Set up 0.3 ns before the rising edge and held 0.3 ns after it, as
+       budgeted in the SDC. The latches close on the rising edge and reopen
+       in the low phase once every wordline is down. Every bench changes the
+       request 0.3 ns after the edge at every corner, which shows the hold.
+       The setup time has not been measured.
+   * - wl_en at the core pin
+     - Gates the wordlines together with its latched copy, so it may change
+       only while clk is low. The controller launches it on the falling edge.
+   * - dout
+     - Valid at the access time after the rising edge of a read (table
+       below), and unchanged until the next read. The controller takes it
+       0.2 ns after the falling edge.
+   * - flag
+     - Set at the falling edge of a missed read and held to the next falling
+       edge. The controller takes it 0.2 ns after the falling edge.
+   * - ready, fail, code
+     - Change on the rising edge, and are timed as the request pins.
+
+The 0.2 ns at the falling edge is the co-simulation delay of the macro bench.
+No clock-to-output time of dout or flag has been measured on a routed
+design.
+
+.. figure:: read_tt.png
+
+   First calibrated read of row 5 at tt, pattern 0, in the macro bench run
+   of the CI run of commit 2efef9f (extracted array, schematic periphery),
+   drawn by ``make plot READ_RUN=build/signoff/alsrep/spec/macro/tt_pattern_0``
+   in the clone of that run.
+
+Operating range
+---------------
+
+Every row of the specification is judged at the five corners below. The
+kit's sf section gives a fast nfet and a slow pfet, and fs the reverse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res and cap
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - sf_hot
+     - sf
+     - 1.62
+     - 85
+     - typical
+   * - fs_cold
+     - fs
+     - 1.62
+     - -40
+     - typical
+
+``make crossings`` ran the shortest bench of each block at seven more
+corners that the ranges allow: ss at 85 C, ff at -40 C, ff at 1.62 V and
+85 C, tt at 1.62 V and at 1.98 V, and ss and ff with the opposite res and
+cap. Every row was met, and every macro run calibrated to code 6. The worst
+access was 2.015 ns and the smallest split 1199.8 mV, both at ss_hot. The
+read energy was 8.50 pJ at ff_cold and 8.72 pJ at tt_high (1.98 V), over the
+7 pJ that is specified at tt alone. These runs are of commit 7275b2c on the
+schematic, before the read energy changes and the drawn array, and they have
+not been repeated on the present circuit (``doc/recorded_runs.rst``).
+
+Results of the CI run
+---------------------
+
+Each figure of this table comes from ``.ci/run`` of commit 2efef9f in a
+clean clone, which ran ``signoff run`` on ``signoff/alsrep.toml`` and
+``signoff/alsrep_array.toml`` and ended with SIGNOFF OPEN for both. A row
+with two patterns gives the worse of the two. A blank cell is a corner at
+which the row is not specified.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 9 9 9 9 9 22
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Source
+   * - function, errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - access (ns)
+     - at most 4.5
+     - 1.447
+     - 2.328
+     - 1.084
+     - 1.772
+     - 1.781
+     - extracted array
+   * - SAE after clk (ns)
+     -
+     - 0.964
+     - 1.479
+     - 0.731
+     - 1.167
+     - 1.176
+     - extracted array
+   * - split (mV)
+     - at least 100
+     - 986.1
+     - 969.9
+     - 999.9
+     - 1070.4
+     - 745.6
+     - extracted array
+   * - split_extracted (mV)
+     - at least 100
+     - 1030.7
+     - 1026.1
+     - 1038.7
+     - 1096.5
+     - 787.4
+     - extracted array, whole-core column bench
+   * - split_mismatch, least of 50 (mV)
+     - at least 100
+     -
+     - 987.9
+     -
+     -
+     -
+     - schematic tiles, extracted wire capacitance
+   * - replica wordline against the row, dt_wl (ps)
+     -
+     - 78.0
+     - 108.2
+     - 68.4
+     - 98.2
+     - 89.0
+     - extracted array
+   * - offset_sigma, 50 samples (mV)
+     - at most 15
+     - 9.85
+     -
+     -
+     -
+     -
+     - schematic
+   * - read_snm (mV)
+     - at least 140
+     - 392.5
+     - 400.7
+     - 351.5
+     - 285.9
+     - 424.8
+     - schematic bitcell
+   * - wl_en_blocks, cells flipped
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - wl_en_enabled_write, bits written
+     - at least 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - extracted array
+   * - wl_en_no_wordline, wordlines raised
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - flag_on_miss, unflagged misses
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - flag_misses_seen
+     - at least 1
+     - 5
+     - 6
+     - 3
+     - 6
+     - 5
+     - extracted array
+   * - flag_calibrated, false flags
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+   * - read_energy (pJ)
+     - at most 7
+     - 5.786
+     - 4.776
+     - 7.302
+     - 4.555
+     - 4.751
+     - extracted array
+   * - speed_200, errors (stretch)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - extracted array
+   * - leakage, nA per bit (stretch)
+     - at most 2
+     -
+     -
+     - 30.72
+     -
+     -
+     - extracted array
+   * - calibrated code
+     -
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - extracted array
+   * - area of alsrep_array (um2, stretch)
+     - at most 2,560
+     - 3,224.3
+     -
+     -
+     -
+     -
+     - layout
+
+Only the tt figure of read_energy is judged. The access time of the 200 MHz
+runs was 1.450 ns. DRC and LVS of ``alsrep_array`` passed (2,119 devices and
+60 ports matched), and the planted faults ``wlen_short`` and ``short_pitch``
+were caught. The macro, flag, wlen and leak benches simulate the C-only
+extraction of the array with the periphery from its schematic, and
+``signoff`` counts their figures as schematic because the periphery is not
+drawn.
+
+Two circuit changes have landed since that run and have not yet run in CI.
+The dummy driver pull-down went from 4 um to a write driver's 1.5 um (commit
+bb2bb47), and the column tile bench carries the 3.6 fF replica wordline wire
+of the present extraction in place of 7.7 fF (commit e3b7753).
+
+Results of other runs
+---------------------
+
+These figures come from runs outside CI, each named in the table. The
+commands and their full results are in ``doc/recorded_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 18 30
+
+   * - Figure
+     - Value
+     - Source
+     - Run
+   * - split_mismatch over 50 samples, ss_cold
+     - least 741.3 mV (sample 45), greatest 1311.4 mV, code 6 in every
+       sample
+     - schematic tiles, extracted wire capacitance
+     - column bench at ss_cold, 50 samples, on a tree whose circuits equal
+       commit bb2bb47
+   * - logic_reset, unknown output bits
+     - 0
+     - RTL in Icarus
+     - ``make reset``, commit 60ba578
+   * - logic_setup_slack
+     - 1.429 ns (slow corner, core_dout[2] to code[2])
+     - routed controller
+     - flow bench, commit c45c2c9
+   * - logic_hold_slack
+     - 0.266 ns (fast corner, fail to its output)
+     - routed controller
+     - flow bench, commit c45c2c9
+   * - logic_route, violations
+     - 0
+     - routed controller
+     - flow bench, commit c45c2c9
+   * - offset sigma at ss_cold, 50 samples
+     - 8.53 mV
+     - schematic
+     - ``signoff sim signoff/alsrep.toml offset --corner ss_cold``, commit
+       1a9ac9a
+   * - read SNM at sf_hot
+     - 285.87 mV
+     - schematic bitcell
+     - ``make butterfly_plot``, commit ac6c7b0
+   * - bitline 0 and replica bitline load
+     - 17.88 and 18.31 fF
+     - extracted array, schematic periphery
+     - ``make bitline_load`` at tt, commit bb2bb47
+   * - dummy driver writing the eight replica cells
+     - every cell flipped within 285 ps of the write enable
+     - extracted array, schematic periphery
+     - ``make replica_flip`` at the five corners, commit bb2bb47
+
+The flow times the controller with its own slow
+(``sky130_fd_sc_hd__ss_n40C_1v60``) and fast
+(``sky130_fd_sc_hd__ff_n40C_1v95``) Liberty and a
+5% derate, with the OpenRCX extraction of the routed wires.
+
+Calibration at each corner
+--------------------------
+
+Every macro run of the CI run of commit 2efef9f ended with code 6 and
+without ``fail``, and ``ready`` rose 6 rising edges after reset release
+(60 ns at 100 MHz, 30 ns at 200 MHz). The first trial, at code 7, passed at
+every corner, and the guard step left code 6. The release came one clock
+later at ff_hot than at the other corners (ready at 75.4 ns against 65.5 ns),
+and the count of edges is the same. These times were read from the
+``macro.raw`` of each run folder with ``alsrep.waves.ready_time``. Every
+column tile sample at ss_cold, in the CI run and in the run of bb2bb47, also
+calibrated to code 6.
+
+The reset test (``make reset``, commit 60ba578) covers the other outcomes
+with a stand-in core that passes only at codes up to 7, 4, 0 or none. ready
+rose 6, 12, 20 and 20 edges after release, the last with ``fail`` and code 0.
+
+.. figure:: code_sweep.png
+
+   Access and smallest split at SAE with the code tied, at ss_cold and
+   ff_hot. The figures are the recorded table of ``make code_sweep``
+   (``doc/recorded_runs.rst``), a run of the working tree of commit 7e5f163
+   on the schematic, because no run folder of the sweep is kept. Drawn by
+   ``make code_sweep_plot``.
+
+Over the whole code range the access moves by 0.30 ns at ss_cold and
+0.14 ns at ff_hot, and the split stays between 1.44 and 1.93 V. Every code
+passes the search, so the calibration only chooses among passing codes. It
+would catch a slow die only if the replica cells alone set SAE, as in a
+larger bank. The sweep has not been repeated on the extracted array.
+
+Read margin
+-----------
+
+.. figure:: split_ss_cold.png
+
+   Bitline split at SAE of the critical column over 50 mismatch samples at
+   ss_cold, from the run of the column tile bench on a tree whose circuits
+   equal commit bb2bb47 (schematic tiles with the wire capacitance of the
+   extraction). Drawn by ``make split_plot`` with ``SPLIT_VALUES`` set to
+   the ``spec/values.csv`` of that run.
+
+.. figure:: butterfly_sf_hot.png
+
+   Read butterfly of the bitcell at sf_hot, word line and both bitlines at
+   vdd, with the largest square of each lobe (schematic bitcell). Drawn by
+   ``make butterfly_plot``, which runs
+   ``signoff sim signoff/alsrep.toml snm --corner sf_hot`` on commit
+   ac6c7b0.
+
+Area, leakage and energy
+------------------------
+
+The drawn array, with its replica, load and dummy columns and precharge,
+measures 3,224.3 um2 (12.6 um2 a bit), over the stretch limit of 2,560 um2.
+The 6T cell is 5.21 by 1.41 um under the kit's ordinary logic rules. The
+periphery is not drawn, so the area of the whole macro is not known. The
+routed controller holds 2,311 um2 of cells at 49% utilisation (flow bench,
+commit c45c2c9).
+
+Standby leakage at ff_hot is 30.72 nA per bit, and the array alone on its
+own supply draws 0.096 nA per bit (CI run of commit 2efef9f). The stretch
+limit of 2 nA per bit is not met. By block group, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - nA per bit
+   * - decoder (16 row drivers)
+     - 11.65
+   * - input (25 latches)
+     - 6.08
+   * - write (16 write drivers)
+     - 4.39
+   * - clock
+     - 4.33
+   * - replica
+     - 3.12
+   * - sense
+     - 0.93
+   * - error
+     - 0.46
+   * - output
+     - 0.26
+   * - array
+     - -0.49
+   * - total
+     - 30.72
+
+The array group returns current to its supply in standby, and the cause is
+not known. Leakage has been simulated at ff_hot only, and at the crossings
+on the older schematic (17.5 nA per bit at ff, 1.62 V and 85 C).
+
+Read energy is the energy drawn from the core supply over a read cycle, from
+one rising edge to the next, averaged over the calibrated reads of the macro
+bench. It is 5.786 pJ at tt and 100 MHz (CI table) against a limit of 7 pJ.
+The controller and the bench's input drivers are not included, and the
+controller's power has not been reported. The split by block group, on the
+schematic with the core alone at code 6 (``make energy_breakdown`` at tt,
+commit 1a9ac9a), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Energy (pJ)
+   * - sense amplifiers
+     - 1.136
+   * - array
+     - 1.133
+   * - output latches
+     - 1.064
+   * - clock generator
+     - 1.057
+   * - replica
+     - 0.780
+   * - decoder
+     - 0.312
+   * - error gate
+     - 0.213
+   * - input latches
+     - 0.139
+   * - write drivers
+     - 0.001
+   * - total
+     - 5.833
+
+Layout
+------
+
+.. figure:: array_layout.png
+
+   ``alsrep_array`` as drawn by ``layout/alsrep_array.tcl`` at commit
+   ac6c7b0 (``make layout_plot``). The replica and load columns are on the
+   right, and the precharge row is below the array.
+
+Not met and not checked
+-----------------------
+
+The macro contains no feedback amplifier and no self-biased block, so
+stability and start-up do not apply. The figures of the real-number model
+are not yet in this datasheet.
+
+The following are not met or not checked:
+
+* The real-number SystemVerilog model of the macro and its characterisation
+  are not written, so model_agreement has no figure.
+* The self-checking bench of the controller around the model is not built,
+  so logic_bench has no figure, and the planted fault of a search without
+  its guard step, which that bench should catch, is not built either.
+* split_extracted is met on the extracted array at every corner, but the
+  periphery of its bench is not drawn, so ``signoff`` counts it as a
+  schematic figure. No layout of the periphery is planned.
+* split_mismatch runs its 50 samples on the column tile bench (schematic
+  tiles with the extraction's wire capacitance), because one sample of the
+  whole extracted core costs several CPU minutes.
+* The whole sign-off took 273 CPU minutes in the CI run of commit 2efef9f,
+  over the 180 allowed. The macro bench alone took 155, and the extracted
+  array makes each macro run about 1.4 times as long as the schematic.
+* The res and cap crossings gave the figures of ss_cold and ff_hot, because
+  the kit's res and cap corners move only its resistor and capacitor models,
+  and the macro has none. The array wires are one fixed extracted
+  capacitance, so passives against transistors is not exercised.
+* The planted fault ``pulldown_narrow`` (both bitcell pull-downs at the
+  access width) is a listed miss. The read SNM stays at 173.9 mV at sf_hot,
+  over the 140 mV limit, so read_snm does not catch it. The cell is not
+  weakened to make it caught. The model's read current, which the fault
+  should also move, comes with the model.
+* The architecture gives the search at most 18 cycles after reset release,
+  but a search that ends in ``fail`` raises ready on the 20th rising edge.
+  The macro bench allows 20.
+* This datasheet is still on the pending list, and it does not yet give the
+  model figures.
+* The stretch rows of area (3,224 um2 against 2,560) and standby leakage
+  (30.72 nA per bit against 2) are not met.
+* The periphery is not drawn, so it has had no DRC, LVS or extraction, and
+  its wire loads are estimates. Antenna and density rules were not run on
+  the array, and its extraction has no wire resistance.
+* The controller rows (logic_reset, logic_setup_slack, logic_hold_slack and
+  logic_route) have not run in CI yet. No clock-to-output time of dout or
+  flag is characterised, and the macro has no Liberty or LEF view.
+* The code sweep, the crossings and the energy breakdown were run on older
+  schematics and have not been repeated on the extracted array.
+* The replica wordline differs from the addressed row by 68 to 108 ps on the
+  extracted array, against the 10 ps intent of the architecture, because its
+  wire is short and its driver and loads were scaled down for read energy.

@@ -4,6 +4,8 @@ alsrep is a 16-word by 16-bit single-port SRAM hard macro on sky130 for the regi
 
 The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subcircuit a block, with the array typed by a script. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`).
 
+The datasheet, `doc/datasheet.rst`, gives the pins, timing, operating range and every figure with the run that made it.
+
 ## Interface timing
 
 | Signal | Rule |
