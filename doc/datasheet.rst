@@ -26,14 +26,17 @@ replica bitline (``rbl``), which carries the load of a data bitline, and the
 inverting replica buffer turns the falling ``rbl`` into sense enable (SAE) for
 all 16 sense amplifiers. The output latches open on SAE while clk is high in
 a read cycle, so dout changes only then. In the low phase the wordlines fall,
-the latches reopen and the bitlines are precharged again.
+the latches reopen and the bitlines are precharged again. A write drives
+BL or BLB low through the write drivers for the high phase. It also fires the
+enabled replica cells, and the dummy driver writes them back to 0.
 
 SAE therefore follows the read current of real cells at every corner, and the
 code sets how many cells share that discharge. At 16 rows this tracking does
 not set the bitline split. The replica buffer takes about 0.24 ns to drive
 the SAE load at tt, while a 16-cell bitline discharges almost fully in that
 time, so the split at SAE is 0.75 to 1.1 V on the extracted array at every
-corner and every code passes. The 160 mV split that the architecture aimed at
+corner, and every code passed in the code sweep on the schematic. The 160 mV
+split that the architecture aimed at
 is not reached, and the read energy pays for the full bitline swing.
 
 The error-window gate arms on every enabled read and raises ``flag`` at the
@@ -126,13 +129,15 @@ through ``sky130_fd_sc_hd__buf_2`` and load every output with a
      - Timing
    * - clk
      - 10 ns period (100 MHz). 5 ns (200 MHz) is a stretch figure, shown at tt
-       only. The benches run a 5 ns low phase at 100 MHz. The low phase must
-       be long enough for the wordlines to fall, the latches to open and precharge to
-       finish. A 1.2 ns low phase is too short at ss_cold, and the next
-       request is then lost.
+       only. The benches run a 5 ns low phase at 100 MHz. The low phase
+       must be long enough for the wordlines to fall, the latches to open
+       and precharge to finish. A 1.2 ns low phase is too short at ss_cold,
+       and the next request is then lost.
    * - addr, we, din, wl_en
      - Launched by the processor on the rising edge and held until 0.3 ns
-       after it (SDC input delay of 0.3 ns, minimum and maximum).
+       after it (SDC input delay of 0.3 ns, minimum and maximum). wl_en is
+       registered on the falling edge before the access that it controls,
+       so it must be valid by that edge.
    * - request at the core pins
      - Set up 0.3 ns before the rising edge and held 0.3 ns after it, as
        budgeted in the SDC. The latches close on the rising edge and reopen
@@ -143,8 +148,8 @@ through ``sky130_fd_sc_hd__buf_2`` and load every output with a
      - Gates the wordlines together with its latched copy, so it may change
        only while clk is low. The controller launches it on the falling edge.
    * - dout
-     - Valid at the access time after the rising edge of a read (table
-       below), and unchanged until the next read. The controller takes it
+     - Valid at the access time after the rising edge of a read (results
+       of the CI run below), and unchanged until the next read. The controller takes it
        0.2 ns after the falling edge.
    * - flag
      - Set at the falling edge of a missed read and held to the next falling
@@ -166,7 +171,8 @@ design.
 Operating range
 ---------------
 
-Every row of the specification is judged at the five corners below. The
+The rows of the specification are judged at the five corners below, or at
+the one corner that a row names. The
 kit's sf section gives a fast nfet and a slow pfet, and fs the reverse.
 
 .. list-table::
@@ -220,7 +226,9 @@ Each figure of this table comes from ``.ci/run`` of commit 2efef9f in a
 clean clone, which ran ``signoff run`` on ``signoff/alsrep.toml`` and
 ``signoff/alsrep_array.toml`` and ended with SIGNOFF OPEN for both. A row
 with two patterns gives the worse of the two. A blank cell is a corner at
-which the row is not specified.
+which the row is not specified, and a row without a limit is a figure that
+no row of the specification judges. The area, which has no corner, is
+placed in the tt column.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +242,7 @@ which the row is not specified.
      - sf_hot
      - fs_cold
      - Source
-   * - function, errors
+   * - function and function_tt, errors
      - 0
      - 0
      - 0
@@ -395,8 +403,10 @@ which the row is not specified.
      -
      - layout
 
-Only the tt figure of read_energy is judged. The access time of the 200 MHz
-runs was 1.450 ns. DRC and LVS of ``alsrep_array`` passed (2,119 devices and
+SAE after clk is the mean over the calibrated reads of a run, and dt_wl is
+the largest difference, either sign, between the first replica wordline and
+the addressed row. Only the tt figure of read_energy is judged. The access
+time of the 200 MHz runs was 1.450 ns. DRC and LVS of ``alsrep_array`` passed (2,119 devices and
 60 ports matched), and the planted faults ``wlen_short`` and ``short_pitch``
 were caught. The macro, flag, wlen and leak benches simulate the C-only
 extraction of the array with the periphery from its schematic, and
@@ -411,8 +421,9 @@ of the present extraction in place of 7.7 fF (commit e3b7753).
 Results of other runs
 ---------------------
 
-These figures come from runs outside CI, each named in the table. The
-commands and their full results are in ``doc/recorded_runs.rst``.
+These figures come from runs outside CI, each named in the table. Most of
+them are recorded with their commands and full results in
+``doc/recorded_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -509,6 +520,12 @@ Read margin
    extraction). Drawn by ``make split_plot`` with ``SPLIT_VALUES`` set to
    the ``spec/values.csv`` of that run.
 
+The least split over mismatch fell from 987.9 mV in the CI run to 741.3 mV
+on the circuits of commit bb2bb47, both at sample 45. SAE of that sample came
+74 ps earlier (1.420 against 1.494 ns after the clock), with the lighter
+replica wordline wire and dummy driver drain of commits e3b7753 and bb2bb47.
+The margin to the 100 mV limit stays above 640 mV.
+
 .. figure:: butterfly_sf_hot.png
 
    Read butterfly of the bitcell at sf_hot, word line and both bitlines at
@@ -565,7 +582,7 @@ Read energy is the energy drawn from the core supply over a read cycle, from
 one rising edge to the next, averaged over the calibrated reads of the macro
 bench. It is 5.786 pJ at tt and 100 MHz (CI table) against a limit of 7 pJ.
 The controller and the bench's input drivers are not included, and the
-controller's power has not been reported. The split by block group, on the
+controller's power has not been reported. The energy by block group, on the
 schematic with the core alone at code 6 (``make energy_breakdown`` at tt,
 commit 1a9ac9a), is:
 
@@ -601,8 +618,7 @@ Layout
 .. figure:: array_layout.png
 
    ``alsrep_array`` as drawn by ``layout/alsrep_array.tcl`` at commit
-   ac6c7b0 (``make layout_plot``). The replica and load columns are on the
-   right, and the precharge row is below the array.
+   ac6c7b0, drawn by ``make layout_plot``.
 
 Not met and not checked
 -----------------------
