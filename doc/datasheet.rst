@@ -33,7 +33,7 @@ enabled replica cells, and the dummy driver writes them back to 0.
 SAE therefore follows the read current of real cells at every corner, and the
 code sets how many cells share that discharge. At 16 rows this tracking does
 not set the bitline split. The replica buffer takes about 0.24 ns to drive
-the SAE load at tt, while a 16-cell bitline discharges almost fully in that
+the SAE load at tt (macro bench of commit 7e5f163, schematic), while a 16-cell bitline discharges almost fully in that
 time, so the split at SAE is 0.75 to 1.1 V on the extracted array at every
 corner, and every code passed in the code sweep on the schematic. The 160 mV
 split that the architecture aimed at
@@ -394,6 +394,14 @@ placed in the tt column.
      - 6
      - 6
      - extracted array
+   * - ready after reset release, rising edges
+     -
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - extracted array, controller RTL
    * - area of alsrep_array (um2, stretch)
      - at most 2,560
      - 3,224.3
@@ -483,7 +491,9 @@ Calibration at each corner
 
 Every macro run of the CI run of commit 2efef9f ended with code 6 and
 without ``fail``, and ``ready`` rose 6 rising edges after reset release
-(60 ns at 100 MHz, 30 ns at 200 MHz). The first trial, at code 7, passed at
+(60 ns at 100 MHz, 30 ns at 200 MHz), as the CI table gives. The macro
+bench counts a raised ``fail``, or a ``ready`` later than 20 edges, as an
+error of the function rows. The first trial, at code 7, passed at
 every corner, and the guard step left code 6. The release came one clock
 later at ff_hot than at the other corners (ready at 75.4 ns against 65.5 ns),
 and the count of edges is the same. These times were read from the
