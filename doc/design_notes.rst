@@ -223,8 +223,11 @@ rows are judged with whatever lead remains (the column tile bench carries
 wire, the whole-array bench the extraction itself). The CI runs of commits
 40b5094 and 2efef9f still gave the tile bench 7.7 fF. With 3.6 fF it gives
 1164.0 mV at tt with no mismatch (``signoff sim signoff/alsrep.toml column
---corner tt --samples 0``), and its 50 samples at ss_cold have not been
-run again.
+--corner tt --samples 0``). Its 50 samples at ss_cold, run with the 1.5 um
+dummy pull-down as well (``signoff sim signoff/alsrep.toml column --corner
+ss_cold`` on a working tree whose circuits equal commit bb2bb47), gave
+741.3 mV at the least, against 987.9 mV with 7.7 fF: the lighter replica
+wordline and bitline fire SAE earlier.
 
 Read energy over 6 pJ
 ---------------------

@@ -111,7 +111,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - low
      - None. The leak bench prints the array's share beside the macro's.
      - leakage (stretch) at ff_hot
-     - 34.4 nA per bit, the array 0.073 nA (stretch, not met)
+     - 30.7 nA per bit, the array 0.096 nA (stretch, not met; CI run of
+       commit 2efef9f on the extracted array)
    * - R11
      - The error gate decides on its own late clock, so an SAE within its
        lag counts as a miss yet sets the fired latch, and fixed cuts miss

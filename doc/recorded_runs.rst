@@ -993,6 +993,37 @@ tried code, then a read, a write and a read of row 15 at the kept code) at a
 100 ps step with trtol 1. Runs at tt with ``signoff sim`` on a machine
 shared with six other runs, so the times are only a guide:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - split (mV)
+     - SAE after clock (ns)
+     - code
+     - wall time (s)
+   * - two runs, 20 ps (commit f0f6a74, ``signoff sim signoff/alsrep_array.toml column --corner tt``)
+     - 1217.73
+     - 0.99806
+     - 6
+     - 429
+   * - one run, 100 ps, trtol 7
+     - 1248.44
+     - 1.0576
+     - 6
+     - 203
+   * - one run, 100 ps, trtol 1 (kept)
+     - 1217.8
+     - 0.99628
+     - 6
+     - 288
+
+The last two were run together as two benches of one configuration
+(``signoff sim build/acv.toml column column_t1 --corner tt``, a
+configuration that included ``signoff/alsrep_array.toml`` and the trtol 1
+copy of the deck). At trtol 7 SAE moved by 60 ps, so trtol 1 is kept, which
+holds the split within 0.01% and SAE within 2 ps of the first form. No
+comparison at ss_cold was run.
+
 Read energy by block group
 --------------------------
 
@@ -1221,33 +1252,75 @@ one bench at a time on the schematic.
 .. list-table::
    :header-rows: 1
 
-   * - Form
-     - split (mV)
-     - SAE after clock (ns)
-     - code
-     - wall time (s)
-   * - two runs, 20 ps (commit f0f6a74, ``signoff sim signoff/alsrep_array.toml column --corner tt``)
-     - 1217.73
-     - 0.99806
-     - 6
-     - 429
-   * - one run, 100 ps, trtol 7
-     - 1248.44
-     - 1.0576
-     - 6
-     - 203
-   * - one run, 100 ps, trtol 1 (kept)
-     - 1217.8
-     - 0.99628
-     - 6
-     - 288
+   * - Command
+     - Result
+   * - ``signoff sim signoff/alsrep.toml macro --corner tt``
+     - errors 0 at both patterns, at 100 and 200 MHz. Access 1.464 and
+       1.475 ns, split 1557 and 1555 mV, read energy 5.793 and 5.836 pJ,
+       dt_wl 7.64 and 7.49 ps, code 6 (patterns 0 and 1, 100 MHz).
+       function_tt, function, access, split, read_energy and speed_200 met.
+   * - ``signoff sim signoff/alsrep.toml macro --corner ss_cold``
+     - errors 0, access 2.369 and 2.377 ns, split 1535 and 1534 mV, dt_wl
+       25.76 and 26.11 ps, code 6 (100 MHz). The 200 MHz run of pattern 0
+       also read with no error (access 2.367 ns). The 200 MHz run of
+       pattern 1 was stopped to free the machine.
+   * - ``signoff sim signoff/alsrep.toml macro --corner ff_hot --at
+       pattern=0,1 --at period_ns=10``
+     - errors 0, access 1.094 and 1.099 ns, split 1575 mV, dt_wl 6.55 ps,
+       code 6. The read energy is 7.33 and 7.38 pJ at 1.98 V, which no row
+       judges at this corner.
+   * - ``signoff sim signoff/alsrep.toml macro --corner fs_cold --at
+       pattern=0,1 --at period_ns=10``
+     - errors 0, access 1.809 and 1.812 ns, split 1324 and 1323 mV, dt_wl
+       6.83 and 6.96 ps, code 6
+   * - ``signoff sim signoff/alsrep.toml macro --corner sf_hot --at
+       pattern=0 --at period_ns=10``
+     - errors 0, access 1.786 ns, split 1492 mV, dt_wl 11.55 ps (rwl0
+       behind the row), code 6
+   * - ``signoff sim signoff/alsrep.toml flag --corner tt``
+     - 5 misses, 0 unflagged misses, 0 false flags
+   * - ``signoff sim signoff/alsrep.toml flag --corner ss_cold``
+     - 6 misses, 0 unflagged misses, 0 false flags
+   * - ``signoff sim signoff/alsrep.toml wlen --corner tt``
+     - flips 0, written 16, risen wordlines 0
+   * - ``signoff sim signoff/alsrep.toml offset --corner tt --samples 50``
+       and ``--corner ss_cold``
+     - sigma 9.85 mV at tt and 8.53 mV at ss_cold
+   * - ``signoff sim signoff/alsrep.toml leak --corner ff_hot``
+     - 30.71 nA per bit (34.38 before), by group in the design notes
+   * - ``make energy_breakdown``
+     - 5.833 pJ (table above)
+   * - ``signoff sim signoff/alsrep.toml column --corner ss_cold --samples 2``
+     - split 1645 and 1647 mV over two mismatch samples, code 6
 
-The last two were run together as two benches of one configuration
-(``signoff sim build/acv.toml column column_t1 --corner tt``, a
-configuration that included ``signoff/alsrep_array.toml`` and the trtol 1
-copy of the deck). At trtol 7 SAE moved by 60 ps, so trtol 1 is kept, which
-holds the split within 0.01% and SAE within 2 ps of the first form. No
-comparison at ss_cold was run.
+The two offset runs and the energy trials were made on copies of the tree
+with the same circuit files, and later commits change only comments and
+documents. The flag bench was run at tt and ss_cold, the wlen bench at tt
+alone, and the macro bench at every corner, with one pattern at sf_hot. The
+snm bench was not run, because the bitcell did not change. The column bench
+ran two mismatch samples, not the 50 of split_mismatch. With
+``--corner`` every row is judged at the corner given, so the read_energy and
+speed_200 lines printed for ff_hot stand for no row.
+
+The estimate is under the 180 CPU minutes allowed, but by less than the
+extracted array and the five whole-array column runs may add, so
+``cpu_budget`` stays on the pending list. The whole-array column runs of the drawn
+array's configuration are not estimated here.
+
+Not done, with what each would bring:
+
+- The flag bench (35.5 CPU minutes) has the bridges and the settings that the
+  macro bench had before this commit. The same 1 ns step and reltol would
+  save about 14%, 5 CPU minutes, but its miss counts come from cut reads 20 ps
+  either side of SAE, so a comparison needs all five corners, before and
+  after (ten runs of about 8 minutes).
+- The flag bench runs three idle cycles after its plan (from 231 to 255 ns
+  at ss_cold, 7% of its points). Ending the run after the plan saves about
+  1.5 CPU minutes, but leaves no margin for a search that takes one more
+  trial, so it would need a check in ``alsrep.flag`` that the whole plan ran.
+- One of the two reset cycles of the macro and flag benches, about 2% each.
+- reltol 1.5e-3 in the macro bench, a further 7%, if dt_wl can be shown to
+  stay within 2 ps at ss_cold.
 
 Bitline capacitance on the extraction
 -------------------------------------
@@ -1560,76 +1633,6 @@ while other simulations filled the machine (ngspice exit code -9), and the
 last command ran those four again. The first four commands make up
 ``make crossings``. The ss_cold and ff_hot runs of the fourth took 90 and
 102 s (wlen), 32 and 41 s (leak) and gave the figures quoted above.
-
-   * - Command
-     - Result
-   * - ``signoff sim signoff/alsrep.toml macro --corner tt``
-     - errors 0 at both patterns, at 100 and 200 MHz. Access 1.464 and
-       1.475 ns, split 1557 and 1555 mV, read energy 5.793 and 5.836 pJ,
-       dt_wl 7.64 and 7.49 ps, code 6 (patterns 0 and 1, 100 MHz).
-       function_tt, function, access, split, read_energy and speed_200 met.
-   * - ``signoff sim signoff/alsrep.toml macro --corner ss_cold``
-     - errors 0, access 2.369 and 2.377 ns, split 1535 and 1534 mV, dt_wl
-       25.76 and 26.11 ps, code 6 (100 MHz). The 200 MHz run of pattern 0
-       also read with no error (access 2.367 ns). The 200 MHz run of
-       pattern 1 was stopped to free the machine.
-   * - ``signoff sim signoff/alsrep.toml macro --corner ff_hot --at
-       pattern=0,1 --at period_ns=10``
-     - errors 0, access 1.094 and 1.099 ns, split 1575 mV, dt_wl 6.55 ps,
-       code 6. The read energy is 7.33 and 7.38 pJ at 1.98 V, which no row
-       judges at this corner.
-   * - ``signoff sim signoff/alsrep.toml macro --corner fs_cold --at
-       pattern=0,1 --at period_ns=10``
-     - errors 0, access 1.809 and 1.812 ns, split 1324 and 1323 mV, dt_wl
-       6.83 and 6.96 ps, code 6
-   * - ``signoff sim signoff/alsrep.toml macro --corner sf_hot --at
-       pattern=0 --at period_ns=10``
-     - errors 0, access 1.786 ns, split 1492 mV, dt_wl 11.55 ps (rwl0
-       behind the row), code 6
-   * - ``signoff sim signoff/alsrep.toml flag --corner tt``
-     - 5 misses, 0 unflagged misses, 0 false flags
-   * - ``signoff sim signoff/alsrep.toml flag --corner ss_cold``
-     - 6 misses, 0 unflagged misses, 0 false flags
-   * - ``signoff sim signoff/alsrep.toml wlen --corner tt``
-     - flips 0, written 16, risen wordlines 0
-   * - ``signoff sim signoff/alsrep.toml offset --corner tt --samples 50``
-       and ``--corner ss_cold``
-     - sigma 9.85 mV at tt and 8.53 mV at ss_cold
-   * - ``signoff sim signoff/alsrep.toml leak --corner ff_hot``
-     - 30.71 nA per bit (34.38 before), by group in the design notes
-   * - ``make energy_breakdown``
-     - 5.833 pJ (table above)
-   * - ``signoff sim signoff/alsrep.toml column --corner ss_cold --samples 2``
-     - split 1645 and 1647 mV over two mismatch samples, code 6
-
-The two offset runs and the energy trials were made on copies of the tree
-with the same circuit files, and later commits change only comments and
-documents. The flag bench was run at tt and ss_cold, the wlen bench at tt
-alone, and the macro bench at every corner, with one pattern at sf_hot. The
-snm bench was not run, because the bitcell did not change. The column bench
-ran two mismatch samples, not the 50 of split_mismatch. With
-``--corner`` every row is judged at the corner given, so the read_energy and
-speed_200 lines printed for ff_hot stand for no row.
-
-The estimate is under the 180 CPU minutes allowed, but by less than the
-extracted array and the five whole-array column runs may add, so
-``cpu_budget`` stays on the pending list. The whole-array column runs of the drawn
-array's configuration are not estimated here.
-
-Not done, with what each would bring:
-
-- The flag bench (35.5 CPU minutes) has the bridges and the settings that the
-  macro bench had before this commit. The same 1 ns step and reltol would
-  save about 14%, 5 CPU minutes, but its miss counts come from cut reads 20 ps
-  either side of SAE, so a comparison needs all five corners, before and
-  after (ten runs of about 8 minutes).
-- The flag bench runs three idle cycles after its plan (from 231 to 255 ns
-  at ss_cold, 7% of its points). Ending the run after the plan saves about
-  1.5 CPU minutes, but leaves no margin for a search that takes one more
-  trial, so it would need a check in ``alsrep.flag`` that the whole plan ran.
-- One of the two reset cycles of the macro and flag benches, about 2% each.
-- reltol 1.5e-3 in the macro bench, a further 7%, if dt_wl can be shown to
-  stay within 2 ps at ss_cold.
 
 Solver settings on the extracted macro
 --------------------------------------
