@@ -1893,3 +1893,27 @@ not yet compare the router's count, gave the same figures in 132.5 s of CPU
 time. Before that commit, with the same constraints, the flow took 127 s of
 CPU on two cores and 111 s on one (``/usr/bin/time`` around the ORFS make and
 around ``flow/run.sh``), so the script uses one.
+
+Checks of the dummy driver at 1.5 um
+------------------------------------
+
+Run on the tree of commit bb2bb47 (the macro and flag benches) and on a
+working tree whose circuits equal it (the column bench), each in its own
+``--out`` folder while other simulations shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``signoff sim signoff/alsrep.toml macro --corner tt,ss_cold --at
+       pattern=0 --at period_ns=10 -j 2``
+     - errors 0 at both. Access 1.4392 and 2.3188 ns, split 966.22 and
+       948.65 mV, read energy 5.7271 pJ at tt, dt_wl 78.07 and 108.31 ps,
+       code 6 (1.4437 and 2.3208 ns, 986.12 and 969.92 mV, 5.7438 pJ with
+       the 4 um pull-down, CI run of commit 2efef9f)
+   * - ``signoff sim signoff/alsrep.toml flag --corner tt,ss_cold -j 2``
+     - 4 and 5 misses, 0 unflagged misses, 0 false flags (5 and 6 misses in
+       the CI run of commit 2efef9f)
+   * - ``signoff sim signoff/alsrep.toml column --corner ss_cold``
+     - 50 samples, split 741.25 to 1311.4 mV, least at sample 45, code 6
