@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip clean
+.PHONY: all generated layout layout_plot macro plot check test signoff replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip model_check model_corners model_calibration clean
 
 all: macro
 
@@ -108,6 +108,24 @@ bitline_load:
 replica_flip:
 	@mkdir -p build
 	$(SIGNOFF) sim benches/energy.toml replica_flip --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --out build/replica_flip | tee build/replica_flip.log
+
+# the model and its self-check in Icarus, from hand-entered typical parameters
+model_check:
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s alsrep_model_tb -o build/model/model_tb.vvp model/alsrep_model_tb.sv model/alsrep_model.sv rtl/alsrep_cal.sv
+	vvp -n build/model/model_tb.vvp +params=model/typical.params
+
+# the model bench at every corner, agreement with one core read each
+MODEL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+model_corners: layout
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/model_corners | tee build/model_corners.log
+
+# the model's search alone at every corner, from the block decks of that corner
+model_calibration: layout
+	@mkdir -p build
+	$(SIGNOFF) sim benches/model.toml model_calibration --corner $(MODEL_CORNERS) -j 2 --out build/model_calibration | tee build/model_calibration.log
 
 clean:
 	rm -rf build

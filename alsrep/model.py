@@ -1,0 +1,232 @@
+"""Characterisation of the real-number model at one corner, the model run and its agreement."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+MOST_CELLS = 8
+SPLIT_LOW = 0.1
+KNEE_FRACTION = 0.9
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+PARAMETER_NAMES = (
+    "vdd_v", "i_cell_ua", "v_sat_v", "c_bl_ff", "c_rbl_ff", "v_trip_v", "t_wl_ns", "dt_wl_ns",
+    "t_buffer_1_ns", "t_buffer_8_ns", "split_low_v", "t_out_low_ns", "split_mid_v", "t_out_mid_ns",
+    "split_high_v", "t_out_high_ns", "t_guard_ns",
+)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def parse_figures(text, names):
+    """The last value printed under each name, as floats; every name must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{match.group(1)} is {match.group(2)!r}, not a number") from None
+    for name in names:
+        if name not in found:
+            raise ModelError(f"{name} was not printed")
+        if not math.isfinite(found[name]):
+            raise ModelError(f"{name} is {found[name]}")
+    return found
+
+
+def saturation_knee(volts, currents, fraction=KNEE_FRACTION):
+    """Read current at the highest bitline voltage, and the voltage where it falls to fraction of it."""
+    pairs = sorted(zip(volts, currents), reverse=True)
+    if len(pairs) < 2:
+        raise ModelError("the cell current sweep has fewer than two points")
+    top = pairs[0][1]
+    if top <= 0:
+        raise ModelError(f"the cell draws {top} uA from a bitline at the supply")
+    level = fraction * top
+    for (high_v, high_i), (low_v, low_i) in zip(pairs, pairs[1:]):
+        if high_i >= level > low_i:
+            return top, low_v + (high_v - low_v) * (level - low_i) / (high_i - low_i)
+    raise ModelError(f"the cell current never falls to {fraction:.0%} of {top} uA")
+
+
+def replica_fall_ns(parameters, cells):
+    """Time for the replica bitline to fall from the supply to 0 at the current of n cells."""
+    return parameters["c_rbl_ff"] * parameters["vdd_v"] / (cells * parameters["i_cell_ua"])
+
+
+def error_pct(model, transistor):
+    if transistor <= 0:
+        raise ModelError(f"transistor access of {transistor} ns")
+    return 100.0 * abs(model - transistor) / transistor
+
+
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ModelError("parameters missing: " + " ".join(missing))
+    with open(path, "w") as output:
+        for name in PARAMETER_NAMES:
+            output.write(f"{name} {parameters[name]:.6g}\n")
+
+
+class Corner:
+    """Decks of one corner, run in the signoff run folder."""
+
+    def __init__(self, directory, header, netlist):
+        self.directory = Path(directory)
+        self.header = header
+        self.netlist = netlist
+        (self.directory / ".spiceinit").write_text(SPICEINIT)
+
+    def deck(self, name, parameters=None, tokens=None):
+        text = (DECKS / f"{name}.sp").read_text()
+        parameter_file = self.directory / f"{name}.param"
+        parameter_file.write_text("".join(f".param {key}={value}\n" for key, value in (parameters or {}).items()))
+        includes = {
+            "HEADER": self.header,
+            "NETLIST": self.netlist,
+            "PARAMETERS": parameter_file,
+            "CORE": self.directory / "core.spice",
+            "ARRAY_PRESET": ROOT / "benches" / "leak_preset.inc",
+            "CORE_PRESET": ROOT / "benches" / "preset.inc",
+        }
+        for token, path in includes.items():
+            text = text.replace(f".include {token}\n", f".include {path}\n")
+        for token, value in (tokens or {}).items():
+            text = text.replace(f"@{token}@", str(value))
+        path = self.directory / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def run(self, name, command, **options):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(command, capture_output=True, text=True, **options)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.directory / "cpu.log", "a") as log:
+            log.write(f"{name} user {after.ru_utime - before.ru_utime:.1f} s sys {after.ru_stime - before.ru_stime:.1f} s\n")
+        return result
+
+    def ngspice(self, name, names, parameters=None, tokens=None):
+        path = self.deck(name, parameters, tokens)
+        log = self.directory / f"{name}.log"
+        result = self.run(name, ["ngspice", "-b", path.name], cwd=self.directory)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise ModelError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {log}")
+        try:
+            return parse_figures(result.stdout, names)
+        except ModelError as error:
+            raise ModelError(f"{name}.sp: {error}, see {log}") from None
+
+    def characterise(self):
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        cell = self.ngspice("cell", ["v_trip_v"])
+        volts, currents = read_columns(self.directory / "cell_current.txt")
+        i_cell, v_sat = saturation_knee(volts, currents)
+        load = self.ngspice("load", ["c_bl_ff", "c_rbl_ff"])
+        wordline = self.ngspice("wordline", ["t_wl_ns", "dt_wl_ns"], {"code": 6})
+        parameters = {
+            "vdd_v": vdd, "i_cell_ua": i_cell, "v_sat_v": v_sat, "v_trip_v": cell["v_trip_v"],
+            "c_bl_ff": load["c_bl_ff"], "c_rbl_ff": load["c_rbl_ff"],
+            "t_wl_ns": wordline["t_wl_ns"], "dt_wl_ns": wordline["dt_wl_ns"],
+        }
+
+        # sense path at three splits, the replica bitline falling at one and at eight cells
+        names = ["t_buffer_ns", "t_out_ns", "t_guard_ns"]
+        runs = {"low": (SPLIT_LOW, MOST_CELLS), "mid": (0.5 * vdd, 1), "high": (vdd, MOST_CELLS)}
+        sensed = {}
+        for label, (split, cells) in runs.items():
+            sensed[label] = self.ngspice(
+                "sense",
+                names,
+                {"split": split, "fall_ns": replica_fall_ns(parameters, cells), "dout_start": 0},
+                {"V_TRIP": parameters["v_trip_v"]},
+            )
+            parameters[f"split_{label}_v"] = split
+            parameters[f"t_out_{label}_ns"] = sensed[label]["t_out_ns"]
+            (self.directory / "sense.log").rename(self.directory / f"sense_{label}.log")
+        parameters["t_buffer_1_ns"] = sensed["mid"]["t_buffer_ns"]
+        parameters["t_buffer_8_ns"] = sensed["high"]["t_buffer_ns"]
+        parameters["t_guard_ns"] = sensed["high"]["t_guard_ns"]
+        return parameters
+
+    def model(self, parameter_path):
+        image = self.directory / "model_tb.vvp"
+        sources = [ROOT / "model" / "alsrep_model_tb.sv", ROOT / "model" / "alsrep_model.sv", ROOT / "rtl" / "alsrep_cal.sv"]
+        compiled = self.run("iverilog", ["iverilog", "-g2012", "-Wall", "-s", "alsrep_model_tb", "-o", str(image)] + [str(s) for s in sources])
+        if compiled.returncode != 0:
+            raise ModelError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
+        result = self.run("model", ["vvp", "-n", str(image), f"+params={parameter_path}"], cwd=self.directory)
+        (self.directory / "model.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise ModelError(f"the model run failed (exit {result.returncode})")
+        figures = parse_figures(result.stdout, ["code", "fail", "access_ns", "sae_ns", "split_mv", "errors"])
+        if figures["errors"] != 0:
+            raise ModelError(f"the model's self-check found {figures['errors']:.0f} errors, see model.log")
+        return figures
+
+    def read(self, code):
+        core = (ROOT / "spice" / "alsrep_core.spice").read_text()
+        kept = [line for line in core.splitlines() if not line.lower().startswith(".include")]
+        (self.directory / "core.spice").write_text("\n".join(kept) + "\n")
+        return self.ngspice("read", ["access_ns", "sae_ns", "wl_ns", "split_mv"], {"code": code})
+
+
+def read_columns(path):
+    volts, currents = [], []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2:
+            volts.append(float(fields[0]))
+            currents.append(float(fields[1]))
+    return volts, currents
+
+
+def main(arguments):
+    """With "calibration", the model's search alone; otherwise also the core read and the agreement."""
+    calibration_only = arguments == ["calibration"]
+    if arguments and not calibration_only:
+        print(f"model: unknown arguments {arguments}", file=sys.stderr)
+        return 2
+    directory = os.environ["SIGNOFF_DIR"]
+    corner = Corner(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    try:
+        parameters = corner.characterise()
+        parameter_path = Path(directory) / "model.params"
+        write_parameters(parameter_path, parameters)
+        model = corner.model(parameter_path)
+        if model["fail"] != 0:
+            raise ModelError("the model's search failed")
+        transistor = None if calibration_only else corner.read(int(model["code"]))
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name in PARAMETER_NAMES:
+        print(f"{name} = {parameters[name]:.5g}")
+    print(f"code = {model['code']:.0f}")
+    print(f"model_access_ns = {model['access_ns']:.4f}")
+    print(f"model_sae_ns = {model['sae_ns']:.4f}")
+    print(f"model_split_mv = {model['split_mv']:.1f}")
+    if transistor is None:
+        return 0
+    print(f"transistor_access_ns = {transistor['access_ns']:.4f}")
+    print(f"transistor_sae_ns = {transistor['sae_ns']:.4f}")
+    print(f"transistor_wl_ns = {transistor['wl_ns']:.4f}")
+    print(f"transistor_split_mv = {transistor['split_mv']:.1f}")
+    print(f"access_error_pct = {error_pct(model['access_ns'], transistor['access_ns']):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
