@@ -356,3 +356,17 @@ that current only until it flips. The pull-down is now a write driver's
 ``make replica_flip`` shows all eight switched cells that start at 1 flip
 within 285 ps of wen at every corner (ss_cold the slowest). A two-finger
 4 um device with a shared drain, tried first, left rbl at 19.29 fF (7.9%).
+
+Model bench operating point
+---------------------------
+
+The first model decks solved an operating point of the extracted array with
+its presets. At tt that took 64 s of gmin stepping in the wordline deck
+(82 s in all, of which 7.8 s were the transient) and about 90 s in the core
+read (120 s in all). Both decks now start from the presets with ``uic`` and
+let the periphery settle for 3 ns (wordline) and 4 ns (core read) before the
+first edge. The wordline deck then took 24 s and gave t_wl 0.7535 ns against
+0.7545 ns, and the core read took 37 s and gave an access of 1.4353 ns against
+1.4358 ns. The core read measures every edge after the rising clock, because
+SAE crosses half the supply while the core settles. These were copies of the
+tt decks of the first model bench run, made before commit a11a48b.

@@ -1790,3 +1790,166 @@ Where the time goes, from the ngspice statistics of the ss_cold reference:
 needs at every clock, wordline, SAE and output edge (about 270 in a read
 cycle). The twelve macro runs then cost about 155 CPU minutes under CI's
 load of eight simulations, which alone is most of the 180 allowed.
+
+Model against the transistors
+-----------------------------
+
+``make model_corners`` runs the ``model`` bench at the five corners. At each
+corner the block decks set the model's parameters, the model's search sets
+the code, and one read of row 15 at that code runs on the model and on the
+whole core with the extracted array. The row model_agreement holds the
+access error to 15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - model access (ns)
+     - core access (ns)
+     - error (%)
+     - model SAE (ns)
+     - core SAE (ns)
+     - model split (mV)
+     - core split (mV)
+     - CPU (s)
+   * - tt
+     - 6
+     - 1.4050
+     - 1.4353
+     - 2.11
+     - 0.9230
+     - 0.9581
+     - 1256.9
+     - 1026.9
+     - 95.1
+   * - ss_cold
+     - 6
+     - 2.2404
+     - 2.3074
+     - 2.90
+     - 1.4044
+     - 1.4721
+     - 1189.2
+     - 991.0
+     - 93.0
+   * - ff_hot
+     - 6
+     - 1.0606
+     - 1.0755
+     - 1.38
+     - 0.7099
+     - 0.7291
+     - 1303.0
+     - 1021.9
+     - 95.8
+   * - sf_hot
+     - 6
+     - 1.7197
+     - 1.7550
+     - 2.01
+     - 1.1245
+     - 1.1628
+     - 1267.1
+     - 1089.1
+     - 90.3
+   * - fs_cold
+     - 6
+     - 1.7114
+     - 1.7639
+     - 2.98
+     - 1.1148
+     - 1.1702
+     - 988.3
+     - 770.3
+     - 96.2
+
+The parameters that the block decks gave are below (times in ns, voltages
+in V, capacitances in fF, currents in uA). The sense decks ran at splits of
+0.1 V, vdd/2 and vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - i_cell
+     - v_sat
+     - c_bl
+     - c_rbl
+     - v_trip
+     - t_wl
+     - dt_wl
+     - t_buffer 1, 8
+     - t_out low, mid, high
+     - t_guard
+   * - tt
+     - 144.82
+     - 0.941
+     - 17.84
+     - 18.26
+     - 0.828
+     - 0.7535
+     - 0.0705
+     - 0.2641, 0.2216
+     - 0.5152, 0.4834, 0.4806
+     - 0.5352
+   * - ss_cold
+     - 96.97
+     - 0.881
+     - 18.71
+     - 19.03
+     - 0.750
+     - 1.1403
+     - 0.0983
+     - 0.4171, 0.3363
+     - 0.8615, 0.8369, 0.8352
+     - 0.7974
+   * - ff_hot
+     - 200.52
+     - 1.151
+     - 16.88
+     - 17.39
+     - 0.884
+     - 0.5887
+     - 0.0602
+     - 0.1889, 0.1674
+     - 0.3812, 0.3511, 0.3499
+     - 0.4137
+   * - sf_hot
+     - 123.71
+     - 0.842
+     - 16.96
+     - 17.34
+     - 0.655
+     - 0.9174
+     - 0.0880
+     - 0.3124, 0.2750
+     - 0.6353, 0.5980, 0.5937
+     - 0.7396
+   * - fs_cold
+     - 101.23
+     - 0.921
+     - 19.06
+     - 19.46
+     - 0.871
+     - 0.9179
+     - 0.0812
+     - 0.3400, 0.2559
+     - 0.6361, 0.5966, 0.5965
+     - 0.6161
+
+The run is of commit a11a48b, with this command::
+
+   signoff sim signoff/alsrep.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_corners
+
+The CPU column sums the user and system time of the bench's child
+processes (``cpu.log`` in each run folder): about 20 s for the load deck,
+21 to 23 s for the wordline deck, 34 to 38 s for the core read and about
+10 s for the rest. The five corners took 7 min 24 s of user time in all.
+Every corner calibrated to code 6 on the model, as the macro bench does on
+the transistors.
+
+The model places SAE 19 to 68 ps early at every corner and so gives a
+shorter access. Its split is 180 to 280 mV above the core's, because below
+v_sat it treats the cell as a resistor, which discharges the bitline faster
+than the cell does. The split is not compared by any row.

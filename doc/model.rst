@@ -1,0 +1,139 @@
+Real-number model
+=================
+
+``model/alsrep_model.sv`` is a real-number SystemVerilog model of
+``alsrep_core``. It has the core's logic ports and no supply pins, since the
+supply enters as a parameter. It stores the 16 words, and for each access it
+works out the wordline, replica bitline, SAE and dout times from the block
+parameters of one corner. Those parameters are read at the start of the
+simulation from a file named by ``+params=FILE``, one ``name value`` pair a
+line. The model runs in Icarus (``iverilog -g2012``) with the calibration
+controller ``rtl/alsrep_cal.sv`` around it, as in
+``model/alsrep_model_tb.sv``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - The rising edge latches the request and starts the access.
+   * - addr[3:0], we, din[15:0]
+     - in
+     - Request, sampled at the rising edge.
+   * - wl_en
+     - in
+     - Sampled at the rising edge. Low blocks the access. A pin that falls before
+       the wordline time also blocks it, as the live pin does in the core.
+   * - code[2:0]
+     - in
+     - Replica code, sampled at the rising edge. Code c enables c + 1 cells.
+   * - dout[15:0]
+     - out
+     - Changes at the access time of a read whose SAE fires while clk is high.
+   * - flag
+     - out
+     - Set at the falling edge of a read whose SAE is later than that edge less
+       the guard.
+
+Equations
+---------
+
+Times are in ns, voltages in V, capacitances in fF and currents in uA. For
+n = c + 1 replica cells:
+
+.. code-block:: text
+
+   t_rbl(n)    = c_rbl * (vdd - v_trip) / (n * i_cell)
+   t_buffer(n) = t_buffer_8 + (t_buffer_1 - t_buffer_8) * (1/n - 1/8) / (1 - 1/8)
+   t_sae(n)    = t_wl - dt_wl + t_rbl(n) + t_buffer(n)
+
+The wordline has then been high for t = t_sae - t_wl. While the bitline stays
+above v_sat the cell is a current source, and below it the bitline decays
+with the time constant c_bl * v_sat / i_cell:
+
+.. code-block:: text
+
+   t_knee = c_bl * (vdd - v_sat) / i_cell
+   split  = i_cell * t / c_bl                                        t <= t_knee
+   split  = vdd - v_sat * exp(-(t - t_knee) * i_cell / (c_bl * v_sat))   t > t_knee
+
+SAE to dout, t_out, is interpolated in the logarithm of the split between
+the three characterised splits and held at t_out_high above the highest one.
+The access is t_sae + t_out(split). A read is flagged when
+t_sae > t_fall - t_guard, where t_fall is the falling edge.
+
+Parameters
+----------
+
+Each corner's parameters come from short decks in ``model/decks`` run
+through the signoff header and netlist of that corner, with the extracted
+array wherever the array is in the deck. ``python3 -m alsrep.model`` runs
+them and writes ``model.params`` in the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Definition
+   * - vdd_v
+     - none
+     - Supply of the corner.
+   * - i_cell_ua, v_sat_v
+     - cell.sp
+     - Read current of one bitcell with wordline and bitlines at vdd, and the
+       bitline voltage at which it has fallen to 90%.
+   * - v_trip_v
+     - cell.sp
+     - Replica buffer input at which SAE crosses vdd/2.
+   * - c_bl_ff, c_rbl_ff
+     - load.sp
+     - Charge over swing of bl15 and rbl between 0.9 and 0.5 vdd, discharged
+       by 20 uA on the extracted array with the column's own loads.
+   * - t_wl_ns, dt_wl_ns
+     - wordline.sp
+     - Clock at the core pin to wl15 at vdd/2, and the lead of rwl0 over wl15,
+       with the input latches, clock generator, decoder and extracted array.
+   * - t_buffer_1_ns, t_buffer_8_ns
+     - sense.sp
+     - rbl at v_trip to SAE at vdd/2, rbl falling as it would with one and with
+       eight cells.
+   * - split_low_v, split_mid_v, split_high_v and t_out_low_ns, t_out_mid_ns,
+       t_out_high_ns
+     - sense.sp
+     - SAE to dout at vdd/2 with 16 sense amplifiers, output latches and their
+       loads, at a split of 0.1 V, vdd/2 and vdd.
+   * - t_guard_ns
+     - sense.sp
+     - Delay of the error gate's guarded SAE less the delay of its clock.
+
+``model/typical.params`` holds the tt parameters rounded by hand. It drives
+``make model_check`` and the tests.
+
+Model bench
+-----------
+
+The ``model`` bench of ``signoff/alsrep.toml`` runs the decks at its corner,
+then the model with the controller. The model's search sets the code, and a
+read of row 15 follows on the model and on the whole core in ngspice at that
+code (``model/decks/read.sp``, extracted array, one read cycle). The bench
+prints the parameters, the code and
+
+.. code-block:: text
+
+   access_error_pct = 100 * |access_model - access_transistor| / access_transistor
+
+where access is taken from the rising clock at the core pin to the last dout
+bit at vdd/2. The transistor read starts from the array presets with
+``uic``, because the operating point of the extracted core took about 90 s
+of gmin stepping against 25 s of settling before the first edge.
+
+The model leaves out the write time, the precharge and the low-phase order,
+so a cycle that is too short for them is not caught by it. It also leaves
+out mismatch and any dependence of t_wl on the row.

@@ -2,7 +2,7 @@
 
 alsrep is a 16-word by 16-bit single-port SRAM hard macro on sky130 for the register file of a small in-order core. A read starts on the rising clock edge and must deliver data within 4.5 ns at 100 MHz at every corner. Sense enable (SAE) is timed by a replica bitline whose strength is set by a 3-bit code, and a calibration controller picks that code at reset. An error-window gate raises `flag` when SAE has not fired by the falling edge that closes a read, and the active-high `wl_en` pin blocks every wordline so that the system can cancel a write.
 
-The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subcircuit a block, with the array typed by a script. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`).
+The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subcircuit a block, with the array typed by a script. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`). A real-number SystemVerilog model of the core (`model/alsrep_model.sv`, described in `doc/model.rst`) takes its parameters from block simulations at each corner.
 
 ## Interface timing
 
@@ -80,11 +80,14 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | flag_misses_seen | at least 1 | 3 to 6 | ff_hot has 3 | extracted array | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
 | read_energy | at most 7 pJ | 5.786 pJ | tt, pattern 1 | extracted array | met |
-| model_agreement, logic rows | | | | | not built, pending |
+| model_agreement | at most 15% | 2.98% | fs_cold | model against extracted array | met |
+| logic rows | | | | | not built, pending |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
 The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
+
+The model_agreement figure is not from that CI run. It comes from `make model_corners` on commit a11a48b, where every corner calibrated the model to code 6 and the model's access was within 1.38 to 2.98% of the core's (`doc/recorded_runs.rst`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -112,9 +115,9 @@ The `.ci/run` of commit 2efef9f in a clean clone took about 45 minutes on 8 core
 | snm | 5 | under 0.1 |
 | total | | 273.3 |
 
-This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
+The model bench, which was not in that run, adds about 8 CPU minutes (90 to 96 s a corner in `make model_corners` of commit a11a48b). This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
 
-Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown` and `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`.
+Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown`, `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`, `make model_corners` and `make model_calibration`, which runs the model's search alone at every corner. `make model_check` runs the model's own testbench in Icarus on the typical parameters of `model/typical.params`.
 
 ## Layout of the project
 
@@ -122,10 +125,11 @@ Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: 
 |---|---|
 | spice/ | One subcircuit a block. `alsrep_array.spice` and its tiles are typed by `spice/make_array.py`. |
 | rtl/ | The calibration controller. |
+| model/ | The real-number model, its testbench, its characterisation decks and the typical parameters. |
 | benches/ | ngspice decks, their SystemVerilog drivers and `make_preset.py`, which types the presets. |
-| alsrep/ | Measurement code that the benches call after each run. |
+| alsrep/ | Measurement code that the benches call after each run, and the model bench's script. |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/. |
 | layout/ | The Magic script of the array core. |
 | faults/ | The planted faults, as patches. |
 | signoff/ | The locked limits, the two configurations and the pending list. |
-| doc/ | Design review, design notes and recorded runs. |
+| doc/ | Design review, design notes, recorded runs and the model's description. |
