@@ -13,6 +13,7 @@ DECKS = ROOT / "model" / "decks"
 MOST_CELLS = 8
 SPLIT_LOW = 0.1
 KNEE_FRACTION = 0.9
+SWEEP_PERIODS_NS = (5, 4, 3)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 PARAMETER_NAMES = (
     "vdd_v", "i_cell_ua", "v_sat_v", "c_bl_ff", "c_rbl_ff", "v_trip_v", "t_wl_ns", "dt_wl_ns",
@@ -160,19 +161,21 @@ class Corner:
         parameters["t_guard_ns"] = sensed["high"]["t_guard_ns"]
         return parameters
 
-    def model(self, parameter_path):
+    def model(self, parameter_path, period_ns=10, strict=True):
         image = self.directory / "model_tb.vvp"
         sources = [ROOT / "model" / "alsrep_model_tb.sv", ROOT / "model" / "alsrep_model.sv", ROOT / "rtl" / "alsrep_cal.sv"]
         compiled = self.run("iverilog", ["iverilog", "-g2012", "-Wall", "-s", "alsrep_model_tb", "-o", str(image)] + [str(s) for s in sources])
         if compiled.returncode != 0:
             raise ModelError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
-        result = self.run("model", ["vvp", "-n", str(image), f"+params={parameter_path}"], cwd=self.directory)
-        (self.directory / "model.log").write_text(result.stdout + result.stderr)
+        command = ["vvp", "-n", str(image), f"+params={parameter_path}", f"+period_ns={period_ns}"]
+        result = self.run("model", command, cwd=self.directory)
+        log = f"model_{period_ns}ns.log"
+        (self.directory / log).write_text(result.stdout + result.stderr)
         if result.returncode != 0:
-            raise ModelError(f"the model run failed (exit {result.returncode})")
+            raise ModelError(f"the model run failed (exit {result.returncode}), see {log}")
         figures = parse_figures(result.stdout, ["code", "fail", "access_ns", "sae_ns", "split_mv", "errors"])
-        if figures["errors"] != 0:
-            raise ModelError(f"the model's self-check found {figures['errors']:.0f} errors, see model.log")
+        if strict and figures["errors"] != 0:
+            raise ModelError(f"the model's self-check found {figures['errors']:.0f} errors, see {log}")
         return figures
 
     def read(self, code):
@@ -190,6 +193,20 @@ def read_columns(path):
             volts.append(float(fields[0]))
             currents.append(float(fields[1]))
     return volts, currents
+
+
+def calibration_sweep(corner, parameter_path):
+    """The search at shorter clocks, where the flag starts to reject codes."""
+    for period in SWEEP_PERIODS_NS:
+        try:
+            figures = corner.model(parameter_path, period, strict=False)
+        except ModelError as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        print(f"code_at_{period}ns = {figures['code']:.0f}")
+        print(f"fail_at_{period}ns = {figures['fail']:.0f}")
+        print(f"errors_at_{period}ns = {figures['errors']:.0f}")
+    return 0
 
 
 def main(arguments):
@@ -219,7 +236,7 @@ def main(arguments):
     print(f"model_sae_ns = {model['sae_ns']:.4f}")
     print(f"model_split_mv = {model['split_mv']:.1f}")
     if transistor is None:
-        return 0
+        return calibration_sweep(corner, parameter_path)
     print(f"transistor_access_ns = {transistor['access_ns']:.4f}")
     print(f"transistor_sae_ns = {transistor['sae_ns']:.4f}")
     print(f"transistor_wl_ns = {transistor['wl_ns']:.4f}")

@@ -1,6 +1,4 @@
 `timescale 1ns/1ps
-// Real-number model of alsrep_core. Times are in ns, voltages in V, capacitances in fF
-// and currents in uA, so that fF * V / uA comes out in ns.
 module alsrep_model (
     input  logic        clk,
     input  logic [3:0]  addr,
@@ -15,7 +13,7 @@ module alsrep_model (
     localparam int rows = 16;
     localparam int most_cells = 8;
 
-    // block parameters of one corner
+    // block parameters of one corner, in ns, V, fF and uA, so that fF * V / uA is in ns
     real vdd;
     real i_cell;
     real v_sat;
@@ -38,7 +36,6 @@ module alsrep_model (
     real sae_ns;
     real split_v;
     real access_ns;
-    int  reads;
 
     logic [15:0] memory [rows];
 
@@ -154,7 +151,6 @@ module alsrep_model (
             memory[row] = '0;
         dout = '0;
         flag = 1'b0;
-        reads = 0;
         read_cycle = 1'b0;
         sae_time = 0.0;
     end
@@ -192,7 +188,6 @@ module alsrep_model (
                         sae_ns = sense;
                         split_v = split;
                         access_ns = access;
-                        reads++;
                         #(access - sense);
                         dout = memory[row];
                     end
