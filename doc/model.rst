@@ -134,6 +134,9 @@ bit at vdd/2. The transistor read starts from the array presets with
 ``uic``, because the operating point of the extracted core took about 90 s
 of gmin stepping against 25 s of settling before the first edge.
 
+``make model_calibration`` runs the same decks and the model's search alone
+at every corner, at the 10 ns clock and at 5, 4 and 3 ns.
+
 The model leaves out the write time, the precharge and the low-phase order,
 so a cycle that is too short for them is not caught by it. It also leaves
 out mismatch and any dependence of t_wl on the row.

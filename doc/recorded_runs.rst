@@ -1953,3 +1953,64 @@ The model places SAE 19 to 68 ps early at every corner and so gives a
 shorter access. Its split is 180 to 280 mV above the core's, because below
 v_sat it treats the cell as a resistor, which discharges the bitline faster
 than the cell does. The split is not compared by any row.
+
+Model calibration at every corner
+---------------------------------
+
+``make model_calibration`` runs the block decks and the model's search at
+each corner, without the core read, at the 10 ns clock and again at 5, 4 and
+3 ns. The clock is symmetric, so the high phase in which SAE must fire is
+half the period. A search that ends in fail leaves the core at code 0, and
+the model's testbench then counts the flagged reads that follow as errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 ns
+     - 5 ns
+     - 4 ns
+     - 3 ns
+     - model access at 10 ns (ns)
+   * - tt
+     - code 6
+     - code 6
+     - code 6
+     - code 6
+     - 1.4050
+   * - ss_cold
+     - code 6
+     - code 6
+     - fail
+     - fail
+     - 2.2404
+   * - ff_hot
+     - code 6
+     - code 6
+     - code 6
+     - code 6
+     - 1.0606
+   * - sf_hot
+     - code 6
+     - code 6
+     - code 6
+     - fail
+     - 1.7197
+   * - fs_cold
+     - code 6
+     - code 6
+     - code 6
+     - fail
+     - 1.7114
+
+Every code gives nearly the same SAE time, so the search either passes at
+code 7 and keeps code 6 through its guard step, or fails at every code. It
+fails once SAE plus the error gate's guard passes the falling edge, for
+example at ss_cold with a 4 ns clock (1.404 ns of SAE and 0.797 ns of guard
+against a 2 ns high phase). The block parameters, and so the 10 ns figures,
+are the same as those of the model bench above. The run is of commit
+49f95f9 and took 4 min 17 s of user time for the five corners::
+
+   signoff sim benches/model.toml model_calibration --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_calibration
+
+The model was not compared with the transistors at the shorter clocks.
