@@ -130,7 +130,7 @@ class Corner:
             raise ModelError(f"{name}.sp: {error}, see {log}") from None
 
     def characterise(self):
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
         cell = self.ngspice("cell", ["v_trip_v"])
         volts, currents = read_columns(self.directory / "cell_current.txt")
         i_cell, v_sat = saturation_knee(volts, currents)

@@ -1950,9 +1950,13 @@ Every corner calibrated to code 6 on the model, as the macro bench does on
 the transistors.
 
 The model places SAE 19 to 68 ps early at every corner and so gives a
-shorter access. Its split is 180 to 280 mV above the core's, because below
-v_sat it treats the cell as a resistor, which discharges the bitline faster
-than the cell does. The split is not compared by any row.
+shorter access. Its split is 180 to 280 mV above the core's. The resistor
+below v_sat is not the cause: integrating the tt cell current curve of the
+cell deck (``cell_current.txt``) over the same 0.1695 ns gives 1265 mV
+against the model's 1257 mV. The model starts the full cell current at the
+wordline's half-supply crossing, while the cell draws less during the rest
+of the rise, and it takes c_bl between 0.9 and 0.5 vdd only. Neither was
+traced further. The split is not compared by any row.
 
 Model calibration at every corner
 ---------------------------------
