@@ -1942,6 +1942,10 @@ The run is of commit a11a48b, with this command::
 
    signoff sim signoff/alsrep.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_corners
 
+It was repeated on commit 159f370 and gave every figure above to the last
+digit, in 80.7 to 90.5 s of user time and 9.9 to 13.6 s of system time a
+corner.
+
 The CPU column sums the user and system time of the bench's child
 processes (``cpu.log`` in each run folder): about 20 s for the load deck,
 21 to 23 s for the wordline deck, 34 to 38 s for the core read and about

@@ -16,7 +16,7 @@ xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 vrbl rbl 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp+fall_ns*1n} 0)
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 
-* latched read request, wordlines not modelled
+* latched read request, with no wordlines in this deck
 vwe_l we_l 0 0
 vwlen_l wlen_l 0 {vdd}
 vwl_en wl_en 0 {vdd}

@@ -60,7 +60,7 @@ xlat_din13 0 lat_open din_l13 vdd 0 alsrep_input_latch
 xlat_din14 0 lat_open din_l14 vdd 0 alsrep_input_latch
 xlat_din15 0 lat_open din_l15 vdd 0 alsrep_input_latch
 
-* timing; SAE held low, since only the rising edge of the lines is wanted
+* timing, with SAE held low because only the rising edge of the lines is wanted
 vsae sae 0 0
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
 * write and output latch enables of the 16 columns, at 1.4 fF per um of gate width
