@@ -1917,3 +1917,236 @@ working tree whose circuits equal it (the column bench), each in its own
        the CI run of commit 2efef9f)
    * - ``signoff sim signoff/alsrep.toml column --corner ss_cold``
      - 50 samples, split 741.25 to 1311.4 mV, least at sample 45, code 6
+
+
+Model against the transistors
+-----------------------------
+
+``make model_corners`` runs the ``model`` bench at the five corners. At each
+corner the block decks set the model's parameters, the model's search sets
+the code, and one read of row 15 at that code runs on the model and on the
+whole core with the extracted array. The row model_agreement holds the
+access error to 15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - model access (ns)
+     - core access (ns)
+     - error (%)
+     - model SAE (ns)
+     - core SAE (ns)
+     - model split (mV)
+     - core split (mV)
+     - CPU (s)
+   * - tt
+     - 6
+     - 1.4050
+     - 1.4353
+     - 2.11
+     - 0.9230
+     - 0.9581
+     - 1256.9
+     - 1026.9
+     - 95.1
+   * - ss_cold
+     - 6
+     - 2.2404
+     - 2.3074
+     - 2.90
+     - 1.4044
+     - 1.4721
+     - 1189.2
+     - 991.0
+     - 93.0
+   * - ff_hot
+     - 6
+     - 1.0606
+     - 1.0755
+     - 1.38
+     - 0.7099
+     - 0.7291
+     - 1303.0
+     - 1021.9
+     - 95.8
+   * - sf_hot
+     - 6
+     - 1.7197
+     - 1.7550
+     - 2.01
+     - 1.1245
+     - 1.1628
+     - 1267.1
+     - 1089.1
+     - 90.3
+   * - fs_cold
+     - 6
+     - 1.7114
+     - 1.7639
+     - 2.98
+     - 1.1148
+     - 1.1702
+     - 988.3
+     - 770.3
+     - 96.2
+
+The parameters that the block decks gave are below (times in ns, voltages
+in V, capacitances in fF, currents in uA). The sense decks ran at splits of
+0.1 V, vdd/2 and vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - i_cell
+     - v_sat
+     - c_bl
+     - c_rbl
+     - v_trip
+     - t_wl
+     - dt_wl
+     - t_buffer 1, 8
+     - t_out low, mid, high
+     - t_guard
+   * - tt
+     - 144.82
+     - 0.941
+     - 17.84
+     - 18.26
+     - 0.828
+     - 0.7535
+     - 0.0705
+     - 0.2641, 0.2216
+     - 0.5152, 0.4834, 0.4806
+     - 0.5352
+   * - ss_cold
+     - 96.97
+     - 0.881
+     - 18.71
+     - 19.03
+     - 0.750
+     - 1.1403
+     - 0.0983
+     - 0.4171, 0.3363
+     - 0.8615, 0.8369, 0.8352
+     - 0.7974
+   * - ff_hot
+     - 200.52
+     - 1.151
+     - 16.88
+     - 17.39
+     - 0.884
+     - 0.5887
+     - 0.0602
+     - 0.1889, 0.1674
+     - 0.3812, 0.3511, 0.3499
+     - 0.4137
+   * - sf_hot
+     - 123.71
+     - 0.842
+     - 16.96
+     - 17.34
+     - 0.655
+     - 0.9174
+     - 0.0880
+     - 0.3124, 0.2750
+     - 0.6353, 0.5980, 0.5937
+     - 0.7396
+   * - fs_cold
+     - 101.23
+     - 0.921
+     - 19.06
+     - 19.46
+     - 0.871
+     - 0.9179
+     - 0.0812
+     - 0.3400, 0.2559
+     - 0.6361, 0.5966, 0.5965
+     - 0.6161
+
+The run is of commit a11a48b, with this command::
+
+   signoff sim signoff/alsrep.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_corners
+
+It was repeated on commit 159f370 and gave every figure above to the last
+digit, in 80.7 to 90.5 s of user time and 9.9 to 13.6 s of system time a
+corner.
+
+The CPU column sums the user and system time of the bench's child
+processes (``cpu.log`` in each run folder): about 20 s for the load deck,
+21 to 23 s for the wordline deck, 34 to 38 s for the core read and about
+10 s for the rest. The five corners took 7 min 24 s of user time in all.
+Every corner calibrated to code 6 on the model, as the macro bench does on
+the transistors.
+
+The model places SAE 19 to 68 ps early at every corner and so gives a
+shorter access. Its split is 180 to 280 mV above the core's. The resistor
+below v_sat is not the cause: integrating the tt cell current curve of the
+cell deck (``cell_current.txt``) over the same 0.1695 ns gives 1265 mV
+against the model's 1257 mV. The model starts the full cell current at the
+wordline's half-supply crossing, while the cell draws less during the rest
+of the rise, and it takes c_bl between 0.9 and 0.5 vdd only. Neither was
+traced further. The split is not compared by any row.
+
+Model calibration at every corner
+---------------------------------
+
+``make model_calibration`` runs the block decks and the model's search at
+each corner, without the core read, at the 10 ns clock and again at 5, 4 and
+3 ns. The clock is symmetric, so the high phase in which SAE must fire is
+half the period. A search that ends in fail leaves the core at code 0, and
+the model's testbench then counts the flagged reads that follow as errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 ns
+     - 5 ns
+     - 4 ns
+     - 3 ns
+     - model access at 10 ns (ns)
+   * - tt
+     - code 6
+     - code 6
+     - code 6
+     - code 6
+     - 1.4050
+   * - ss_cold
+     - code 6
+     - code 6
+     - fail
+     - fail
+     - 2.2404
+   * - ff_hot
+     - code 6
+     - code 6
+     - code 6
+     - code 6
+     - 1.0606
+   * - sf_hot
+     - code 6
+     - code 6
+     - code 6
+     - fail
+     - 1.7197
+   * - fs_cold
+     - code 6
+     - code 6
+     - code 6
+     - fail
+     - 1.7114
+
+Every code gives nearly the same SAE time, so the search either passes at
+code 7 and keeps code 6 through its guard step, or fails at every code. It
+fails once SAE plus the error gate's guard passes the falling edge, for
+example at ss_cold with a 4 ns clock (1.404 ns of SAE and 0.797 ns of guard
+against a 2 ns high phase). The block parameters, and so the 10 ns figures,
+are the same as those of the model bench above. The run is of commit
+49f95f9 and took 4 min 17 s of user time for the five corners::
+
+   signoff sim benches/model.toml model_calibration --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_calibration
+
+The model was not compared with the transistors at the shorter clocks.

@@ -2,7 +2,7 @@
 
 alsrep is a 16-word by 16-bit single-port SRAM hard macro on sky130 for the register file of a small in-order core. A read starts on the rising clock edge and must deliver data within 4.5 ns at 100 MHz at every corner. Sense enable (SAE) is timed by a replica bitline whose strength is set by a 3-bit code, and a calibration controller picks that code at reset. An error-window gate raises `flag` when SAE has not fired by the falling edge that closes a read, and the active-high `wl_en` pin blocks every wordline so that the system can cancel a write.
 
-The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subcircuit a block, with the array typed by a script. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`).
+The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subcircuit a block, with the array typed by a script. The calibration controller is synthesisable SystemVerilog (`rtl/alsrep_cal.sv`). A real-number SystemVerilog model of the core (`model/alsrep_model.sv`, described in `doc/model.rst`) takes its parameters from block simulations at each corner.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, timing, operating range and every figure with the run that made it.
 
@@ -101,7 +101,8 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | logic_setup_slack | at least 0 ns | 1.429 ns | slow corner, core_dout to code[2] | routed logic, flow bench | met |
 | logic_hold_slack | at least 0 ns | 0.266 ns | fast corner, fail to its output | routed logic, flow bench | met |
 | logic_route, violations | 0 | 0 | | routed logic, flow bench | met |
-| model_agreement, logic_bench | | | | | not built, pending |
+| model_agreement | at most 15% | 2.98% | fs_cold | model against extracted array | met |
+| logic_bench | | | | | not built, pending |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
@@ -110,6 +111,8 @@ The figures come from `signoff run` of both configurations in the `.ci/run` of c
 The logic_reset figure comes from `make reset` (`signoff sim signoff/alsrep.toml reset --corner tt`) of commit 60ba578, not from a CI run. The reset bench compiles `benches/reset_tb.sv` with `rtl/alsrep_cal.sv` in Icarus and runs four searches, in which a behavioural stand-in of the core returns the written word at codes up to 7, 4, 0 or none and its inverse above. Every input and register starts unknown, and the user requests stay unknown until ready. The figure counts the output bits of alsrep_cal that are x or z after rst_n falls with the clock stopped, before every clock edge of reset and of the 68 cycles after release, and at the end of the run, summed over the four searches. Every search leaves reset with code 7, and ready rises 6, 12, 20 and 20 clock edges after release (the last with fail). The planted test bug `tests/faults/code_reset.patch` drops the code register from the reset branch, and its pytest counts the three code bits in every search.
 
 The three rows of the routed logic come from `signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck` of commit c45c2c9, which took 1.9 CPU minutes (`doc/recorded_runs.rst`). They have not run in CI yet.
+
+The model_agreement figure is not from that CI run. It comes from `make model_corners` on commit a11a48b, where every corner calibrated the model to code 6 and the model's access was within 1.38 to 2.98% of the core's (`doc/recorded_runs.rst`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -138,9 +141,9 @@ The `.ci/run` of commit 2efef9f in a clean clone took about 45 minutes on 8 core
 | snm | 5 | under 0.1 |
 | total | | 273.3 |
 
-This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
+The model bench, which was not in that run, adds about 8 CPU minutes (90 to 96 s a corner in `make model_corners` of commit a11a48b). This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
 
-Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown`, `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`, and `make raw_compare`, which compares spicelib's reading of a sign-off run's raw files with a direct read of their data.
+Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown`, `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`, `make raw_compare`, which compares spicelib's reading of a sign-off run's raw files with a direct read of their data, `make model_corners` and `make model_calibration`, which runs the model's search alone at every corner. `make model_check` runs the model's own testbench in Icarus on the typical parameters of `model/typical.params`.
 
 ## Layout of the project
 
@@ -148,11 +151,12 @@ Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: 
 |---|---|
 | spice/ | One subcircuit a block. `alsrep_array.spice` and its tiles are typed by `spice/make_array.py`. |
 | rtl/ | The calibration controller. |
+| model/ | The real-number model, its testbench, its characterisation decks and the typical parameters. |
 | benches/ | ngspice decks, their SystemVerilog drivers, the reset testbench and `make_preset.py`, which types the presets. |
-| alsrep/ | Measurement code that the benches call after each run, and the reset bench's command. |
-| tests/ | pytest tests of the measurement code and of the reset test, with their inputs in tests/cases/ and the reset test's planted bug in tests/faults/. |
+| alsrep/ | Measurement code that the benches call after each run, and the commands of the reset and model benches. |
+| tests/ | pytest tests of the measurement code, the reset test and the model, with their inputs in tests/cases/ and the reset test's planted bug in tests/faults/. |
 | layout/ | The Magic script of the array core. |
 | faults/ | The planted faults, as patches. |
 | flow/ | The OpenROAD configuration, SDC, report script and run script of the calibration logic. |
 | signoff/ | The locked limits, the two configurations and the pending list. |
-| doc/ | Design review, design notes and recorded runs. |
+| doc/ | Design review, design notes, recorded runs and the model's description. |
