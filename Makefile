@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro reset plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare model_check model_corners model_calibration clean
+.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare model_check model_corners model_calibration clean
 
 all: macro
 
@@ -40,6 +40,10 @@ macro: cosim
 # reset test of alsrep_cal in Icarus, the logic_reset row alone
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset --corner tt --out build/reset
+
+# the search of alsrep_cal around the model in Icarus, the logic_bench row alone
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic
 
 # spicelib's reading of every raw file of a sign-off run against a direct read of the binary data
 RAW_RUN ?= build/signoff

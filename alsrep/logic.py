@@ -1,0 +1,106 @@
+"""Self-checking bench of alsrep_cal around the real-number model, in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic_tb.sv"
+MODEL = ROOT / "model" / "alsrep_model.sv"
+DESIGN = ROOT / "rtl" / "alsrep_cal.sv"
+TYPICAL = ROOT / "model" / "typical.params"
+ONE_CELL = ROOT / "benches" / "logic_one_cell.params"
+SLOW_WORDLINE = ROOT / "benches" / "logic_slow_wordline.params"
+
+# case name and the model parameters of its die
+CASES = (
+    ("first_pass", TYPICAL),
+    ("code_zero", ONE_CELL),
+    ("no_pass", SLOW_WORDLINE),
+    ("flag_only", TYPICAL),
+    ("data_only", TYPICAL),
+    ("reset_midway", TYPICAL),
+)
+TIMEOUT_S = 60
+
+SUMMARY = re.compile(
+    r"^logic_tb: case (\w+), code (\S+), fail (\S+), ready (-?\d+) edges after release, "
+    r"(\d+) trials, (\d+) failures$",
+    re.M,
+)
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    code: str
+    fail: str
+    ready_edges: int
+    trials: int
+    failures: int
+    transcript: str
+
+
+def compile_bench(folder, design=None):
+    design = design or DESIGN
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "logic_tb.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", "logic_tb", "-o", str(image), str(BENCH), str(MODEL), str(design)]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    if done.returncode != 0 or not image.is_file():
+        raise LogicBenchError(f"iverilog failed ({done.returncode}):\n{done.stdout}{done.stderr}")
+    return image
+
+
+def parse(name, text):
+    """The one summary line of a case, which must name that case."""
+    summaries = SUMMARY.findall(text)
+    if len(summaries) != 1:
+        raise LogicBenchError(f"no single result for case {name}:\n{text}")
+    found, code, fail, ready_edges, trials, failures = summaries[0]
+    if found != name:
+        raise LogicBenchError(f"bench ran case {found}, not {name}")
+    return Case(name, code, fail, int(ready_edges), int(trials), int(failures), text)
+
+
+def simulate(image, name, params):
+    command = ["vvp", "-n", str(image), f"+case={name}", f"+params={params}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=Path(image).parent)
+    transcript = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise LogicBenchError(f"vvp failed ({done.returncode}) in case {name}:\n{transcript}")
+    # vvp reports some run-time errors on stderr and still exits 0
+    if "error" in done.stderr.lower():
+        raise LogicBenchError(f"vvp reported an error in case {name}:\n{transcript}")
+    return parse(name, done.stdout)
+
+
+def run(folder, design=None):
+    image = compile_bench(folder, design)
+    return [simulate(image, name, params) for name, params in CASES]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_tb"))
+    try:
+        cases = run(folder)
+    except (LogicBenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    for case in cases:
+        print(case.transcript, end="")
+    print(f"failures = {sum(case.failures for case in cases)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
