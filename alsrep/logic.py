@@ -50,7 +50,7 @@ class Case:
 
 def compile_bench(folder, design=None):
     design = design or DESIGN
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "logic_tb.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-s", "logic_tb", "-o", str(image), str(BENCH), str(MODEL), str(design)]
