@@ -41,11 +41,13 @@ names the run that last showed it, or says plainly that it has not run yet.
      - high
      - Code register resets to 7 and the search writes at code 7. Every
        bench starts the eight switched replica cells at 1.
-     - reset test (code at release), logic bench (not built yet), macro
-       bench with the replica cells from 1 and from 0 (``make replica_start``)
+     - reset test (code at release), logic bench (code of every search
+       write), macro bench with the replica cells from 1 and from 0
+       (``make replica_start``)
      - code 7 at release in all four searches of the reset test (``make
-       reset``, commit 60ba578), code 6 and no errors from 0 and from 1
-       (``doc/recorded_runs.rst``)
+       reset``, commit 60ba578), every search write at code 7 in the six
+       cases of the logic bench (``make logic``, commit 2560b70), code 6 and
+       no errors from 0 and from 1 (``doc/recorded_runs.rst``)
    * - R3
      - A replica wordline carried a tenth of a row's load and led the row by
        80 to 130 ps, costing split.
@@ -131,9 +133,11 @@ names the run that last showed it, or says plainly that it has not run yet.
      - medium
      - ``macro.errors`` counts a raised fail and a ready later than 20 cycles
        after reset release.
-     - macro errors, logic bench (not built yet), model access over every
-       code (not built yet)
-     - unit tests in ``tests/test_macro.py``
+     - macro errors, logic bench, model access over every code (not built
+       yet)
+     - unit tests in ``tests/test_macro.py``, and the logic bench's dies
+       that pass only at code 0 and at no code, which end at code 0 without
+       fail and with fail (``make logic``, commit 2560b70)
    * - R13
      - The array's analog configuration was said to fail the lock check.
      - none

@@ -2150,3 +2150,188 @@ are the same as those of the model bench above. The run is of commit
    signoff sim benches/model.toml model_calibration --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_calibration
 
 The model was not compared with the transistors at the shorter clocks.
+
+Logic bench around the model
+----------------------------
+
+``make logic`` runs the ``logic`` bench of ``signoff/alsrep.toml``, which
+compiles ``benches/logic_tb.sv``, ``model/alsrep_model.sv`` and
+``rtl/alsrep_cal.sv`` once with ``iverilog -g2012 -Wall`` and runs each case
+in ``vvp`` at a 10 ns clock. The model takes the parameter file of the
+case's die. The run recorded here is::
+
+   signoff sim signoff/alsrep.toml logic --corner tt --out build/logiccheck
+
+on commit 2560b70. It took 1.25 s of user time (``/usr/bin/time`` around the
+command) and ended with ``failures = 0`` and the row met. It has not run in
+CI.
+
+The dies differ from the typical parameters in one value each. The SAE
+times below are worked from the model's equations (``doc/model.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Parameter file
+     - Change
+     - SAE after the rising edge
+   * - typical
+     - ``model/typical.params``
+     - none
+     - 0.92 to 1.06 ns at every code
+   * - one cell
+     - ``benches/logic_one_cell.params``
+     - t_buffer_8_ns 8.0 (0.22 typical)
+     - 1.06 ns at code 0, 5.42 ns at code 1 and 8.70 ns at code 7
+   * - slow wordline
+     - ``benches/logic_slow_wordline.params``
+     - t_wl_ns 6.0 (0.75 typical)
+     - 6.17 to 6.31 ns
+
+On the one-cell die SAE comes after the falling edge at every code above 0,
+so those reads are flagged and leave dout unchanged. On the slow-wordline die
+this holds at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Die
+     - Stimulus
+     - Code
+     - Fail
+     - Ready, edges after release
+     - Trials
+     - Failures
+   * - first_pass
+     - typical
+     - none
+     - 6
+     - 0
+     - 6
+     - 1
+     - 0
+   * - code_zero
+     - one cell
+     - none
+     - 0
+     - 0
+     - 20
+     - 8
+     - 0
+   * - no_pass
+     - slow wordline
+     - none
+     - 0
+     - 1
+     - 20
+     - 8
+     - 0
+   * - flag_only
+     - typical
+     - flag raised over the result of the row 0 read at code 7, data right
+     - 5
+     - 0
+     - 8
+     - 2
+     - 0
+   * - data_only
+     - typical
+     - dout bit 0 inverted over the result of the row 15 read at code 7,
+       flag low
+     - 5
+     - 0
+     - 8
+     - 2
+     - 0
+   * - reset_midway
+     - typical
+     - rst_n low 7 ns after the fifth edge after release, for two edges,
+       with code 6 and the trial at code 7 not yet decided
+     - 6
+     - 0
+     - 6 after the second release
+     - 1
+     - 0
+
+The bench counts a failure for each of these:
+
+* ready or fail high, code other than 7 or core_wl_en high at any clock edge
+  in reset, or 0.1 ns after rst_n falls.
+* An unknown ready, fail, code or core_wl_en after release, or fail without
+  ready.
+* A search access at the core other than, in order, a write of 0x5555 to
+  row 0 and of 0xAAAA to row 15, both at code 7, then reads of row 0 and
+  row 15 at each code from 7 down, or any access after the trial at code 0.
+  The controller launches the first read of the next trial before the result
+  is known, so the core receives one read at the next code in the edge that
+  raises ready. That read is part of the order.
+* A search write at a code other than 7.
+* ready at any edge other than the one at which the deciding result is
+  taken. The bench takes the data and flag at the edge after each read, and
+  the deciding trial is the first whose two reads both pass, or the trial at
+  code 0. That trial must also be the one that the case expects.
+* A code other than one below the passing trial's (0 when that is code 0),
+  or fail and code 0 when none passed, at ready and at the end of the run.
+* code or fail moving after ready, up to 40 edges after release.
+* ready later than 20 edges after release, as in the macro bench.
+* A user write, of 0xFFFF to row 7 with wl_en high until ready, that reaches
+  the model's memory.
+* The model's own flag or data wrong in the read that is given an error, so
+  that the error put on the pins is the only one.
+
+The planted fault was checked on a copy of the same commit (``git
+archive``), patched with ``patch -p1 -i faults/guard_missing.patch``::
+
+   signoff sim signoff/alsrep.toml logic --corner tt --out build/guardcheck
+
+It printed ``failures = 8`` and the row missed, with exit status 1. The cases
+first_pass and reset_midway ended at code 7, and flag_only and data_only at
+code 6, each with one failure at ready and one at the end. code_zero and
+no_pass end at code 0, where there is no guard step, and did not change.
+``signoff run --only faults`` was not used, because it would also run the
+ngspice faults.
+
+Six other changes to ``rtl/alsrep_cal.sv`` were run through the six cases
+from a copy of commit 2560b70, to see that each is caught. They are not kept
+in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Failures
+     - Cases that caught it
+   * - code register reset to 0
+     - 69
+     - all six
+   * - flag left out of the trial
+     - 3
+     - flag_only
+   * - data left out of the trial
+     - 3
+     - data_only
+   * - fail never raised
+     - 2
+     - no_pass
+   * - guard step also taken at code 0
+     - 2
+     - code_zero
+   * - first read's result left out of the trial
+     - 3
+     - flag_only
+
+A first one-cell die failed the upper codes through late data instead, with
+a heavier bitline and slower sense amplifiers (c_bl_ff 80, dt_wl_ns 0.2 and
+t_out_low_ns 15), which put the model's access between 12.0 and 18.7 ns at
+every code above 0. Its search ended at code 5 because the model returned
+the wrong row. A read of row 0 latched at 55 ns set dout to 0xAAAA at
+73.7 ns, the word of the row 15 read latched at 65 ns. Each model access
+waits in a thread forked with ``join_none`` inside an automatic task, and
+Icarus 13 gives that thread the variables of the task's latest call. A
+small test of a task that forks a delayed thread shows the same.
+The model is right while every access ends within its own clock cycle, as
+in all the model runs above, but an access longer than the clock period
+reads the row of a later access. The model was not changed, and the
+one-cell die makes the upper codes miss SAE instead.

@@ -102,13 +102,15 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | logic_hold_slack | at least 0 ns | 0.266 ns | fast corner, fail to its output | routed logic, flow bench | met |
 | logic_route, violations | 0 | 0 | | routed logic, flow bench | met |
 | model_agreement | at most 15% | 2.98% | fs_cold | model against extracted array | met |
-| logic_bench | | | | | not built, pending |
+| logic_bench, failures | 0 | 0 | tt, six cases | RTL around the model in Icarus | met |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
 The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
 
 The logic_reset figure comes from `make reset` (`signoff sim signoff/alsrep.toml reset --corner tt`) of commit 60ba578, not from a CI run. The reset bench compiles `benches/reset_tb.sv` with `rtl/alsrep_cal.sv` in Icarus and runs four searches, in which a behavioural stand-in of the core returns the written word at codes up to 7, 4, 0 or none and its inverse above. Every input and register starts unknown, and the user requests stay unknown until ready. The figure counts the output bits of alsrep_cal that are x or z after rst_n falls with the clock stopped, before every clock edge of reset and of the 68 cycles after release, and at the end of the run, summed over the four searches. Every search leaves reset with code 7, and ready rises 6, 12, 20 and 20 clock edges after release (the last with fail). The planted test bug `tests/faults/code_reset.patch` drops the code register from the reset branch, and its pytest counts the three code bits in every search.
+
+The logic_bench figure comes from `make logic` (`signoff sim signoff/alsrep.toml logic --corner tt --out build/logiccheck`) of commit 2560b70, not from a CI run. The logic bench compiles `benches/logic_tb.sv` with `rtl/alsrep_cal.sv` and the real-number model in Icarus, and runs six cases at a 10 ns clock on three dies given as parameter files. The first trial passes on the typical die, so the guard step leaves code 6. The one-cell die passes only at code 0, where the search ends without fail, and on the slow-wordline die no code passes, so fail rises with ready. On the typical die the testbench also raises the flag of one read whose data are right, flips one data bit of a read whose flag is low, and resets the controller in the middle of its search. In every case it checks each search access at the core pins, works out from the data and flag that the core returned which trial must end the search, and counts a failure for every mismatch in the final code, fail, the edge at which ready rises and the outputs after it. The planted fault `faults/guard_missing.patch` leaves out the guard step, and the bench counted 8 failures on a patched copy. The cases and results are in `doc/recorded_runs.rst`.
 
 The three rows of the routed logic come from `signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck` of commit c45c2c9, which took 1.9 CPU minutes (`doc/recorded_runs.rst`). They have not run in CI yet.
 
@@ -122,6 +124,7 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 make          # builds the co-simulation images and runs the macro bench at tt
 make check    # what CI runs: the measurement tests, then signoff run signoff/alsrep.toml
 make reset    # the reset test of the calibration logic alone
+make logic    # the calibration search around the model, the logic_bench row alone
 ```
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`, and the Python packages numpy, pytest and spicelib 1.6.4, whose RawRead reads the raw files. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
@@ -152,9 +155,9 @@ Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: 
 | spice/ | One subcircuit a block. `alsrep_array.spice` and its tiles are typed by `spice/make_array.py`. |
 | rtl/ | The calibration controller. |
 | model/ | The real-number model, its testbench, its characterisation decks and the typical parameters. |
-| benches/ | ngspice decks, their SystemVerilog drivers, the reset testbench and `make_preset.py`, which types the presets. |
-| alsrep/ | Measurement code that the benches call after each run, and the commands of the reset and model benches. |
-| tests/ | pytest tests of the measurement code, the reset test and the model, with their inputs in tests/cases/ and the reset test's planted bug in tests/faults/. |
+| benches/ | ngspice decks, their SystemVerilog drivers, the reset and logic testbenches with the model parameters of the logic bench's dies, and `make_preset.py`, which types the presets. |
+| alsrep/ | Measurement code that the benches call after each run, and the commands of the reset, logic and model benches. |
+| tests/ | pytest tests of the measurement code, the reset test, the logic bench and the model, with their inputs in tests/cases/ and the reset test's planted bug in tests/faults/. |
 | layout/ | The Magic script of the array core. |
 | faults/ | The planted faults, as patches. |
 | flow/ | The OpenROAD configuration, SDC, report script and run script of the calibration logic. |
