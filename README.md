@@ -6,17 +6,6 @@ The analog core is SPICE on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, one subci
 
 The datasheet, `doc/datasheet.rst`, gives the pins, timing, operating range and every figure with the run that made it.
 
-## Interface timing
-
-| Signal | Rule |
-|---|---|
-| addr, we, din | Set up before the rising edge and held 0.3 ns after it. The controller launches them on the rising edge. |
-| wl_en at the macro pin | Taken with the request. The controller passes it to the core on the falling edge, so it acts from the next access. |
-| wl_en at the core | Gates every wordline together with its latched copy, so it may change only while clk is low and must stay high through an enabled access. |
-| clk low phase | Long enough for the wordlines to fall, the latches to open and precharge to finish. Every bench runs 5 ns. At ss_cold a 1.2 ns low phase is too short and the next request is lost (flag bench). |
-| dout | Changes only in the high phase of a read, after SAE. |
-| flag | Set at the falling edge of a read whose SAE has not risen by that edge less the gate's guard, and held to the next falling edge. |
-
 ## Block diagram
 
 ```
@@ -45,36 +34,6 @@ The datasheet, `doc/datasheet.rst`, gives the pins, timing, operating range and 
                                          v          | error gate   |--> flag
                                      dout[15:0]     +--------------+
 ```
-
-## Drawn array core
-
-The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make layout` runs into `build/layout/alsrep_array.gds`. The 6T cell is 5.21 by 1.41 um under the kit's ordinary logic rules, mirrored in row pairs that share their supply and bitline contacts, with the wordline on metal 1 and the bitlines and supplies on metal 2. Each column tile holds its precharge, substrate and well taps at both ends, and an edge cell above and below the sixteen rows. A dummy column stands on each side with its bitlines at vdd. The replica column uses the same cell, with eight cells on rwl0 to rwl7 and the rest tied. The load column beside it holds the two access-sized devices that load each replica wordline, whose driver is scaled down with them. Every edge and tied cell has its word line and q strapped to vss, so it holds 0 from power up.
-
-| Figure | Value | Run |
-|---|---|---|
-| area, with replica, load and dummy columns and precharge | 3,224 um2 (stretch limit 2,560) | `signoff run signoff/alsrep_array.toml --only drc,lvs` on the merge of the read energy work |
-| bitline wire, column 15 | 6.7 fF | extraction of commit f0f6a74 |
-| replica bitline wire | 6.2 fF | same |
-| row wordline wire | 27 fF | same |
-| replica wordline wire | 7.7 fF with the 6.3 um loads, 3.6 fF with the 0.42 um loads of the present load column | same, and `signoff extract signoff/alsrep_array.toml alsrep_array` of commit 5188078 |
-| bitline 15 and replica bitline in the array, wire and devices, small signal | 14.25 and 13.70 fF (rbl 3.9% lower) | `make bitline_cap` at tt, extraction of commit f0f6a74 |
-| bitline 0 and replica bitline with what the core hangs on them (sense amplifier input, write or dummy driver, replica buffer) | 17.88 and 18.31 fF (rbl 2.4% higher) | `make bitline_load` at tt, extracted array and schematic periphery of commit bb2bb47 |
-
-`doc/array_layout.png` shows the array (`make layout_plot`). Both configurations simulate the C-only extraction of the array in place of its schematic: the macro, flag, wlen and leak benches of `signoff/alsrep.toml`, and `benches/array_column.sp`, the whole core read in the critical column, which gives the `split_extracted` row of `signoff/alsrep_array.toml` at every corner. The snm bench keeps the bitcell schematic. The column tile bench, which gives `split_mismatch` over 50 samples at ss_cold, carries the extraction's wire capacitance on the schematic tiles, because a whole-array sample costs several CPU minutes (`doc/design_notes.rst`). The planted fault `short_pitch` shortens the cell pitch by one 5 nm grid step and is caught by drc.
-
-## Calibration logic flow
-
-`flow/run.sh` takes `rtl/alsrep_cal.sv` through the stock OpenROAD flow scripts in `$FLOW_HOME` on platform sky130hd, from synthesis (Yosys with read_slang) to detailed routing, on one core. `flow/config.mk` gives the flow two corners in one session, slow (`sky130_fd_sc_hd__ss_n40C_1v60`) and fast (`sky130_fd_sc_hd__ff_n40C_1v95`), with a setup and hold margin of 0.1 ns for its repairs. `flow/report.tcl` then extracts the routed wires with the platform's OpenRCX rules, times both corners against `flow/alsrep_cal.sdc`, and prints the worst setup and hold slack over both corners (recovery and removal included) and the number of violations in the detailed router's report. A missing report or a design with no timed path stops the script with an error. The `flow` bench of `signoff/alsrep.toml` runs the script in its own folder, and `make flow` runs it into `build/flow`.
-
-The SDC sets a 10 ns clock and a 5% derate, early and late, on every cell and net. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 10 fF, as in the macro benches. The macro core takes clk from the macro pin and not through the controller's clock tree, so every port delay counts from the clock at the port.
-
-| Ports | Constraint | Source |
-|---|---|---|
-| rst_n, addr, we, din, wl_en | arrive 0.3 ns after the rising edge | the benches change every request 0.3 ns after the edge, right after the macro's hold time |
-| core_addr, core_we, core_din, core_wl_en, code | set up 0.3 ns before the rising edge and held 0.3 ns after it | the input latches' setup and hold of under 0.3 ns (alsrep_input_latch in the architecture) |
-| core_wl_en | held until the falling edge | wl_en at the core gates the wordlines unlatched, so it may change only while clk is low |
-| ready, fail | as the core's request pins | the processor samples them as the core samples a request, since the macro has no pin timing of its own for them |
-| core_dout, core_flag | arrive 0.2 ns after the falling edge | flag is set at the falling edge that ends a read, and dout changes only in the high phase of a read. The 0.2 ns is the d_cosim delay of the macro bench, which stands in for a clock-to-output that no routed design has shown yet. |
 
 ## Results
 
@@ -117,6 +76,47 @@ The three rows of the routed logic come from `signoff sim signoff/alsrep.toml fl
 The model_agreement figure is not from that CI run. It comes from `make model_corners` on commit a11a48b, where every corner calibrated the model to code 6 and the model's access was within 1.38 to 2.98% of the core's (`doc/recorded_runs.rst`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Interface timing
+
+| Signal | Rule |
+|---|---|
+| addr, we, din | Set up before the rising edge and held 0.3 ns after it. The controller launches them on the rising edge. |
+| wl_en at the macro pin | Taken with the request. The controller passes it to the core on the falling edge, so it acts from the next access. |
+| wl_en at the core | Gates every wordline together with its latched copy, so it may change only while clk is low and must stay high through an enabled access. |
+| clk low phase | Long enough for the wordlines to fall, the latches to open and precharge to finish. Every bench runs 5 ns. At ss_cold a 1.2 ns low phase is too short and the next request is lost (flag bench). |
+| dout | Changes only in the high phase of a read, after SAE. |
+| flag | Set at the falling edge of a read whose SAE has not risen by that edge less the gate's guard, and held to the next falling edge. |
+
+## Drawn array core
+
+The array core is drawn by `layout/alsrep_array.tcl`, a Magic script that `make layout` runs into `build/layout/alsrep_array.gds`. The 6T cell is 5.21 by 1.41 um under the kit's ordinary logic rules, mirrored in row pairs that share their supply and bitline contacts, with the wordline on metal 1 and the bitlines and supplies on metal 2. Each column tile holds its precharge, substrate and well taps at both ends, and an edge cell above and below the sixteen rows. A dummy column stands on each side with its bitlines at vdd. The replica column uses the same cell, with eight cells on rwl0 to rwl7 and the rest tied. The load column beside it holds the two access-sized devices that load each replica wordline, whose driver is scaled down with them. Every edge and tied cell has its word line and q strapped to vss, so it holds 0 from power up.
+
+| Figure | Value | Run |
+|---|---|---|
+| area, with replica, load and dummy columns and precharge | 3,224 um2 (stretch limit 2,560) | `signoff run signoff/alsrep_array.toml --only drc,lvs` on the merge of the read energy work |
+| bitline wire, column 15 | 6.7 fF | extraction of commit f0f6a74 |
+| replica bitline wire | 6.2 fF | same |
+| row wordline wire | 27 fF | same |
+| replica wordline wire | 7.7 fF with the 6.3 um loads, 3.6 fF with the 0.42 um loads of the present load column | same, and `signoff extract signoff/alsrep_array.toml alsrep_array` of commit 5188078 |
+| bitline 15 and replica bitline in the array, wire and devices, small signal | 14.25 and 13.70 fF (rbl 3.9% lower) | `make bitline_cap` at tt, extraction of commit f0f6a74 |
+| bitline 0 and replica bitline with what the core hangs on them (sense amplifier input, write or dummy driver, replica buffer) | 17.88 and 18.31 fF (rbl 2.4% higher) | `make bitline_load` at tt, extracted array and schematic periphery of commit bb2bb47 |
+
+`doc/array_layout.png` shows the array (`make layout_plot`). Both configurations simulate the C-only extraction of the array in place of its schematic: the macro, flag, wlen and leak benches of `signoff/alsrep.toml`, and `benches/array_column.sp`, the whole core read in the critical column, which gives the `split_extracted` row of `signoff/alsrep_array.toml` at every corner. The snm bench keeps the bitcell schematic. The column tile bench, which gives `split_mismatch` over 50 samples at ss_cold, carries the extraction's wire capacitance on the schematic tiles, because a whole-array sample costs several CPU minutes (`doc/design_notes.rst`). The planted fault `short_pitch` shortens the cell pitch by one 5 nm grid step and is caught by drc.
+
+## Calibration logic flow
+
+`flow/run.sh` takes `rtl/alsrep_cal.sv` through the stock OpenROAD flow scripts in `$FLOW_HOME` on platform sky130hd, from synthesis (Yosys with read_slang) to detailed routing, on one core. `flow/config.mk` gives the flow two corners in one session, slow (`sky130_fd_sc_hd__ss_n40C_1v60`) and fast (`sky130_fd_sc_hd__ff_n40C_1v95`), with a setup and hold margin of 0.1 ns for its repairs. `flow/report.tcl` then extracts the routed wires with the platform's OpenRCX rules, times both corners against `flow/alsrep_cal.sdc`, and prints the worst setup and hold slack over both corners (recovery and removal included) and the number of violations in the detailed router's report. A missing report or a design with no timed path stops the script with an error. The `flow` bench of `signoff/alsrep.toml` runs the script in its own folder, and `make flow` runs it into `build/flow`.
+
+The SDC sets a 10 ns clock and a 5% derate, early and late, on every cell and net. Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 10 fF, as in the macro benches. The macro core takes clk from the macro pin and not through the controller's clock tree, so every port delay counts from the clock at the port.
+
+| Ports | Constraint | Source |
+|---|---|---|
+| rst_n, addr, we, din, wl_en | arrive 0.3 ns after the rising edge | the benches change every request 0.3 ns after the edge, right after the macro's hold time |
+| core_addr, core_we, core_din, core_wl_en, code | set up 0.3 ns before the rising edge and held 0.3 ns after it | the input latches' setup and hold of under 0.3 ns (alsrep_input_latch in the architecture) |
+| core_wl_en | held until the falling edge | wl_en at the core gates the wordlines unlatched, so it may change only while clk is low |
+| ready, fail | as the core's request pins | the processor samples them as the core samples a request, since the macro has no pin timing of its own for them |
+| core_dout, core_flag | arrive 0.2 ns after the falling edge | flag is set at the falling edge that ends a read, and dout changes only in the high phase of a read. The 0.2 ns is the d_cosim delay of the macro bench, which stands in for a clock-to-output that no routed design has shown yet. |
 
 ## Use
 
