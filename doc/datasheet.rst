@@ -222,7 +222,7 @@ not been repeated on the present circuit (``doc/recorded_runs.rst``).
 Results of the CI run
 ---------------------
 
-Each figure of this table comes from ``.ci/run`` of commit 2efef9f in a
+Each figure of this table comes from ``.ci/run`` of commit 4f2b082 in a
 clean clone, which ran ``signoff run`` on ``signoff/alsrep.toml`` and
 ``signoff/alsrep_array.toml`` and ended with SIGNOFF OPEN for both. A row
 with two patterns gives the worse of the two. A blank cell is a corner at
@@ -252,51 +252,51 @@ placed in the tt column.
      - extracted array
    * - access (ns)
      - at most 4.5
-     - 1.447
-     - 2.328
-     - 1.084
-     - 1.772
-     - 1.781
+     - 1.446
+     - 2.341
+     - 1.082
+     - 1.769
+     - 1.774
      - extracted array
    * - SAE after clk (ns)
      -
-     - 0.964
-     - 1.479
-     - 0.731
-     - 1.167
-     - 1.176
+     - 0.960
+     - 1.475
+     - 0.729
+     - 1.163
+     - 1.172
      - extracted array
    * - split (mV)
      - at least 100
-     - 986.1
-     - 969.9
-     - 999.9
-     - 1070.4
-     - 745.6
+     - 966.2
+     - 948.6
+     - 980.3
+     - 1053.7
+     - 717.9
      - extracted array
    * - split_extracted (mV)
      - at least 100
-     - 1030.7
-     - 1026.1
-     - 1038.7
-     - 1096.5
-     - 787.4
+     - 1012.4
+     - 1000.8
+     - 1017.6
+     - 1101.6
+     - 783.6
      - extracted array, whole-core column bench
    * - split_mismatch, least of 50 (mV)
      - at least 100
      -
-     - 987.9
+     - 741.3
      -
      -
      -
      - schematic tiles, extracted wire capacitance
    * - replica wordline against the row, dt_wl (ps)
      -
-     - 78.0
-     - 108.2
-     - 68.4
-     - 98.2
-     - 89.0
+     - 78.1
+     - 108.3
+     - 68.6
+     - 98.0
+     - 89.2
      - extracted array
    * - offset_sigma, 50 samples (mV)
      - at most 15
@@ -348,10 +348,10 @@ placed in the tt column.
      - extracted array
    * - flag_misses_seen
      - at least 1
+     - 4
      - 5
-     - 6
      - 3
-     - 6
+     - 5
      - 5
      - extracted array
    * - flag_calibrated, false flags
@@ -364,11 +364,11 @@ placed in the tt column.
      - extracted array
    * - read_energy (pJ)
      - at most 7
-     - 5.786
-     - 4.776
-     - 7.302
-     - 4.555
-     - 4.751
+     - 5.770
+     - 4.758
+     - 7.283
+     - 4.543
+     - 4.733
      - extracted array
    * - speed_200, errors (stretch)
      - 0
@@ -382,7 +382,7 @@ placed in the tt column.
      - at most 2
      -
      -
-     - 30.72
+     - 30.69
      -
      -
      - extracted array
@@ -394,14 +394,14 @@ placed in the tt column.
      - 6
      - 6
      - extracted array
-   * - ready after reset release, rising edges
-     -
-     - 6
-     - 6
-     - 6
-     - 6
-     - 6
-     - extracted array, controller RTL
+   * - model_agreement, access error (%)
+     - at most 15
+     - 2.11
+     - 2.90
+     - 1.38
+     - 2.01
+     - 2.98
+     - model against extracted array
    * - area of alsrep_array (um2, stretch)
      - at most 2,560
      - 3,224.3
@@ -414,17 +414,12 @@ placed in the tt column.
 SAE after clk is the mean over the calibrated reads of a run, and dt_wl is
 the largest difference, either sign, between the first replica wordline and
 the addressed row. Only the tt figure of read_energy is judged. The access
-time of the 200 MHz runs was 1.450 ns. DRC and LVS of ``alsrep_array`` passed (2,119 devices and
-60 ports matched), and the planted faults ``wlen_short`` and ``short_pitch``
-were caught. The macro, flag, wlen and leak benches simulate the C-only
-extraction of the array with the periphery from its schematic, and
-``signoff`` counts their figures as schematic because the periphery is not
-drawn.
-
-Two circuit changes have landed since that run and have not yet run in CI.
-The dummy driver pull-down went from 4 um to a write driver's 1.5 um (commit
-bb2bb47), and the column tile bench carries the 3.6 fF replica wordline wire
-of the present extraction in place of 7.7 fF (commit e3b7753).
+time of the 200 MHz runs was 1.448 ns. DRC and LVS of ``alsrep_array`` passed,
+and the planted faults ``wlen_short``, ``guard_missing`` and ``short_pitch``
+were caught. ``pulldown_narrow`` was not caught and is a listed miss (below).
+The macro, flag, wlen and leak benches simulate the C-only extraction of the
+array with the periphery from its schematic, and ``signoff`` counts their
+figures as schematic because the periphery is not drawn.
 
 Results of other runs
 ---------------------
@@ -493,16 +488,16 @@ The flow times the controller with its own slow
 Calibration at each corner
 --------------------------
 
-Every macro run of the CI run of commit 2efef9f ended with code 6 and
+Every macro run of the CI run of commit 4f2b082 ended with code 6 and
 without ``fail``, and ``ready`` rose 6 rising edges after reset release
-(60 ns at 100 MHz, 30 ns at 200 MHz), as the CI table gives. The macro
+(60 ns at 100 MHz, 30 ns at 200 MHz). The macro
 bench counts a raised ``fail``, or a ``ready`` later than 20 edges, as an
 error of the function rows. The first trial, at code 7, passed at
 every corner, and the guard step left code 6. The release came one clock
 later at ff_hot than at the other corners (ready at 75.4 ns against 65.5 ns),
 and the count of edges is the same. These times were read from the
 ``macro.raw`` of each run folder with ``alsrep.waves.ready_time``. Every
-column tile sample at ss_cold, in the CI run and in the run of bb2bb47, also
+column tile sample at ss_cold in the CI run also
 calibrated to code 6.
 
 The reset test (``make reset``, commit 60ba578) covers the other outcomes
@@ -558,9 +553,10 @@ periphery is not drawn, so the area of the whole macro is not known. The
 routed controller holds 2,311 um2 of cells at 49% utilisation (flow bench,
 commit c45c2c9).
 
-Standby leakage at ff_hot is 30.72 nA per bit, and the array alone on its
-own supply draws 0.096 nA per bit (CI run of commit 2efef9f). The stretch
-limit of 2 nA per bit is not met. By block group, from the same run:
+Standby leakage at ff_hot is 30.69 nA per bit, and the array alone on its
+own supply draws 0.096 nA per bit (CI run of commit 4f2b082). The stretch
+limit of 2 nA per bit is not met. By block group, from the CI run of commit
+2efef9f (30.72 nA per bit in all):
 
 .. list-table::
    :header-rows: 1
@@ -626,6 +622,67 @@ commit 1a9ac9a), is:
    * - total
      - 5.833
 
+Real-number model
+-----------------
+
+``model/alsrep_model.sv`` models the core for the controller and for records
+too long for the transistors (``doc/model.rst``). Its parameters come from
+block simulations at each corner in the model bench, which then reads row 15
+on the model and on the whole core with the extracted array at the model's
+code. From the CI run of commit 4f2b082:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - model access (ns)
+     - core access (ns)
+     - error (%)
+     - i_cell (uA)
+     - c_bl (fF)
+     - c_rbl (fF)
+   * - tt
+     - 6
+     - 1.4050
+     - 1.4353
+     - 2.11
+     - 144.8
+     - 17.84
+     - 18.26
+   * - ss_cold
+     - 6
+     - 2.2404
+     - 2.3074
+     - 2.90
+     - 97.0
+     - 18.71
+     - 19.03
+   * - ff_hot
+     - 6
+     - 1.0606
+     - 1.0755
+     - 1.38
+     - 200.5
+     - 16.88
+     - 17.39
+   * - sf_hot
+     - 6
+     - 1.7197
+     - 1.7550
+     - 2.01
+     - 123.7
+     - 16.96
+     - 17.34
+   * - fs_cold
+     - 6
+     - 1.7114
+     - 1.7639
+     - 2.98
+     - 101.2
+     - 19.05
+     - 19.46
+
 Layout
 ------
 
@@ -638,22 +695,19 @@ Not met and not checked
 -----------------------
 
 The macro contains no feedback amplifier and no self-biased block, so
-stability and start-up do not apply. The figures of the real-number model
-are not yet in this datasheet.
+stability and start-up do not apply.
 
 The following are not met or not checked:
 
-* The real-number SystemVerilog model of the macro and its characterisation
-  are not written, so model_agreement has no figure.
 * split_extracted is met on the extracted array at every corner, but the
   periphery of its bench is not drawn, so ``signoff`` counts it as a
   schematic figure. No layout of the periphery is planned.
 * split_mismatch runs its 50 samples on the column tile bench (schematic
   tiles with the extraction's wire capacitance), because one sample of the
   whole extracted core costs several CPU minutes.
-* The whole sign-off took 273 CPU minutes in the CI run of commit 2efef9f,
-  over the 180 allowed. The macro bench alone took 155, and the extracted
-  array makes each macro run about 1.4 times as long as the schematic.
+* The whole sign-off took 274.6 CPU minutes in the CI run of commit 4f2b082,
+  over the 180 allowed, and three recorded attempts did not bring it within
+  them. The macro bench alone took 144.5.
 * The res and cap crossings gave the figures of ss_cold and ff_hot, because
   the kit's res and cap corners move only its resistor and capacitor models,
   and the macro has none. The array wires are one fixed extracted
@@ -661,24 +715,26 @@ The following are not met or not checked:
 * The planted fault ``pulldown_narrow`` (both bitcell pull-downs at the
   access width) is a listed miss. The read SNM stays at 173.9 mV at sf_hot,
   over the 140 mV limit, so read_snm does not catch it. The cell is not
-  weakened to make it caught. The model's read current, which the fault
-  should also move, comes with the model.
+  weakened to make it caught. The fault moves the model's read current from
+  144.8 to 108.8 uA at tt, but no row judges that parameter, and the macro
+  benches simulate the drawn array, which the fault does not change.
 * The architecture gives the search at most 18 cycles after reset release,
   but a search that ends in ``fail`` raises ready on the 20th rising edge.
   The macro bench allows 20.
-* This datasheet is still on the pending list, and it does not yet give the
-  model figures.
+* The model's split at SAE is 180 to 280 mV above the transistors', and its
+  SAE 19 to 68 ps early (``doc/model.rst``). Only its access time is
+  compared with the transistors. It must not be run at a clock shorter than
+  its access time under Icarus.
 * The stretch rows of area (3,224 um2 against 2,560) and standby leakage
-  (30.72 nA per bit against 2) are not met.
+  (30.69 nA per bit against 2) are not met.
 * The periphery is not drawn, so it has had no DRC, LVS or extraction, and
   its wire loads are estimates. Antenna and density rules were not run on
   the array, and its extraction has no wire resistance.
-* The controller rows (logic_reset, logic_bench, logic_setup_slack,
-  logic_hold_slack and logic_route) have not run in CI yet. No
-  clock-to-output time of dout or flag is characterised, and the macro has
-  no Liberty or LEF view.
+* No clock-to-output time of dout or flag is characterised on a routed
+  design, and the macro has no Liberty or LEF view.
 * The code sweep, the crossings and the energy breakdown were run on older
   schematics and have not been repeated on the extracted array.
-* The replica wordline differs from the addressed row by 68 to 108 ps on the
-  extracted array, against the 10 ps intent of the architecture, because its
-  wire is short and its driver and loads were scaled down for read energy.
+* The replica wordline differs from the addressed row by 68.6 to 108.3 ps on
+  the extracted array, against the 10 ps intent of the architecture, because
+  its wire is short and its driver and loads were scaled down for read
+  energy.

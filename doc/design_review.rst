@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Findings R1 to R13 came from that review, S1 to S5 from a second reading of
 the plan and the specification, and R14 to R18 from the review of the first
 transistor macro and its waveforms. A1 to A3 were found while the array core
-was drawn and extracted. Each row gives the failing case, its severity,
+was drawn and extracted, and A4 when the planted faults were added. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Status
 names the run that last showed it, or says plainly that it has not run yet.
 
@@ -205,8 +205,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        is already at 0.24 V when SAE fires.
      - read_energy, ``make energy_breakdown``
      - 5.79 and 5.84 pJ at tt on the schematic (macro bench of commit
-       1a9ac9a), 5.786 pJ at tt on the extracted array (CI run of commit
-       40b5094)
+       1a9ac9a), 5.770 pJ at tt on the extracted array (CI run of commit
+       4f2b082)
    * - R15
      - SAE follows RBL by the replica buffer's delay, so every code passes
        and the search always ends at code 6. RBL lacks the sense amplifier
@@ -255,10 +255,12 @@ names the run that last showed it, or says plainly that it has not run yet.
        comparison at tt and ss_cold within 1% (recorded runs). The
        subcircuit expansion once blamed for the whole-array column cost came
        from a run by hand without the simulator's start-up file (design
-       notes).
+       notes). Newton tolerances, the iteration limit, Gear, a looser
+       truncation tolerance and the flag bench at the macro's step were
+       tried and not kept (recorded runs).
      - CI time and CPU minutes by bench in the README
-     - unmet, 273 CPU minutes with the extracted array in the CI run of
-       commit 2efef9f (pending)
+     - unmet, out of reach after three recorded attempts: 274.6 CPU minutes
+       in the CI run of commit 4f2b082 (pending)
    * - A1
      - Edge and tied cells are whole 6T cells that no preset reaches, so the
        operating point may leave both storage nodes at half the supply. The

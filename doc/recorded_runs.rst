@@ -2335,3 +2335,34 @@ The model is right while every access ends within its own clock cycle, as
 in all the model runs above, but an access longer than the clock period
 reads the row of a later access. The model was not changed, and the
 one-cell die makes the upper codes miss SAE instead.
+
+Planted fault pulldown_narrow
+-----------------------------
+
+``faults/pulldown_narrow.patch`` types both bitcell pull-downs at the access
+width (0.42 um), so the cell ratio falls from 2 to 1. On a copy of commit
+19e03de with the patch applied:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Without the patch
+     - With the patch
+   * - ``signoff sim signoff/alsrep.toml snm`` at the five corners (the
+       patched copy of commit 99d82cc)
+     - 285.87 mV at sf_hot (CI run of commit 4f2b082)
+     - 173.93 mV at sf_hot, 191.22 at ff_hot, 275.39 at tt, 312.13 at
+       ss_cold, 355.37 at fs_cold
+   * - ``signoff sim signoff/alsrep.toml model --corner tt``
+     - i_cell 144.82 uA, v_sat 0.941 V, model split 1256.9 mV, model
+       access 1.4050 ns (CI run of commit 4f2b082)
+     - i_cell 108.80 uA, v_sat 0.866 V, model split 1070.5 mV, model
+       access 1.4135 ns
+
+The read SNM stays above the 140 mV limit at every corner, so read_snm does
+not catch the fault, and the CI run of commit 4f2b082 lists it as open
+under its pending row. The model's read current falls by 25%, since the
+model bench characterises the cell from its schematic. The transistor read
+of the model bench (1.4353 ns with and without the patch) and every macro
+bench simulate the drawn array, which the patch does not change.

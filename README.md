@@ -43,19 +43,19 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 |---|---|---|---|---|---|
 | function_tt, errors | 0 | 0 | tt, both patterns | extracted array | met |
 | function, errors | 0 | 0 | every corner, both patterns | extracted array | met |
-| access | at most 4.5 ns | 2.328 ns | ss_cold, pattern 1 | extracted array | met |
-| split | at least 100 mV | 745.6 mV | fs_cold, pattern 0 | extracted array | met |
-| split_extracted (alsrep_array) | at least 100 mV | 787.4 mV | fs_cold | extracted array, schematic periphery | met, pending because the periphery is not drawn |
-| split_mismatch, 50 samples | at least 100 mV | 987.9 mV | ss_cold, sample 45 | schematic tiles, extracted wires | met, pending (extracted_array) |
+| access | at most 4.5 ns | 2.341 ns | ss_cold, pattern 1 | extracted array | met |
+| split | at least 100 mV | 717.9 mV | fs_cold, pattern 0 | extracted array | met |
+| split_extracted (alsrep_array) | at least 100 mV | 783.6 mV | fs_cold | extracted array, schematic periphery | met, pending because the periphery is not drawn |
+| split_mismatch, 50 samples | at least 100 mV | 741.3 mV | ss_cold, sample 45 | schematic tiles, extracted wires | met, pending (extracted_array) |
 | offset_sigma, 50 samples | at most 15 mV | 9.85 mV | tt | schematic | met |
 | read_snm | at least 140 mV | 285.9 mV | sf_hot | schematic bitcell | met |
 | wl_en_blocks, cells flipped | 0 | 0 | every corner | extracted array | met |
 | wl_en_enabled_write, bits written | at least 16 | 16 | every corner | extracted array | met |
 | wl_en_no_wordline, wordlines raised | 0 | 0 | every corner | extracted array | met |
 | flag_on_miss, unflagged misses | 0 | 0 | every corner | extracted array | met |
-| flag_misses_seen | at least 1 | 3 to 6 | ff_hot has 3 | extracted array | met |
+| flag_misses_seen | at least 1 | 3 to 5 | ff_hot has 3 | extracted array | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
-| read_energy | at most 7 pJ | 5.786 pJ | tt, pattern 1 | extracted array | met |
+| read_energy | at most 7 pJ | 5.770 pJ | tt, pattern 1 | extracted array | met |
 | logic_reset, unknown output bits | 0 | 0 | tt | RTL in Icarus | met |
 | logic_setup_slack | at least 0 ns | 1.429 ns | slow corner, core_dout to code[2] | routed logic, flow bench | met |
 | logic_hold_slack | at least 0 ns | 0.266 ns | fast corner, fail to its output | routed logic, flow bench | met |
@@ -63,17 +63,15 @@ The array core is drawn, and every macro bench simulates its C-only extraction w
 | model_agreement | at most 15% | 2.98% | fs_cold | model against extracted array | met |
 | logic_bench, failures | 0 | 0 | tt, six cases | RTL around the model in Icarus | met |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
-| leakage (stretch) | at most 2 nA per bit | 30.7 nA per bit (array 0.096) | ff_hot | extracted array | not met |
+| leakage (stretch) | at most 2 nA per bit | 30.69 nA per bit (array 0.096) | ff_hot | extracted array | not met |
 
-The figures come from `signoff run` of both configurations in the `.ci/run` of commit 2efef9f in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both. The run of commit 40b5094 before it missed one access at ff_hot, because the shortened macro bench stopped before the last read ended (`doc/design_notes.rst`). The planted faults `wlen_short` (wl_en_no_wordline) and `short_pitch` (drc of alsrep_array) were caught. The calibration settles at code 6 (seven replica cells) at every corner. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68 to 108 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
+Every figure comes from `signoff run` of both configurations in the `.ci/run` of commit 4f2b082 in a clean clone (2026-12-24), which ended with SIGNOFF OPEN for both: every row of `signoff/alsrep.toml` passed, and the open items are the planted fault `pulldown_narrow` and split_extracted, both in `signoff/pending`. The planted faults `wlen_short` (wl_en_no_wordline), `guard_missing` (logic_bench) and `short_pitch` (drc of alsrep_array) were caught. `pulldown_narrow`, both bitcell pull-downs typed at the access width, is not caught by read_snm and stays a listed miss (design review A4). The calibration settles at code 6 (seven replica cells) at every corner, on the transistors and on the model. The bitline split stays far above the 160 mV target because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). On the extracted array the replica wordline and the addressed row differ by 68.6 to 108.3 ps (`dt_wl_ps`, largest at ss_cold) against the 10 ps intent, because the replica wordline is short and its driver and load were scaled down for read energy (design review A2). `doc/read_tt.png` shows one read at tt (`make plot`).
 
-The logic_reset figure comes from `make reset` (`signoff sim signoff/alsrep.toml reset --corner tt`) of commit 60ba578, not from a CI run. The reset bench compiles `benches/reset_tb.sv` with `rtl/alsrep_cal.sv` in Icarus and runs four searches, in which a behavioural stand-in of the core returns the written word at codes up to 7, 4, 0 or none and its inverse above. Every input and register starts unknown, and the user requests stay unknown until ready. The figure counts the output bits of alsrep_cal that are x or z after rst_n falls with the clock stopped, before every clock edge of reset and of the 68 cycles after release, and at the end of the run, summed over the four searches. Every search leaves reset with code 7, and ready rises 6, 12, 20 and 20 clock edges after release (the last with fail). The planted test bug `tests/faults/code_reset.patch` drops the code register from the reset branch, and its pytest counts the three code bits in every search.
+The reset bench compiles `benches/reset_tb.sv` with `rtl/alsrep_cal.sv` in Icarus and runs four searches, in which a behavioural stand-in of the core returns the written word at codes up to 7, 4, 0 or none and its inverse above. Every input and register starts unknown, and the user requests stay unknown until ready. The figure counts the output bits of alsrep_cal that are x or z after rst_n falls with the clock stopped, before every clock edge of reset and of the 68 cycles after release, and at the end of the run, summed over the four searches. Every search leaves reset with code 7, and ready rises 6, 12, 20 and 20 clock edges after release (the last with fail). The planted test bug `tests/faults/code_reset.patch` drops the code register from the reset branch, and its pytest counts the three code bits in every search.
 
-The logic_bench figure comes from `make logic` (`signoff sim signoff/alsrep.toml logic --corner tt --out build/logiccheck`) of commit 2560b70, not from a CI run. The logic bench compiles `benches/logic_tb.sv` with `rtl/alsrep_cal.sv` and the real-number model in Icarus, and runs six cases at a 10 ns clock on three dies given as parameter files. The first trial passes on the typical die, so the guard step leaves code 6. The one-cell die passes only at code 0, where the search ends without fail, and on the slow-wordline die no code passes, so fail rises with ready. On the typical die the testbench also raises the flag of one read whose data are right, flips one data bit of a read whose flag is low, and resets the controller in the middle of its search. In every case it checks each search access at the core pins, works out from the data and flag that the core returned which trial must end the search, and counts a failure for every mismatch in the final code, fail, the edge at which ready rises and the outputs after it. The planted fault `faults/guard_missing.patch` leaves out the guard step, and the bench counted 8 failures on a patched copy. The cases and results are in `doc/recorded_runs.rst`.
+The logic bench compiles `benches/logic_tb.sv` with `rtl/alsrep_cal.sv` and the real-number model in Icarus, and runs six cases at a 10 ns clock on three dies given as parameter files. The first trial passes on the typical die, so the guard step leaves code 6. The one-cell die passes only at code 0, where the search ends without fail, and on the slow-wordline die no code passes, so fail rises with ready. On the typical die the testbench also raises the flag of one read whose data are right, flips one data bit of a read whose flag is low, and resets the controller in the middle of its search. In every case it checks each search access at the core pins, works out from the data and flag that the core returned which trial must end the search, and counts a failure for every mismatch in the final code, fail, the edge at which ready rises and the outputs after it. The planted fault `faults/guard_missing.patch` leaves out the guard step, which the bench catches (8 failures on a patched copy of commit 2560b70, and caught again in the CI run). The cases are in `doc/recorded_runs.rst`.
 
-The three rows of the routed logic come from `signoff sim signoff/alsrep.toml flow --corner tt --out build/flowcheck` of commit c45c2c9, which took 1.9 CPU minutes (`doc/recorded_runs.rst`). They have not run in CI yet.
-
-The model_agreement figure is not from that CI run. It comes from `make model_corners` on commit a11a48b, where every corner calibrated the model to code 6 and the model's access was within 1.38 to 2.98% of the core's (`doc/recorded_runs.rst`).
+The model bench characterises the blocks at each corner, calibrates the model with the controller, and reads row 15 on the model and on the whole core with the extracted array at the model's code: the model's access is within 1.38% (ff_hot) to 2.98% (fs_cold) of the transistors'.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -129,22 +127,24 @@ make logic    # the calibration search around the model, the logic_bench row alo
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog and the sky130 PDK under `$PDK_ROOT`, and the Python packages numpy, pytest and spicelib 1.6.4, whose RawRead reads the raw files. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The `.ci/run` of commit 2efef9f in a clean clone took about 45 minutes on 8 cores for both configurations. The simulations add up to 273 CPU minutes, summed from the time that each ngspice run reports in its log (`Total elapsed time`):
+The `.ci/run` of commit 4f2b082 in a clean clone took 59 minutes on 8 cores (seven parallel runs, set by memory) for both configurations. Its simulations and flow add up to 275 CPU minutes, summed from the time that each ngspice run reports in its log (`Total elapsed time`), the model bench's own CPU log and the flow's logs:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| macro | 12 | 154.9 |
-| flag | 5 | 45.8 |
-| column (tile, 50 samples) | 50 | 39.4 |
-| column (whole extracted core, alsrep_array) | 5 | 14.5 |
+| macro | 12 | 144.5 |
+| flag | 5 | 49.1 |
+| column (tile, 50 samples) | 50 | 32.9 |
+| column (whole extracted core, alsrep_array) | 5 | 17.9 |
+| model (block decks, model and one core read) | 5 | 9.6 |
 | wlen | 5 | 7.8 |
-| fault wlen_short (wlen) | 5 | 7.3 |
-| offset | 50 | 2.7 |
+| faults (wlen_short at 5 corners, pulldown_narrow at 5, guard_missing) | 11 | 7.4 |
+| offset | 50 | 2.6 |
+| flow | 1 | 1.8 |
 | leak | 1 | 0.9 |
-| snm | 5 | under 0.1 |
-| total | | 273.3 |
+| snm, reset, logic | 5, 1, 1 | under 0.2 |
+| total | | 274.6 |
 
-The model bench, which was not in that run, adds about 8 CPU minutes (90 to 96 s a corner in `make model_corners` of commit a11a48b). This is over the 180 CPU minutes allowed, so the CPU budget stays on the pending list. The extraction makes each macro run about 1.4 times as long: its coupling capacitance fills the matrix (matrix factor time 187 s in a run at tt of commit f0f6a74 against 70 s on the schematic in the CI of 5eb4d3f) and every extracted device is evaluated at every step. The macro bench runs with a 1 ns largest step and reltol 1.25e-3, the column tile bench at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step. Each was compared with the bench before it at tt and ss_cold on the schematic, and every figure moved by less than 1% (`doc/recorded_runs.rst`). On 2 cores this sign-off would take about two and a half hours, over the 120 minutes of CI.
+This is over the 180 CPU minutes allowed. By this count the sign-off would take about 140 minutes on a CI machine with 2 cores, over the 120 minutes of CI. Three recorded attempts did not bring it within the budget (`doc/recorded_runs.rst`): a 1 ns largest step and reltol 1.25e-3 in the macro bench (kept, 14% fewer iterations), then the Newton tolerances, the iteration limit, Gear integration and a looser truncation tolerance under the bridges on the extracted macro, and the flag bench at the macro bench's step. None of the last two attempts is kept, because each moved a macro figure by more than 1% (or 2 ps), or a flag count. The macro bench alone takes 145 CPU minutes: the 3,777 transistors of the extracted core are BSIM4 instances whose kit model has rbodymod 1, which makes 20,353 equations and 11.5 ms of device evaluation an iteration, and a run needs about 47,000 iterations over 11,000 points, which trtol 1 under the co-simulation bridges sets at every edge. The CPU budget therefore stays on the pending list as out of reach with its best figure. The column tile bench runs at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step.
 
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown`, `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`, `make raw_compare`, which compares spicelib's reading of a sign-off run's raw files with a direct read of their data, `make model_corners` and `make model_calibration`, which runs the model's search alone at every corner. `make model_check` runs the model's own testbench in Icarus on the typical parameters of `model/typical.params`.
 
