@@ -98,7 +98,7 @@ them and writes ``model.params`` in the run folder.
        by 20 uA on the extracted array with the column's own loads.
    * - t_wl_ns, dt_wl_ns
      - wordline.sp
-     - Clock at the core pin to wl15 at vdd/2, and the lead of rwl0 over wl15,
+     - Clock at the core pin to wl15 at vdd/2, and how far rwl0 leads wl15,
        with the input latches, clock generator, decoder and extracted array.
    * - t_buffer_1_ns, t_buffer_8_ns
      - sense.sp
