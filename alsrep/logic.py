@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from alsrep.icarus import IcarusError, compile_image, run_image
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic_tb.sv"
 MODEL = ROOT / "model" / "alsrep_model.sv"
@@ -24,7 +26,6 @@ CASES = (
     ("data_only", TYPICAL),
     ("reset_midway", TYPICAL),
 )
-TIMEOUT_S = 60
 
 SUMMARY = re.compile(
     r"^logic_tb: case (\w+), code (\S+), fail (\S+), ready (-?\d+) edges after release, "
@@ -33,7 +34,7 @@ SUMMARY = re.compile(
 )
 
 
-class LogicBenchError(RuntimeError):
+class LogicBenchError(IcarusError):
     pass
 
 
@@ -49,15 +50,7 @@ class Case:
 
 
 def compile_bench(folder, design=None):
-    design = design or DESIGN
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "logic_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", "logic_tb", "-o", str(image), str(BENCH), str(MODEL), str(design)]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-    if done.returncode != 0 or not image.is_file():
-        raise LogicBenchError(f"iverilog failed ({done.returncode}):\n{done.stdout}{done.stderr}")
-    return image
+    return compile_image(folder, "logic_tb", [BENCH, MODEL, design or DESIGN], LogicBenchError)
 
 
 def parse(name, text):
@@ -72,15 +65,8 @@ def parse(name, text):
 
 
 def simulate(image, name, params):
-    command = ["vvp", "-n", str(image), f"+case={name}", f"+params={params}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=Path(image).parent)
-    transcript = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise LogicBenchError(f"vvp failed ({done.returncode}) in case {name}:\n{transcript}")
-    # vvp reports some run-time errors on stderr and still exits 0
-    if "error" in done.stderr.lower():
-        raise LogicBenchError(f"vvp reported an error in case {name}:\n{transcript}")
-    return parse(name, done.stdout)
+    stdout, _ = run_image(image, [f"+case={name}", f"+params={params}"], f"in case {name}", LogicBenchError)
+    return parse(name, stdout)
 
 
 def run(folder, design=None):
@@ -92,7 +78,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_tb"))
     try:
         cases = run(folder)
-    except (LogicBenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (IcarusError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 

@@ -7,13 +7,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from alsrep.icarus import IcarusError, compile_image, run_image
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "reset_tb.sv"
 DESIGN = ROOT / "rtl" / "alsrep_cal.sv"
 
 # first trial passes, a search down to code 4, down to code 0, and one that ends in fail
 PASSING_CODES = (7, 4, 0, -1)
-TIMEOUT_S = 60
 
 SUMMARY = re.compile(
     r"^reset_tb: passing code (-?\d+), code (\S+) at release, ready (-?\d+) cycles after release, "
@@ -23,7 +24,7 @@ SUMMARY = re.compile(
 RESULT = re.compile(r"^reset_tb: (\d+) unknown output bits$", re.M)
 
 
-class ResetTestError(RuntimeError):
+class ResetTestError(IcarusError):
     pass
 
 
@@ -39,26 +40,13 @@ class Search:
 
 
 def compile_bench(folder, design=None):
-    design = design or DESIGN
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "reset_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", "reset_tb", "-o", str(image), str(BENCH), str(design)]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-    if done.returncode != 0 or not image.is_file():
-        raise ResetTestError(f"iverilog failed ({done.returncode}):\n{done.stdout}{done.stderr}")
-    return image
+    return compile_image(folder, "reset_tb", [BENCH, design or DESIGN], ResetTestError)
 
 
 def simulate(image, passing_code):
-    command = ["vvp", "-n", str(image), f"+passing_code={passing_code}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, cwd=Path(image).parent)
-    transcript = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise ResetTestError(f"vvp failed ({done.returncode}) at passing code {passing_code}:\n{transcript}")
-
-    summaries = SUMMARY.findall(done.stdout)
-    results = RESULT.findall(done.stdout)
+    stdout, transcript = run_image(image, [f"+passing_code={passing_code}"], f"at passing code {passing_code}", ResetTestError)
+    summaries = SUMMARY.findall(stdout)
+    results = RESULT.findall(stdout)
     if len(summaries) != 1 or len(results) != 1:
         raise ResetTestError(f"no single result at passing code {passing_code}:\n{transcript}")
     passing, release_code, ready_cycles, code, fail = summaries[0]
@@ -76,7 +64,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset_tb"))
     try:
         searches = run(folder)
-    except (ResetTestError, OSError, subprocess.TimeoutExpired) as error:
+    except (IcarusError, OSError, subprocess.TimeoutExpired) as error:
         print(f"reset test: {error}", file=sys.stderr)
         return 1
 
