@@ -155,46 +155,73 @@ module alsrep_model (
         sae_time = 0.0;
     end
 
+    // Accesses in flight, one slot each. Icarus shares an automatic task's variables
+    // between the threads that its calls fork, so each access waits in a slot of its own
+    // instead, and an access may then outlast its clock period.
+    localparam int slots = 4;
+
+    real         slot_rise [slots];
+    logic [3:0]  slot_row [slots];
+    logic        slot_write [slots];
+    logic [15:0] slot_data [slots];
+    int          slot_cells [slots];
+    logic        slot_go [slots];
+    logic        slot_used [slots];
+    int          next_slot = 0;
+
+    // the first toggle of slot_go, from x, starts no access
+    initial
+        for (int slot = 0; slot < slots; slot++) begin
+            slot_used[slot] = 1'b0;
+            slot_go[slot] = 1'b0;
+        end
+
     // request latches close on the rising edge
     always @(posedge clk) begin
         read_cycle = wl_en && !we;
-        if (wl_en)
-            access_cycle($realtime, addr, we, din, int'(code) + 1);
+        if (wl_en) begin
+            slot_rise[next_slot] = $realtime;
+            slot_row[next_slot] = addr;
+            slot_write[next_slot] = we;
+            slot_data[next_slot] = din;
+            slot_cells[next_slot] = int'(code) + 1;
+            slot_used[next_slot] = 1'b1;
+            if (!we)
+                sae_time = $realtime + sense_time(int'(code) + 1);
+            slot_go[next_slot] = !slot_go[next_slot];
+            next_slot = (next_slot + 1) % slots;
+        end
     end
 
     // The core also gates the wordlines with the live wl_en pin, so an access whose
     // wl_en falls before the wordline rises is blocked.
-    task automatic access_cycle(input real rise, input logic [3:0] row, input logic write,
-                                input logic [15:0] data, input int cells);
+    for (genvar slot = 0; slot < slots; slot++) begin : access
         real sense;
         real split;
-        real access;
-        sense = sense_time(cells);
-        split = bitline_split(sense - t_wl);
-        access = sense + output_delay(split);
-        if (!write)
-            sae_time = rise + sense;
-        fork
-            begin
-                #(t_wl);
-                if (!wl_en) begin
-                    if (!write)
-                        sae_time = rise + 1e6;
-                end else if (write) begin
-                    memory[row] = data;
-                end else begin
-                    #(sense - t_wl);
-                    if (clk) begin
-                        sae_ns = sense;
-                        split_v = split;
-                        access_ns = access;
-                        #(access - sense);
-                        dout = memory[row];
-                    end
+        real access_time;
+
+        always @(slot_go[slot]) if (slot_used[slot] === 1'b1) begin
+            sense = sense_time(slot_cells[slot]);
+            split = bitline_split(sense - t_wl);
+            access_time = sense + output_delay(split);
+            #(t_wl);
+            if (!wl_en) begin
+                if (!slot_write[slot])
+                    sae_time = slot_rise[slot] + 1e6;
+            end else if (slot_write[slot]) begin
+                memory[slot_row[slot]] = slot_data[slot];
+            end else begin
+                #(sense - t_wl);
+                if (clk) begin
+                    sae_ns = sense;
+                    split_v = split;
+                    access_ns = access_time;
+                    #(access_time - sense);
+                    dout = memory[slot_row[slot]];
                 end
             end
-        join_none
-    endtask
+        end
+    end
 
     // Flag at the closing edge: SAE later than the falling edge less the gate's guard.
     always @(negedge clk)
