@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare model_check model_corners model_calibration clean
+.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare model_check model_corners model_calibration model_sweep clean
 
 all: macro
 
@@ -174,6 +174,19 @@ model_corners: layout
 model_calibration: layout
 	@mkdir -p build
 	$(SIGNOFF) sim benches/model.toml model_calibration --corner $(MODEL_CORNERS) -j 2 --out build/model_calibration | tee build/model_calibration.log
+
+# the model alone at every code, with the parameter files of the five corners in model/corners
+SWEEP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+
+model_sweep:
+	@mkdir -p build/model_sweep
+	$(IVERILOG) -g2012 -Wall -s alsrep_model_sweep_tb -o build/model_sweep/sweep_tb.vvp model/alsrep_model_sweep_tb.sv model/alsrep_model.sv
+	@echo "corner code access_ns sae_ns split_mv data flag" > build/model_sweep.log
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+		vvp -n build/model_sweep/sweep_tb.vvp +params=model/corners/$$corner.params > build/model_sweep/$$corner.log || status=1; \
+		grep -q '^errors = 0$$' build/model_sweep/$$corner.log || { echo "model_sweep: errors at $$corner, see build/model_sweep/$$corner.log" >&2; status=1; }; \
+		awk -v corner=$$corner '$$1 ~ /^[0-7]$$/ { print corner, $$0 }' build/model_sweep/$$corner.log >> build/model_sweep.log; \
+	done; column -t build/model_sweep.log; exit $$status
 
 clean:
 	rm -rf build
