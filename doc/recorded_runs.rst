@@ -2151,6 +2151,98 @@ are the same as those of the model bench above. The run is of commit
 
 The model was not compared with the transistors at the shorter clocks.
 
+Model code sweep
+----------------
+
+``make model_sweep`` compiles ``model/alsrep_model_sweep_tb.sv`` with
+``model/alsrep_model.sv`` alone, without the controller, and runs it in
+``vvp`` once for each corner with that corner's file in ``model/corners``.
+The testbench writes 0x5555 to row 0 and 0xAAAA to row 15 at code 7, then
+reads row 0 and row 15 at each code from 0 to 7 with the code tied, at a
+10 ns clock. A read passes when it returns its word, leaves flag low and moves
+dout within 2 ps of the model's access time. The table goes to
+``build/model_sweep.log``, with SAE after the rising edge beside it. Each cell
+below gives the access from the rising edge (ns) and the bitline split at SAE
+(mV). The two reads of a code give the same figures, because the model's
+timing does not depend on the row or the data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - 0
+     - 1.5507, 1646.9
+     - 2.4654, 1505.8
+     - 1.1626, 1745.1
+     - 1.8711, 1525.9
+     - 1.9172, 1427.4
+   * - 1
+     - 1.4655, 1479.6
+     - 2.3341, 1372.2
+     - 1.1030, 1544.4
+     - 1.7826, 1416.5
+     - 1.7971, 1234.9
+   * - 2
+     - 1.4372, 1390.1
+     - 2.2903, 1299.3
+     - 1.0832, 1444.9
+     - 1.7531, 1356.9
+     - 1.7571, 1134.8
+   * - 3
+     - 1.4231, 1336.4
+     - 2.2685, 1255.1
+     - 1.0733, 1386.9
+     - 1.7385, 1320.9
+     - 1.7371, 1075.4
+   * - 4
+     - 1.4147, 1300.9
+     - 2.2554, 1225.7
+     - 1.0673, 1349.1
+     - 1.7297, 1296.9
+     - 1.7251, 1036.4
+   * - 5
+     - 1.4091, 1275.7
+     - 2.2467, 1204.8
+     - 1.0634, 1322.6
+     - 1.7238, 1279.8
+     - 1.7171, 1008.8
+   * - 6
+     - 1.4050, 1256.9
+     - 2.2404, 1189.2
+     - 1.0606, 1303.0
+     - 1.7197, 1267.1
+     - 1.7114, 988.3
+   * - 7
+     - 1.4020, 1242.4
+     - 2.2358, 1177.1
+     - 1.0584, 1287.9
+     - 1.7165, 1257.3
+     - 1.7071, 972.4
+
+Every read at every code and corner returned its word with flag low, and no
+corner counted an error. At code 6 each figure equals the model's read of the
+model bench above at the same corner. The run is ``make model_sweep`` on
+commit 1f7b64a, and it took 0.1 s of wall time for the five corners. Only the
+model ran, and no ngspice deck was run for this record.
+
+Against the transistor sweep of ``make code_sweep`` above (schematic of
+commit 7e5f163, not rerun), the model's access falls from code 0 to code 7
+in the same way but by 230 ps against 304 ps at ss_cold and by 104 ps against
+135 ps at ff_hot, and its split lies 155 to 292 mV below the schematic's at
+every code of both corners.
+
+The five files in ``model/corners`` are the ``model.params`` files that the
+block decks wrote at each corner (``spec/model/<corner>/model.params`` of the
+sign-off run folder) in the clean-clone CI run of commit 4f2b082, copied
+unchanged. The model's reader takes every line as a name and a value, so the
+files cannot carry a comment naming that run. They hold the values of the
+parameter table of the model bench above.
+
 Logic bench around the model
 ----------------------------
 
