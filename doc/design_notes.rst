@@ -373,3 +373,18 @@ first edge. The wordline deck then took 24 s and gave t_wl 0.7535 ns against
 1.4358 ns. The core read measures every edge after the rising clock, because
 SAE crosses half the supply while the core settles. These were copies of the
 tt decks of the first model bench run, made before commit a11a48b.
+
+Model read of the wrong row at a short clock
+--------------------------------------------
+
+The first model let each access wait in a thread that an automatic task
+started with ``fork ... join_none``. Icarus 13 gives every such thread the
+task's variables of the latest call, even copies declared inside the forked
+block, so a read that outlasted its clock period returned the row of the
+next request (found while building the logic bench: a row 0 read latched at
+55 ns put row 15's word on dout at 73.7 ns). Each access now waits in one of
+four slots, an ``always`` block per slot with its own copy of the request.
+A 3 ns clock with a 2 ns access read rows 0 and 1 right (a standalone
+testbench, not committed), ``make model_check`` and the logic bench gave no
+error, and the model bench at tt gave the same 2.11% as before.
+

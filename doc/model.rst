@@ -141,12 +141,8 @@ The model leaves out the write time, the precharge and the low-phase order,
 so a cycle that is too short for them is not caught by it. It also leaves
 out mismatch and any dependence of t_wl on the row.
 
-A read whose access takes longer than one clock period returns the wrong
-row under Icarus 13. Each access waits in a thread that ``access_cycle``
-starts with ``fork ... join_none``, and Icarus gives every such thread the
-task's variables of the latest call, even copies declared inside the forked
-block (a small standalone test of both forms gave the second call's value in
-the first thread). The model is right while every access ends within its own
-cycle, which holds in every recorded run down to the 3 ns clock of ``make
-model_calibration`` (access 2.4 ns at most), but it must not be used for
-clocks shorter than its access time.
+Each access waits in one of four slots, each an ``always`` block of its own
+with its own copies of the request, so an access may outlast its clock
+period, as long as no more than four are in flight. The first form waited
+in a thread forked by an automatic task, which returned the wrong row under
+Icarus 13 once an access outlasted its period (design notes).
