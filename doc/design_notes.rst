@@ -384,7 +384,10 @@ block, so a read that outlasted its clock period returned the row of the
 next request (found while building the logic bench: a row 0 read latched at
 55 ns put row 15's word on dout at 73.7 ns). Each access now waits in one of
 four slots, an ``always`` block per slot with its own copy of the request.
-A 3 ns clock with a 2 ns access read rows 0 and 1 right (a standalone
-testbench, not committed), ``make model_check`` and the logic bench gave no
-error, and the model bench at tt gave the same 2.11% as before.
+In a standalone testbench (not committed) at a 10 ns clock, with the output
+delays of the typical parameters raised to 12 ns so that each access took
+about 13 ns, the slot form read rows 0 and 1 right, where the first form put
+row 1's word out for the row 0 read. ``make model_check``, ``make
+model_sweep`` and the logic bench gave no error, and the model bench at tt
+gave the same 2.11% as before.
 
