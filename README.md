@@ -144,7 +144,7 @@ The `.ci/run` of commit 4f2b082 in a clean clone took 59 minutes on 8 cores (sev
 | snm, reset, logic | 5, 1, 1 | under 0.2 |
 | total | | 274.6 |
 
-This is over the 180 CPU minutes allowed. By this count the sign-off would take about 140 minutes on a CI machine with 2 cores, over the 120 minutes of CI. Three recorded attempts did not bring it within the budget (`doc/recorded_runs.rst`): a 1 ns largest step and reltol 1.25e-3 in the macro bench (kept, 14% fewer iterations), then the Newton tolerances, the iteration limit, Gear integration and a looser truncation tolerance under the bridges on the extracted macro, and the flag bench at the macro bench's step. None of the last two attempts is kept, because each moved a macro figure by more than 1% (or 2 ps), or a flag count. The macro bench alone takes 145 CPU minutes: the 3,777 transistors of the extracted core are BSIM4 instances whose kit model has rbodymod 1, which makes 20,353 equations and 11.5 ms of device evaluation an iteration, and a run needs about 47,000 iterations over 11,000 points, which trtol 1 under the co-simulation bridges sets at every edge. The CPU budget therefore stays on the pending list as out of reach with its best figure. The column tile bench runs at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step.
+The `.ci/run` of commit 641f1cc, the last before this text, gave the same figures for every row and took 57 minutes on 8 cores and 270.5 CPU minutes (macro 145.4, flag 44.5, column tile 33.7, whole-array column 17.6, model 8.5, wlen 7.8, faults 7.3, offset 3.2, flow 1.6, leak 0.9). Either run is over the 180 CPU minutes allowed. By this count the sign-off would take about 140 minutes on a CI machine with 2 cores, over the 120 minutes of CI. Three recorded attempts did not bring it within the budget (`doc/recorded_runs.rst`): a 1 ns largest step and reltol 1.25e-3 in the macro bench (kept, 14% fewer iterations), then the Newton tolerances, the iteration limit, Gear integration and a looser truncation tolerance under the bridges on the extracted macro, and the flag bench at the macro bench's step. None of the last two attempts is kept, because each moved a macro figure by more than 1% (or 2 ps), or a flag count. The macro bench alone takes 145 CPU minutes: the 3,777 transistors of the extracted core are BSIM4 instances whose kit model has rbodymod 1, which makes 20,353 equations and 11.5 ms of device evaluation an iteration, and a run needs about 47,000 iterations over 11,000 points, which trtol 1 under the co-simulation bridges sets at every edge. The CPU budget therefore stays on the pending list as out of reach with its best figure. The column tile bench runs at trtol 1 with a 100 ps step and two parses a sample, and the wlen bench with a 500 ps step.
 
 Longer runs are make targets whose results are kept in `doc/recorded_runs.rst`: `make pilot`, `make replica_start`, `make column_against_macro`, `make code_sweep`, which reads at each replica code at ss_cold and ff_hot, `make bitline_cap`, `make bitline_load`, `make energy_breakdown`, `make crossings`, which runs each block's shortest bench at the corner crossings of `benches/crossings.toml`, `make raw_compare`, which compares spicelib's reading of a sign-off run's raw files with a direct read of their data, `make model_corners`, `make model_calibration`, which runs the model's search alone at every corner, and `make model_sweep`, which reads the model alone at every code with the parameter files of `model/corners`. `make model_check` runs the model's own testbench in Icarus on the typical parameters of `model/typical.params`.
 
