@@ -49,6 +49,22 @@ c_lat_open lat_open 0 15f
 
 * timing and enables
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
+* wires between blocks, as alsrep_core estimates them
+c_pd_clk pd_clk 0 15f
+c_wl_en_eff wl_en_eff 0 15f
+c_wen wen 0 20f
+c_oen oen 0 15f
+c_pa0 pa0 0 10f
+c_pa1 pa1 0 10f
+c_pa2 pa2 0 10f
+c_pa3 pa3 0 10f
+c_pb0 pb0 0 10f
+c_pb1 pb1 0 10f
+c_pb2 pb2 0 10f
+c_pb3 pb3 0 10f
+c_sae sae 0 20f
+* pch_b: the array's extracted wire (27.3 fF) and the stretch to the clock generator
+c_pch_b pch_b 0 32f
 
 * write data latches of the 15 columns left out, on lat_open as in the core
 xlat_din0 0 lat_open din_l0 vdd 0 alsrep_input_latch

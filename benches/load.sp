@@ -16,6 +16,7 @@ xwrite 0 0 bl0 blb0 vdd 0 alsrep_write_driver
 xdummy 0 rbl vdd 0 alsrep_dummy_driver
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 c_sae sae 0 90f
+c_sae_wire sae 0 20f
 
 * equal 20 uA sinks on bl0 and rbl from 1.5 ns
 ibl bl0 0 pwl(0 0 1.5n 0 1.51n 20u)

@@ -21,6 +21,7 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 xdummy wen rbl vdd 0 alsrep_dummy_driver
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 c_sae sae 0 90f
+c_sae_wire sae 0 20f
 
 .save v(vdd) v(rbl) v(wen) v(xarray.rq0) v(xarray.rqb0) v(xarray.rq7) v(xarray.rqb7)
 .tran 10p 3n uic

@@ -44,7 +44,6 @@ xpb1n pch_ib pch_i vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.
 * drives 17 precharge circuits, about 110 fF with the wire
 xpb2p pch_b pch_ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpb2n pch_b pch_ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-c_pch_b pch_b vss 30f
 
 * predecode clock, high only once precharge is off
 xpkp1 pd_clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -54,7 +53,6 @@ xpkn2 xpk_s pch_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 * drives ten predecode gates, the write enable and 100 um of wire
 xpkdp pd_clk pd_clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpkdn pd_clk pd_clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-c_pd_clk pd_clk vss 15f
 
 * word line enable, latched and live pin together
 xwep1 wl_en_effb wlen_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -64,7 +62,6 @@ xwen2 xwe_s wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * drives 24 row and replica gates
 xwedp wl_en_eff wl_en_effb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xwedn wl_en_eff wl_en_effb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-c_wl_en_eff wl_en_eff vss 15f
 
 * write enable for the write and dummy drivers
 xwrp1 wenb pd_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -75,7 +72,6 @@ xwrn2 xwr_s1 we_l xwr_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=
 xwrn3 xwr_s2 wl_en_eff vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xwrdp wen wenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwrdn wen wenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-c_wen wen vss 20f
 
 * read arm, a latched read with wl_en high
 xwlbp wlen_lb wlen_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -100,5 +96,4 @@ xoen3 xoe_s2 arm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 * drives 16 output latch enables
 xoedp oen oenb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoedn oen oenb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-c_oen oen vss 15f
 .ends alsrep_clock_gen

@@ -112,4 +112,22 @@ xout15 sa15 sab15 oen dout15 vdd_output vss alsrep_output_latch
 
 * error flag
 xerror sae clk arm flag vdd_error vss alsrep_error_gate
+
+* wires between blocks, estimated until the assembled core is extracted
+* pch_b from the clock generator to the array's pin, 30 um; the array's own extraction
+* holds the rest of that net
+c_pch_b pch_b vss 5f
+c_pd_clk pd_clk vss 15f
+c_wl_en_eff wl_en_eff vss 15f
+c_wen wen vss 20f
+c_oen oen vss 15f
+c_pa0 pa0 vss 10f
+c_pa1 pa1 vss 10f
+c_pa2 pa2 vss 10f
+c_pa3 pa3 vss 10f
+c_pb0 pb0 vss 10f
+c_pb1 pb1 vss 10f
+c_pb2 pb2 vss 10f
+c_pb3 pb3 vss 10f
+c_sae sae vss 20f
 .ends alsrep_core

@@ -18,5 +18,4 @@ xs2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=
 * and 120 um of wire, about 90 fF
 xs3p sae s2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xs3n sae s2 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-c_sae sae vss 20f
 .ends alsrep_replica_buffer

@@ -18,6 +18,7 @@ xwrite 0 0 bl15 blb15 vdd 0 alsrep_write_driver
 xdummy 0 rbl vdd 0 alsrep_dummy_driver
 xbuffer rbl sae vdd 0 alsrep_replica_buffer
 c_sae sae 0 90f
+c_sae_wire sae 0 20f
 
 * equal 20 uA sinks on bl15 and rbl from 2.5 ns
 ibl bl15 0 pwl(0 0 2.5n 0 2.51n 20u)

@@ -22,6 +22,13 @@ vwlen_l wlen_l 0 {vdd}
 vwl_en wl_en 0 {vdd}
 vrwl0 rwl0 0 0
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
+* wires between blocks, as alsrep_core estimates them
+c_pd_clk pd_clk 0 15f
+c_wl_en_eff wl_en_eff 0 15f
+c_wen wen 0 20f
+c_oen oen 0 15f
+c_sae sae 0 20f
+c_pch_b pch_b 0 32f
 c_lat_open lat_open 0 15f
 
 * every column reads a 1 with the same split, so dout must rise

@@ -63,6 +63,20 @@ xlat_din15 0 lat_open din_l15 vdd 0 alsrep_input_latch
 * timing, with SAE held low because only the rising edge of the lines is wanted
 vsae sae 0 0
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
+* wires between blocks, as alsrep_core estimates them
+c_pd_clk pd_clk 0 15f
+c_wl_en_eff wl_en_eff 0 15f
+c_wen wen 0 20f
+c_oen oen 0 15f
+c_pa0 pa0 0 10f
+c_pa1 pa1 0 10f
+c_pa2 pa2 0 10f
+c_pa3 pa3 0 10f
+c_pb0 pb0 0 10f
+c_pb1 pb1 0 10f
+c_pb2 pb2 0 10f
+c_pb3 pb3 0 10f
+c_pch_b pch_b 0 32f
 * write and output latch enables of the 16 columns, at 1.4 fF per um of gate width
 c_wen_columns wen 0 24f
 c_oen_columns oen 0 28f
