@@ -86,10 +86,17 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The array configuration runs beside the macro's in one job slot of its own, so that its
+# runs fill the time that the long macro runs leave. Its log is printed when both are done.
+ARRAY_JOBS ?= 1
+MACRO_JOBS = $(shell echo $$(( $(JOBS) > $(ARRAY_JOBS) ? $(JOBS) - $(ARRAY_JOBS) : 1 )))
+
 signoff: cosim layout
 	@mkdir -p build
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log
-	$(SIGNOFF) run -j $(JOBS) signoff/alsrep_array.toml 2>&1 | tee build/signoff_array.log
+	$(SIGNOFF) run -j $(ARRAY_JOBS) signoff/alsrep_array.toml > build/signoff_array.log 2>&1 & \
+	$(SIGNOFF) run -j $(MACRO_JOBS) $(CONFIG) 2>&1 | tee build/signoff.log; \
+	wait
+	@cat build/signoff_array.log
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "SIGNOFF (PASS|OPEN)"

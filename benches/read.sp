@@ -83,6 +83,12 @@ c_flag flag 0 10f
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
+.save v(xcore.pch_b) v(xcore.oen)
+.save v(xcore.sa0) v(xcore.sab0) v(xcore.sa1) v(xcore.sab1) v(xcore.sa2) v(xcore.sab2) v(xcore.sa3) v(xcore.sab3) v(xcore.sa4) v(xcore.sab4) v(xcore.sa5) v(xcore.sab5) v(xcore.sa6) v(xcore.sab6) v(xcore.sa7) v(xcore.sab7)
+.save v(xcore.sa8) v(xcore.sab8) v(xcore.sa9) v(xcore.sab9) v(xcore.sa10) v(xcore.sab10) v(xcore.sa11) v(xcore.sab11) v(xcore.sa12) v(xcore.sab12) v(xcore.sa13) v(xcore.sab13) v(xcore.sa14) v(xcore.sab14) v(xcore.sa15) v(xcore.sab15)
+.save v(xcore.xout0.setb) v(xcore.xout0.reset) v(xcore.xout1.setb) v(xcore.xout1.reset) v(xcore.xout2.setb) v(xcore.xout2.reset) v(xcore.xout3.setb) v(xcore.xout3.reset) v(xcore.xout4.setb) v(xcore.xout4.reset) v(xcore.xout5.setb) v(xcore.xout5.reset) v(xcore.xout6.setb) v(xcore.xout6.reset) v(xcore.xout7.setb) v(xcore.xout7.reset)
+.save v(xcore.xout8.setb) v(xcore.xout8.reset) v(xcore.xout9.setb) v(xcore.xout9.reset) v(xcore.xout10.setb) v(xcore.xout10.reset) v(xcore.xout11.setb) v(xcore.xout11.reset) v(xcore.xout12.setb) v(xcore.xout12.reset) v(xcore.xout13.setb) v(xcore.xout13.reset) v(xcore.xout14.setb) v(xcore.xout14.reset) v(xcore.xout15.setb) v(xcore.xout15.reset)
+
 * the deck has no co-simulation, so a 20 ps step is needed across the clock edges
 .tran 20p {3*period_ns*1n+5n} uic
 
