@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare model_check model_corners model_calibration model_sweep clean
+.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare read_path model_check model_corners model_calibration model_sweep clean
 
 all: macro
 
@@ -121,6 +121,11 @@ column_against_macro: cosim
 # 20 ns of the macro deck at ss_cold, for the cycle counts and CPU budget
 pilot: cosim
 	-$(SIGNOFF) sim $(CONFIG) macro --corner ss_cold --at cycles=2 --out build/pilot | tee build/pilot.log
+
+# where a read's time goes after SAE, and the bitline overshoot: one read bench at ss_cold
+read_path: layout
+	$(SIGNOFF) sim benches/code_sweep.toml read --corner ss_cold --at code=6 --out build/read_path_ss_cold | tee build/read_path_ss_cold.log
+	PYTHONPATH=. $(PYTHON) doc/read_path.py build/read_path_ss_cold/spec/read/ss_cold_code_6.0
 
 # bitline 15 against the replica bitline on the extracted array, small signal
 bitline_cap: layout
