@@ -391,3 +391,64 @@ row 1's word out for the row 0 read. ``make model_check``, ``make
 model_sweep`` and the logic bench gave no error, and the model bench at tt
 gave the same 2.11% as before.
 
+
+Read time after SAE at ss_cold
+------------------------------
+
+At ss_cold, clock to wordline takes about half of the access and SAE to dout
+over a third. ``make read_path`` reads rows 15 and 0 at code 6 at ss_cold
+(read bench of commit 13c3d76) and times the slowest bit of each read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Row 15
+     - Row 0
+   * - clock to wordline
+     - 1.100 ns
+     - 1.096 ns
+   * - wordline to SAE
+     - 0.325 ns
+     - 0.330 ns
+   * - SAE to the falling sense amplifier output at half supply
+     - 0.216 ns
+     - 0.216 ns
+   * - that output to the output driver's gate
+     - 0.362 ns
+     - 0.362 ns
+   * - driver gate to dout at half supply
+     - 0.259 ns
+     - 0.259 ns
+   * - access
+     - 2.262 ns
+     - 2.263 ns
+
+The output latch cannot act before ``oen``, which the clock generator raises
+0.235 ns after SAE, just after the sense amplifier has resolved. From ``oen``
+the enable inverter, the set or reset NOR and the ``setb`` inverter take
+another 0.34 ns, most of it in the NOR's two series 0.42 um pull-ups, which
+are kept weak so that the NOR's trip point stays under the dip of a resolving
+amplifier. The driver (1.26 and 0.64 um) then takes 0.26 ns into an inv_1
+input and 10 fF. The access is half of the 4.5 ns limit, so none of these
+stages was changed.
+
+The same run shows where the bitlines leave the rails. When precharge turns
+off, ``pch_b`` rises over 0.45 ns and couples through the gate overlap of the
+precharge and equaliser pfets into the floating bitlines, which rise from
+1.620 to 1.680 V. The rising wordline adds 12 mV. The highest excursion,
+80.5 mV above vdd, comes in the low phase instead. As SAE falls, the sense
+amplifier's own precharge pulls the drains of its input pair to vdd, and the
+input devices' gate capacitance couples that rise into both bitlines faster
+than the precharge pfets can remove it (1.700 V at 23.15 ns, 0.29 ns after SAE
+falls). Either way a bitline forward-biases the precharge pfet drains against
+their well by at most 80.5 mV, under 0.1 V. The lowest bitline is -38.5 mV,
+when ``pch_b`` falls.
+
+Two other nets of the read path go further. The high output of each sense
+amplifier rises 153 mV above vdd for about 0.15 ns as SAE falls, and rbl falls
+to -118 mV once the seven replica wordlines fall, because the channel charge
+of seven access devices (about 0.27 fC each) lands on its 18 fF. At these
+biases the junctions conduct picoamperes at most, far below any current that
+the read path carries, so nothing was changed. Both are listed in the design
+review.

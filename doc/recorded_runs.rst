@@ -2458,3 +2458,79 @@ under its pending row. The model's read current falls by 25%, since the
 model bench characterises the cell from its schematic. The transistor read
 of the model bench (1.4353 ns with and without the patch) and every macro
 bench simulate the drawn array, which the patch does not change.
+
+Wire estimates between blocks and the kit cells' layout
+-------------------------------------------------------
+
+The wire estimates between blocks (``pd_clk``, ``wl_en_eff``, ``wen``,
+``oen``, the eight predecode lines and ``sae``) moved from the clock
+generator, predecode and replica buffer into ``alsrep_core``, so that drawing
+those leaves will not delete them. The clock generator's 30 fF on ``pch_b``
+counted again the 27.3 fF that the array's extraction holds, so the core now
+carries only 5 fF for the stretch from the clock generator to the array's pin
+(commit 2767b76). The kit cells of the benches (``sky130_fd_sc_hd__buf_2``,
+``buf_4`` and ``inv_1``) are then simulated from the kit's layout with C-only
+extraction (commit 685d8c5). Each column is the old macro bench with pattern
+0, ``signoff sim signoff/alsrep.toml macro --corner C --at pattern=0 --at
+period_ns=10`` (without the 200 MHz run), on the commit named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 246b819
+     - tt, 2767b76
+     - tt, 685d8c5
+     - ss_cold, 246b819
+     - ss_cold, 2767b76
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - access (ns)
+     - 1.4392
+     - 1.4075
+     - 1.4144
+     - 2.3188
+     - 2.2698
+   * - split (mV)
+     - 966.22
+     - 987.43
+     - 988.37
+     - 948.65
+     - 956.99
+   * - energy (pJ)
+     - 5.7271
+     - 5.6494
+     - 5.6601
+     - 4.7136
+     - 4.6518
+   * - SAE after the clock (ns)
+     - 0.9603
+     - 0.9294
+     - 0.9328
+     - 1.4750
+     - 1.4262
+   * - dt_wl (ps)
+     - 78.07
+     - 78.50
+     - 76.18
+     - 108.31
+     - 107.36
+   * - code
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+
+The move itself changes no capacitance but the one on ``pch_b``, and that one
+accounts for the shift: the predecode clock waits for ``pch_b`` to rise
+(precharge off), so 25 fF less on it brings the wordlines and SAE 31 ps
+earlier at tt and 49 ps at ss_cold, and access 2.2% and 2.1% earlier. The kit
+cells' layout moves access by 0.5% and SAE by 3.4 ps at tt. The pattern 1 run
+at tt of commit 685d8c5 gives access 1.4229 ns, split 1001.3 mV, energy
+5.703 pJ and SAE 0.9326 ns (1.4464 ns, 979.0 mV, 5.770 pJ and 0.9604 ns on
+246b819).
