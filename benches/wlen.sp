@@ -1,5 +1,5 @@
 alsrep wordline enable bench, blocked writes and wl_en edges around the falling clock edge
-.param pattern=0 period_ns=10 replica_start=1
+.param pattern=0 replica_start=1
 .include ../spice/alsrep_core.spice
 .include preset.inc
 
@@ -7,50 +7,10 @@ alsrep wordline enable bench, blocked writes and wl_en edges around the falling 
 vcore vdd 0 {vdd}
 vio vio 0 {vdd}
 
-* clock rises at 5.05 ns + k periods; each request changes 0.3 ns after the rising edge
-vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {period_ns*0.5e-9-1e-10} {period_ns*1e-9})
+* clock, requests and wl_en, typed by benches/make_wlen.py from its plan. Requests change
+* 0.3 ns after each rising edge, and wl_en while clk is low, except in the cut write.
+.include wlen_plan.inc
 xclk clk_source 0 0 vio vio clk sky130_fd_sc_hd__buf_2
-
-* cycles: 0 write row 3, 1 write row 5, 2 write row 10, 3 read row 0, 4 write row 12,
-* 5 read row 1, 6 write row 6, 7 write row 9, 8 write row 7, 9 idle read of row 0
-.param t1=5.35n t2={t1+period_ns*1n} t3={t2+period_ns*1n} t4={t3+period_ns*1n}
-.param t5={t4+period_ns*1n} t6={t5+period_ns*1n} t7={t6+period_ns*1n} t8={t7+period_ns*1n}
-.param t9={t8+period_ns*1n}
-.param edge=100p
-
-* address, one source a bit
-vaddr0 addr0_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} 0
-+ {t4} 0 {t4+edge} 0 {t5} 0 {t5+edge} {vdd} {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd} {t8} {vdd} {t8+edge} {vdd}
-+ {t9} {vdd} {t9+edge} 0)
-vaddr1 addr1_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
-+ {t4} 0 {t4+edge} 0 {t5} 0 {t5+edge} 0 {t6} 0 {t6+edge} {vdd} {t7} {vdd} {t7+edge} 0 {t8} 0 {t8+edge} {vdd}
-+ {t9} {vdd} {t9+edge} 0)
-vaddr2 addr2_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} 0
-+ {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} {vdd} {t7} {vdd} {t7+edge} 0 {t8} 0 {t8+edge} {vdd}
-+ {t9} {vdd} {t9+edge} 0)
-vaddr3 addr3_source 0 pwl(0 0 {t1} 0 {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
-+ {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} 0 {t7} 0 {t7+edge} {vdd} {t8} {vdd} {t8+edge} 0
-+ {t9} 0 {t9+edge} 0)
-vwe we_source 0 pwl(0 {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd} {t5} {vdd} {t5+edge} 0
-+ {t6} 0 {t6+edge} {vdd} {t9} {vdd} {t9+edge} 0)
-
-* write data flips every cell it reaches: pattern p puts 0x5555 on rows where row + p is even
-.param even_odd_row={vdd*pattern} even_even_row={vdd*(1-pattern)}
-vdin_even din_even_source 0 pwl(0 {even_odd_row} {t2} {even_odd_row} {t2+edge} {even_even_row}
-+ {t7} {even_even_row} {t7+edge} {even_odd_row})
-vdin_odd din_odd_source 0 pwl(0 {vdd-even_odd_row} {t2} {vdd-even_odd_row} {t2+edge} {vdd-even_even_row}
-+ {t7} {vdd-even_even_row} {t7+edge} {vdd-even_odd_row})
-
-* wl_en: up at clk fall + 0, 50 and 100 ps after blocked writes 2, 4 and 6, held through
-* the read that follows; up through the rising edge of write 7 and down 0.15 ns after it;
-* up for the enabled write 8
-.param fall2={5.05n+2.5*period_ns*1n} fall3={fall2+period_ns*1n} fall4={fall3+period_ns*1n}
-.param fall5={fall4+period_ns*1n} fall6={fall5+period_ns*1n} fall7={fall6+period_ns*1n}
-.param fall8={fall7+period_ns*1n} rise7={fall6+0.5*period_ns*1n}
-vwl_en wl_en_source 0 pwl(0 0 {fall2-50p} 0 {fall2+50p} {vdd} {fall3+250p} {vdd} {fall3+350p} 0
-+ {fall4} 0 {fall4+100p} {vdd} {fall5+250p} {vdd} {fall5+350p} 0
-+ {fall6+50p} 0 {fall6+150p} {vdd} {rise7+100p} {vdd} {rise7+200p} 0
-+ {fall7+250p} 0 {fall7+350p} {vdd} {fall8+250p} {vdd} {fall8+350p} 0)
 
 * request pins through the bench buffers, as the clock
 xbuf_addr0 addr0_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
@@ -75,7 +35,7 @@ xbuf_din12 din_even_source 0 0 vio vio din12 sky130_fd_sc_hd__buf_2
 xbuf_din13 din_odd_source 0 0 vio vio din13 sky130_fd_sc_hd__buf_2
 xbuf_din14 din_even_source 0 0 vio vio din14 sky130_fd_sc_hd__buf_2
 xbuf_din15 din_odd_source 0 0 vio vio din15 sky130_fd_sc_hd__buf_2
-* code tied at 7
+* code tied at 7, so every access raises rwl0 to rwl7 unless wl_en blocks it
 xbuf_code0 vio 0 0 vio vio code0 sky130_fd_sc_hd__buf_2
 xbuf_code1 vio 0 0 vio vio code1 sky130_fd_sc_hd__buf_2
 xbuf_code2 vio 0 0 vio vio code2 sky130_fd_sc_hd__buf_2
@@ -127,7 +87,7 @@ c_flag flag 0 10f
 + v(xcore.rwl6) v(xcore.rwl7)
 * largest step 500 ps: half of the points at 100 ps were quiet steps at that limit, and
 * the highest wordline in a blocked access moves by under 0.01% of the supply
-.tran 500p {10*period_ns*1n+5n} uic
+.tran 500p {stop_ns*1n} uic
 
 .control
 run
