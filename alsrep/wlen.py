@@ -36,8 +36,9 @@ def risen_wordlines(waves, runs, last):
     if not blocked:
         raise WaveformError(f"{waves.source}: no access with wl_en low")
 
-    # a probe on a dead net would read 0, so the enabled write must show its own lines rising
-    for name in (ROW_WORDLINES[last.addr], REPLICA_WORDLINES[0]):
+    # a probe on a dead net would read 0, and a replica wordline that the tied code leaves
+    # idle would hide its own wl_en device, so the enabled write must raise each of them
+    for name in (ROW_WORDLINES[last.addr], *REPLICA_WORDLINES):
         if peak_share(waves, name, last.rise, last.end) <= RISEN:
             raise WaveformError(f"{waves.source}: {name} does not rise in the enabled write")
 

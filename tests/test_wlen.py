@@ -118,6 +118,12 @@ def test_blocked_writes_flip_nothing(measure, signoff_dir):
     assert [cycle.wl_en for cycle in waves.cycles(run)] == [False] * 8 + [True, False]
 
 
+def test_run_that_ends_with_the_enabled_write(measure):
+    run = WlenRun.standard()
+    run.cycles.pop()
+    assert measure(run) == (0, 16, 0)
+
+
 def test_partial_write_counts_changed_cells(measure):
     # row 5 holds 0x5555, so 0x55AA changes the eight low bits
     assert measure(WlenRun.standard(final_data=0x55AA)) == (0, 8, 0)
@@ -217,9 +223,10 @@ def test_stray_wordlines_in_blocked_writes(measure, strays, risen):
     assert measure(run) == (0, 16, risen)
 
 
-def test_dead_wordline_probe_fails(signoff_dir):
+@pytest.mark.parametrize("name", ["v(xcore.wl5)", "v(xcore.rwl0)", "v(xcore.rwl7)"])
+def test_dead_wordline_probe_fails(signoff_dir, name):
     vectors = WlenRun.standard().build()
-    vectors["v(xcore.wl5)"] = np.zeros_like(vectors["time"])
+    vectors[name] = np.zeros_like(vectors["time"])
     write_raw(signoff_dir / "wlen.raw", vectors)
     with pytest.raises(waves.WaveformError, match="does not rise in the enabled write"):
         wlen.main()
