@@ -24,13 +24,15 @@ xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 c_dout dout 0 10f
 
 .control
-* bracket first, then halve the interval a fixed number of times
-let low = -0.1
-let high = 0.1
+* bracket first, then halve the interval a fixed number of times. The range of +-400 mV
+* keeps an amplifier with minimum input devices measurable, and 12 halvings leave the
+* 0.2 mV grid of +-100 mV and 10 halvings, so an offset inside +-100 mV reads the same.
+let low = -0.4
+let high = 0.4
 let bracket = 0
 
-alter vpos dc = 0.05
-alter vneg dc = -0.05
+alter vpos dc = 0.2
+alter vneg dc = -0.2
 tran 2p 2n
 meas tran sa_high find v(sa) at=1.9n
 meas tran sab_high find v(sab) at=1.9n
@@ -39,8 +41,8 @@ if sa_high > sab_high
 end
 destroy all
 
-alter vpos dc = -0.05
-alter vneg dc = 0.05
+alter vpos dc = -0.2
+alter vneg dc = 0.2
 tran 2p 2n
 meas tran sa_low find v(sa) at=1.9n
 meas tran sab_low find v(sab) at=1.9n
@@ -50,7 +52,7 @@ end
 destroy all
 
 let step = 0
-while step < 10
+while step < 12
   let middle = (low + high) / 2
   let half_up = middle / 2
   let half_down = -middle / 2
@@ -72,7 +74,7 @@ if bracket = 2
   let offset_mv = 1000 * (low + high) / 2
   echo "offset_mv = $&offset_mv"
 else
-  echo "offset outside +-100 mV, no figure"
+  echo "offset outside +-400 mV, no figure"
 end
 rusage totalcputime
 .endc
