@@ -391,3 +391,20 @@ row 1's word out for the row 0 read. ``make model_check``, ``make
 model_sweep`` and the logic bench gave no error, and the model bench at tt
 gave the same 2.11% as before.
 
+
+Offset bench range and a minimum input pair
+-------------------------------------------
+
+With the sense amplifier's input pair typed at the minimum size (the planted
+fault ``sa_pair_minimum``), 14 of the 50 samples of the offset bench at tt
+printed no figure, because their offset lay outside the +-100 mV that the
+bench brackets. offset_sigma then failed as not measured, not on its sigma,
+and the 36 samples that did give a figure had a sigma of 54.3 mV. The bench
+now brackets +-400 mV and halves the interval 12 times, which keeps the
+0.195 mV grid of the old +-100 mV and 10 halvings, so an offset inside
++-100 mV reads exactly as before. Each sample runs 14 transients in place of
+12. The design gave the same 50 figures as before, and the faulted amplifier
+gave all 50 (runs in the recorded runs, under the planted fault
+sa_pair_minimum). For the design, every step after the bracket keeps both
+inputs at or under the supply. The two bracket runs, and the larger steps of
+an amplifier whose offset is past 200 mV, put one input up to 0.1 V over it.

@@ -2458,3 +2458,220 @@ under its pending row. The model's read current falls by 25%, since the
 model bench characterises the cell from its schematic. The transistor read
 of the model bench (1.4353 ns with and without the patch) and every macro
 bench simulate the drawn array, which the patch does not change.
+
+Blocked accesses on every row
+-----------------------------
+
+The wlen bench blocks an access to each of the 16 rows. Its clock, request
+and wl_en sources are typed into ``benches/wlen_plan.inc`` by
+``benches/make_wlen.py`` from a list of 19 accesses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Accesses
+     - wl_en
+   * - 0 to 2
+     - blocked writes of rows 3, 5 and 10
+     - rises at the falling edge of the write of row 10
+   * - 3
+     - read of row 0
+     - falls 0.3 ns after the falling edge
+   * - 4 to 8
+     - blocked writes of rows 12, 6, 0, 15 and 1
+     - rises 50 ps after the falling edge of the write of row 1
+   * - 9
+     - write of row 9
+     - falls 0.15 ns after the rising edge, which cuts the write
+   * - 10 to 17
+     - blocked writes of rows 14, 4, 11, 2, 13, 8, 9 and 7
+     - rises 100 ps after the falling edge of the write of row 7
+   * - 18
+     - write of row 7
+     - high
+
+Every write carries the inverse of its row's preset word, so each blocked
+write would flip all 16 of its cells, and the last write shows that the
+blocked write of the same row and data in cycle 17 could have. A blocked
+access has the 2.5 ns high phase of the 200 MHz clock and an enabled one
+5 ns. Every low phase is 5 ns, and the requests change 0.3 ns after each
+rising edge. The run stops 1 ns after the falling edge of the last write. The
+code is tied at 7, at which every access raises rwl0 to rwl7 unless wl_en
+blocks it, and ``alsrep.wlen`` now fails a run whose last write does not
+raise each of the eight. ``tests/test_wlen_plan.py`` reads the committed
+include and deck. It fails unless every row has an access with wl_en low,
+the tied code raises all eight replica wordlines, and the cases of the table
+keep their timing.
+
+The five corners were run with ``signoff sim -j 1 signoff/alsrep.toml wlen
+--corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` on commit 332afeb. The highest
+line is the largest share of the supply that any row or replica wordline
+reached in a cycle whose wl_en is low, read from the run's raw file with
+``alsrep.wlen.peak_share``. It peaks at the falling clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - flips, written, risen
+     - highest line in a blocked access
+     - time points
+     - CPU (s)
+   * - tt
+     - 0, 16, 0
+     - rwl0 at 1.79%
+     - 1,466
+     - 199.5
+   * - ss_cold
+     - 0, 16, 0
+     - rwl0 at 1.14%
+     - 1,421
+     - 182.4
+   * - ff_hot
+     - 0, 16, 0
+     - rwl0 at 2.26%
+     - 1,461
+     - 136.8
+   * - sf_hot
+     - 0, 16, 0
+     - rwl0 at 1.92%
+     - 1,405
+     - 136.3
+   * - fs_cold
+     - 0, 16, 0
+     - rwl0 at 1.73%
+     - 1,454
+     - 139.8
+
+Other simulations shared the machine during these runs, so their times are
+high. For the cost against the former deck, both were run side by side at tt
+with ``signoff sim -j 1 signoff/alsrep.toml wlen --corner tt``, one in a
+clone of commit 246b819 and one on commit 1c6350e, whose deck is that of
+332afeb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Cycles
+     - Simulated time
+     - Time points
+     - CPU (s)
+   * - commit 246b819, six rows blocked
+     - 10
+     - 105 ns
+     - 887
+     - 90.3
+   * - commit 1c6350e, every row blocked
+     - 19
+     - 151.05 ns
+     - 1,466
+     - 140.1
+
+A run costs 55% more, about 0.8 CPU minutes. Five runs in the wlen bench
+and five in the fault ``wlen_short`` add about 8 CPU minutes to the
+sign-off. The former deck's highest blocked line at tt in the same pair was
+rwl0 at 1.95%, in its blocked write of row 6.
+
+A short on row 7
+----------------
+
+A copy of ``faults/wlen_short.patch`` moved to row 7, with the same driver
+copy placed on ``xrow7``, was applied to a clone of commit 332afeb under
+/tmp. ``signoff sim -j 2 signoff/alsrep.toml wlen --corner tt,ss_cold`` gave
+0 flips, 16 bits written and 1 risen wordline at both corners, so
+wl_en_no_wordline fails. wl7 rose to the full supply in the blocked write of
+row 7 (cycle 17) and crossed half the supply 0.815 ns (tt) and 1.224 ns
+(ss_cold) after the clock, whose falling edge came 2.5 ns after it. The
+former deck never blocked row 7, so it passed this short. The moved patch is
+not committed.
+
+The committed ``wlen_short`` (row 10) was run by the fault check of
+``signoff run -j 2 signoff/alsrep.toml --only faults`` on commit 1c6350e,
+whose faulted run of wl_en_no_wordline failed at all five corners with
+1 risen wordline. wl10 rose to the full supply in the blocked write of
+row 10 (cycle 2) and crossed half the supply after the clock as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - wl10 at half the supply (ns)
+     - 0.808
+     - 1.216
+     - 0.629
+     - 0.978
+     - 0.984
+
+That ``signoff run`` was stopped before its end. Its check of the clean
+project ran ``signoff run --only =spec`` with no row named, so it began the
+whole specification (the macro bench at tt and then at ss_cold) and would
+have taken hours. The faulted runs of ``wlen_short`` and ``pulldown_narrow``
+had ended by then, the second with read_snm passing as a listed miss.
+``guard_missing`` and ``sa_pair_minimum`` were not reached, and the run gave
+no verdict.
+
+Planted fault pulldown_narrow against lvs
+-----------------------------------------
+
+``signoff/alsrep_array.toml`` carries ``faults/pulldown_narrow.patch`` a
+second time as ``pulldown_narrow_lvs``, with fails = "lvs". The bitcell is
+not changed, and the entry against read_snm stays as a listed miss.
+``signoff run -j 2 signoff/alsrep_array.toml --only faults`` on commit
+1c6350e passed both faults of that configuration in 16 s.
+``pulldown_narrow_lvs`` was caught by lvs of alsrep_array, which reported
+the pull-downs at W=0.42 L=0.15 in the schematic and W=0.84 L=0.15 in the
+layout (xcol0/xr0/xpdl and xpdr first, then more). ``short_pitch`` was caught by drc (1,026 violations
+of poly.2).
+
+Planted fault sa_pair_minimum
+-----------------------------
+
+``faults/sa_pair_minimum.patch`` types the sense amplifier's input pair at
+0.42/0.15 um in place of 2/0.5 um, with its junction areas and perimeters.
+Every run below is ``signoff sim -j 1 signoff/alsrep.toml offset --corner
+tt``, 50 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist and deck
+     - Samples with a figure
+     - Offset range (mV)
+     - Sigma (mV)
+     - CPU, 50 samples (s)
+   * - design, offset deck of commit 246b819 (+-100 mV)
+     - 50
+     - -25.29 to 16.11
+     - 9.851
+     - 152.4
+   * - design, commit 1c6350e (+-400 mV)
+     - 50, each equal to the run above
+     - -25.29 to 16.11
+     - 9.851
+     - 173.1
+   * - patch on a clone of 246b819 (+-100 mV)
+     - 36
+     - 14 samples outside +-100 mV
+     - none for the row (54.3 over the 36)
+     - 152.6
+   * - patch on a clone of 1c6350e (+-400 mV)
+     - 50
+     - -243.46 to 208.30
+     - 92.41
+     - 178.8
+
+With the patch, offset_sigma misses its 15 mV limit by a factor of six. The
+bench's former range left 14 samples without a figure, so the row failed as
+not measured rather than on its sigma (Design notes, section "Offset bench
+range and a minimum input pair"). The CPU is the sum of the ngspice times of
+the 50 samples. The wider range costs 14% more on the design (two more
+transients a sample, 14 in place of 12), about 0.35 CPU minutes a sign-off.
+The fault check of ``signoff run`` was not reached for this fault (section
+"A short on row 7" above).
