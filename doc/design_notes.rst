@@ -433,22 +433,86 @@ amplifier. The driver (1.26 and 0.64 um) then takes 0.26 ns into an inv_1
 input and 10 fF. The access is half of the 4.5 ns limit, so none of these
 stages was changed.
 
-The same run shows where the bitlines leave the rails. When precharge turns
-off, ``pch_b`` rises over 0.45 ns and couples through the gate overlap of the
-precharge and equaliser pfets into the floating bitlines, which rise from
-1.620 to 1.680 V. The rising wordline adds 12 mV. The highest excursion,
-80.5 mV above vdd, comes in the low phase instead. As SAE falls, the sense
-amplifier's own precharge pulls the drains of its input pair to vdd, and the
-input devices' gate capacitance couples that rise into both bitlines faster
-than the precharge pfets can remove it (1.700 V at 23.15 ns, 0.29 ns after SAE
-falls). Either way a bitline forward-biases the precharge pfet drains against
-their well by at most 80.5 mV, under 0.1 V. The lowest bitline is -38.5 mV,
-when ``pch_b`` falls.
+The same bench, run at every corner (``signoff sim benches/code_sweep.toml
+read --corner C --at code=6``, commit 13c3d76), shows where the bitlines leave
+the rails. When precharge turns off, ``pch_b`` rises over 0.45 ns and couples
+through the gate overlap of the precharge and equaliser pfets into the
+floating bitlines, and the rising wordline adds 10 to 15 mV. The larger
+excursion comes in the low phase. As SAE falls, the sense amplifier's own
+precharge pulls the drains of its input pair to vdd, and the input devices'
+gate capacitance couples that rise into both bitlines faster than the
+precharge pfets can remove it (at ss_cold 1.700 V at 23.15 ns, 0.29 ns after
+SAE falls). The same edge lifts the high output of each sense amplifier above
+vdd. rbl falls below ground once the seven replica wordlines fall, because the
+channel charge of seven access devices (about 0.27 fC each at ss_cold) lands
+on its 18 fF.
 
-Two other nets of the read path go further. The high output of each sense
-amplifier rises 153 mV above vdd for about 0.15 ns as SAE falls, and rbl falls
-to -118 mV once the seven replica wordlines fall, because the channel charge
-of seven access devices (about 0.27 fC each) lands on its 18 fF. At these
-biases the junctions conduct picoamperes at most, far below any current that
-the read path carries, so nothing was changed. Both are listed in the design
-review.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bitlines above vdd, within 0.6 ns of precharge off
+     - Bitlines above vdd, as SAE falls
+     - Lowest bitline
+     - Sense outputs above vdd
+     - Lowest rbl
+   * - tt
+     - 94.9 mV
+     - 111.0 mV
+     - -40.1 mV
+     - 207.3 mV
+     - -131.0 mV
+   * - ss_cold
+     - 67.4 mV
+     - 80.5 mV
+     - -38.5 mV
+     - 153.7 mV
+     - -118.3 mV
+   * - ff_hot
+     - 109.5 mV
+     - 139.5 mV
+     - -40.3 mV
+     - 240.3 mV
+     - -141.2 mV
+   * - sf_hot
+     - 87.3 mV
+     - 93.3 mV
+     - -40.7 mV
+     - 176.1 mV
+     - -124.0 mV
+   * - fs_cold
+     - 81.1 mV
+     - 93.3 mV
+     - -35.0 mV
+     - 184.3 mV
+     - -119.5 mV
+
+So the overshoot does not come from ``pch_b`` alone, and it forward-biases
+the precharge pfet drains against their well by more than 0.1 V at tt and
+ff_hot (139.5 mV), the sense amplifier's pfet drains by up to 240 mV and the
+drains on rbl by up to 141 mV. Each lasts under 0.3 ns a cycle, but rbl's
+about 1.5 ns. With the kit's junction saturation currents scaled to 85 C, a
+precharge pfet drain passes about 30 pA at 139.5 mV, a sense amplifier pfet
+drain about 0.15 nA at 240 mV, and rbl's twenty drains about 0.3 nA in all,
+far below the currents of the read path and under the standby leakage. The
+excursions were therefore left as they are. Removing the sense amplifier's
+input-drain precharge or resetting SAE before precharge starts would cut
+them, but either changes the amplifier's offset and the low-phase order that
+every row rests on. They are open in the design review.
+
+Offset bench range and a minimum input pair
+-------------------------------------------
+
+With the sense amplifier's input pair typed at the minimum size (the planted
+fault ``sa_pair_minimum``), 14 of the 50 samples of the offset bench at tt
+printed no figure, because their offset lay outside the +-100 mV that the
+bench brackets. offset_sigma then failed as not measured, not on its sigma,
+and the 36 samples that did give a figure had a sigma of 54.3 mV. The bench
+now brackets +-400 mV and halves the interval 12 times, which keeps the
+0.195 mV grid of the old +-100 mV and 10 halvings, so an offset inside
++-100 mV reads exactly as before. Each sample runs 14 transients in place of
+12. The design gave the same 50 figures as before, and the faulted amplifier
+gave all 50 (runs in the recorded runs, under the planted fault
+sa_pair_minimum). For the design, every step after the bracket keeps both
+inputs at or under the supply. The two bracket runs, and the larger steps of
+an amplifier whose offset is past 200 mV, put one input up to 0.1 V over it.
