@@ -7,7 +7,7 @@ CONFIG := signoff/alsrep.toml
 # a core run holds about 2.7 GB, so parallel runs are bounded by memory as well as cores
 JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
 
-GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
+GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice spice/alsrep_column.spice spice/alsrep_replica_column.spice
 
 .PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare model_check model_corners model_calibration model_sweep clean
 

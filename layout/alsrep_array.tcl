@@ -338,4 +338,41 @@ pin vss m1 0 [expr {$precharge_height + 0.4}] 0.3 [expr {$precharge_height + 0.7
 
 file mkdir build/layout
 gds write build/layout/alsrep_array.gds
+
+# The tiles get their ports only after the array is written, so that the array's
+# GDS keeps no label below its top cell. Each tile is written with its subcells.
+proc row_pin {name layer row x0 y0 x1 y1} {
+    global base height
+    set slot [expr {$row + 1}]
+    if {$slot % 2} {
+        set bottom [expr {$base + $slot * $height}]
+        pin $name $layer $x0 [expr {$bottom + $y0}] $x1 [expr {$bottom + $y1}]
+    } else {
+        set top [expr {$base + ($slot + 1) * $height}]
+        pin $name $layer $x0 [expr {$top - $y1}] $x1 [expr {$top - $y0}]
+    }
+}
+
+proc tile_ports {bitline cells wordline track_start} {
+    global precharge_height
+    pin $bitline m2 0.735 0.4 0.995 0.7
+    for {set row 0} {$row < $cells} {incr row} {
+        row_pin $wordline$row m1 $row $track_start 0.905 [expr {$track_start + 0.3}] 1.135
+        row_pin q$row li $row 1.1 0.595 1.4 0.765
+        row_pin qb$row m1 $row 2.6 0.3 2.9 0.6
+    }
+    pin pch_b m1 0 2.65 0.3 2.88
+    pin vdd m1 0 [expr {$precharge_height + 0.85}] 0.3 [expr {$precharge_height + 1.15}]
+    pin vss m1 0 [expr {$precharge_height + 0.4}] 0.3 [expr {$precharge_height + 0.7}]
+}
+
+load alsrep_column
+tile_ports bl $rows wl 0
+pin blb m2 [expr {$width - 0.995}] 0.4 [expr {$width - 0.735}] 0.7
+gds write build/layout/alsrep_column.gds
+
+# the replica wordline tracks start 0.14 um in from the tile's left edge
+load alsrep_replica_column
+tile_ports rbl $switched rwl 0.14
+gds write build/layout/alsrep_replica_column.gds
 quit -noprompt

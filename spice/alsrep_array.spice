@@ -1,53 +1,4 @@
 * typed by spice/make_array.py; edit the script, not this file
-* column tile: sixteen cells and two edge cells on one bitline pair, with its precharge
-* the storage nodes are ports, so that benches reach them by the array's own net names
-.subckt alsrep_column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 pch_b vdd vss
-xr0 bl blb wl0 q0 qb0 vdd vss alsrep_bitcell
-xr1 bl blb wl1 q1 qb1 vdd vss alsrep_bitcell
-xr2 bl blb wl2 q2 qb2 vdd vss alsrep_bitcell
-xr3 bl blb wl3 q3 qb3 vdd vss alsrep_bitcell
-xr4 bl blb wl4 q4 qb4 vdd vss alsrep_bitcell
-xr5 bl blb wl5 q5 qb5 vdd vss alsrep_bitcell
-xr6 bl blb wl6 q6 qb6 vdd vss alsrep_bitcell
-xr7 bl blb wl7 q7 qb7 vdd vss alsrep_bitcell
-xr8 bl blb wl8 q8 qb8 vdd vss alsrep_bitcell
-xr9 bl blb wl9 q9 qb9 vdd vss alsrep_bitcell
-xr10 bl blb wl10 q10 qb10 vdd vss alsrep_bitcell
-xr11 bl blb wl11 q11 qb11 vdd vss alsrep_bitcell
-xr12 bl blb wl12 q12 qb12 vdd vss alsrep_bitcell
-xr13 bl blb wl13 q13 qb13 vdd vss alsrep_bitcell
-xr14 bl blb wl14 q14 qb14 vdd vss alsrep_bitcell
-xr15 bl blb wl15 q15 qb15 vdd vss alsrep_bitcell
-xd0 bl blb vss vss dqb0 vdd vss alsrep_bitcell
-xd1 bl blb vss vss dqb1 vdd vss alsrep_bitcell
-xpch bl blb pch_b vdd alsrep_precharge
-.ends alsrep_column
-
-* replica column: eight cells switched by rwl0 to rwl7 and eight tied cells holding 0,
-* so rbl carries a bitline's load with the worst leakage. blb is held at vdd, so the
-* dummy driver can write 0 into every switched cell.
-.subckt alsrep_replica_column rbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 pch_b vdd vss
-xr0 rbl vdd rwl0 q0 qb0 vdd vss alsrep_bitcell
-xr1 rbl vdd rwl1 q1 qb1 vdd vss alsrep_bitcell
-xr2 rbl vdd rwl2 q2 qb2 vdd vss alsrep_bitcell
-xr3 rbl vdd rwl3 q3 qb3 vdd vss alsrep_bitcell
-xr4 rbl vdd rwl4 q4 qb4 vdd vss alsrep_bitcell
-xr5 rbl vdd rwl5 q5 qb5 vdd vss alsrep_bitcell
-xr6 rbl vdd rwl6 q6 qb6 vdd vss alsrep_bitcell
-xr7 rbl vdd rwl7 q7 qb7 vdd vss alsrep_bitcell
-xd0 rbl vdd vss vss dqb0 vdd vss alsrep_bitcell
-xd1 rbl vdd vss vss dqb1 vdd vss alsrep_bitcell
-xd2 rbl vdd vss vss dqb2 vdd vss alsrep_bitcell
-xd3 rbl vdd vss vss dqb3 vdd vss alsrep_bitcell
-xd4 rbl vdd vss vss dqb4 vdd vss alsrep_bitcell
-xd5 rbl vdd vss vss dqb5 vdd vss alsrep_bitcell
-xd6 rbl vdd vss vss dqb6 vdd vss alsrep_bitcell
-xd7 rbl vdd vss vss dqb7 vdd vss alsrep_bitcell
-xd8 rbl vdd vss vss dqb8 vdd vss alsrep_bitcell
-xd9 rbl vdd vss vss dqb9 vdd vss alsrep_bitcell
-xpch rbl vdd pch_b vdd alsrep_precharge
-.ends alsrep_replica_column
-
 * edge column, bitlines at vdd, one cell for each row and for each dummy row
 .subckt alsrep_dummy_column vdd vss
 xd0 vdd vdd vss vss dqb0 vdd vss alsrep_bitcell

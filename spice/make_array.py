@@ -1,4 +1,4 @@
-"""Types the array netlist: column tile, replica column, edge column and the array of them."""
+"""Types the column tile, the replica column and the array of them with its edge columns."""
 
 from pathlib import Path
 
@@ -6,6 +6,7 @@ ROWS = 16
 COLUMNS = 16
 SWITCHED = 8
 HERE = Path(__file__).resolve().parent
+TYPED = "* typed by spice/make_array.py; edit the script, not this file"
 
 # access width of the cell, for the replica word line loads
 ACCESS_W = 0.42
@@ -28,7 +29,7 @@ def dummies(bitline, complement, count):
 
 def column():
     lines = [
-        "* typed by spice/make_array.py; edit the script, not this file",
+        TYPED,
         "* column tile: sixteen cells and two edge cells on one bitline pair, with its precharge",
         "* the storage nodes are ports, so that benches reach them by the array's own net names",
         f".subckt alsrep_column bl blb {words('wl', ROWS)} {words('q', ROWS)} {words('qb', ROWS)} pch_b vdd vss",
@@ -44,6 +45,7 @@ def column():
 
 def replica_column():
     lines = [
+        TYPED,
         "* replica column: eight cells switched by rwl0 to rwl7 and eight tied cells holding 0,",
         "* so rbl carries a bitline's load with the worst leakage. blb is held at vdd, so the",
         "* dummy driver can write 0 into every switched cell.",
@@ -60,6 +62,7 @@ def replica_column():
 
 def dummy_column():
     lines = [
+        TYPED,
         "* edge column, bitlines at vdd, one cell for each row and for each dummy row",
         ".subckt alsrep_dummy_column vdd vss",
     ]
@@ -96,9 +99,15 @@ def array():
 
 
 def main():
-    # the tiles go in the array's own file, so that it is whole for LVS and extraction
-    lines = column() + [""] + replica_column() + [""] + dummy_column() + [""] + array()
-    (HERE / "alsrep_array.spice").write_text("\n".join(lines) + "\n")
+    # The array's file names the tiles without including them, because signoff supplies
+    # every listed cell from its own file.
+    files = {
+        "alsrep_column.spice": column(),
+        "alsrep_replica_column.spice": replica_column(),
+        "alsrep_array.spice": dummy_column() + [""] + array(),
+    }
+    for name, lines in files.items():
+        (HERE / name).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
