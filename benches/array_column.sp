@@ -14,45 +14,50 @@ vclk clk_source 0 pulse(0 {vdd} {t_start} 100p 100p {period_ns*0.5n-100p} {perio
 xclk1 clk_source 0 0 vio vio clk_buffered sky130_fd_sc_hd__buf_2
 xclk2 clk_buffered 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 
-* requests: read row 15 and row 0 at the tried code, then at the kept code read row 15,
-* write 0 into it and read it again, so each kept-code read follows a cycle that left the
-* other bitline low. Inputs pass one buffer less than the clock and change
-* 0.45 ns after the clock source, so they reach the pins at least 0.3 ns after the clock
-* at every corner.
-vaddr addr_source 0 pwl(0 {vdd} {t_start+t_hold} {vdd} {t_start+t_hold+100p} 0
-+ {t_start+period_ns*1n+t_hold} 0 {t_start+period_ns*1n+t_hold+100p} {vdd})
+* requests: read row 0 and row 15 at the tried code, then at the kept code read row 8
+* (0x5555), write 0xAAAA into it, read row 0 and read row 8 again. Each read of row 8
+* follows a cycle that left low the bitline that stays high in it, and column 14 holds
+* the inverse of column 15 throughout, as in the macro's patterns. Inputs pass one buffer
+* less than the clock and change 0.45 ns after the clock source, so they reach the pins
+* at least 0.3 ns after the clock at every corner.
+vaddr_low addr_low_source 0 pwl(0 0 {t_start+t_hold} 0 {t_start+t_hold+100p} {vdd}
++ {t_start+period_ns*1n+t_hold} {vdd} {t_start+period_ns*1n+t_hold+100p} 0)
+vaddr3 addr3_source 0 pwl(0 0 {t_start+t_hold} 0 {t_start+t_hold+100p} {vdd}
++ {t_start+period_ns*3n+t_hold} {vdd} {t_start+period_ns*3n+t_hold+100p} 0
++ {t_start+period_ns*4n+t_hold} 0 {t_start+period_ns*4n+t_hold+100p} {vdd})
 vwe we_source 0 pwl(0 0 {t_start+period_ns*2n+t_hold} 0 {t_start+period_ns*2n+t_hold+100p} {vdd}
 + {t_start+period_ns*3n+t_hold} {vdd} {t_start+period_ns*3n+t_hold+100p} 0)
 vwl_en wl_en_source 0 {vdd}
-vdin din_source 0 0
+vdin_even din_even_source 0 0
+vdin_odd din_odd_source 0 {vdd}
 vcode0 code0_source 0 pwl(0 {vdd} 1 {vdd})
 vcode1 code1_source 0 pwl(0 {vdd} 1 {vdd})
 vcode2 code2_source 0 pwl(0 {vdd} 1 {vdd})
-xbuf_addr0 addr_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
-xbuf_addr1 addr_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
-xbuf_addr2 addr_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
-xbuf_addr3 addr_source 0 0 vio vio addr3 sky130_fd_sc_hd__buf_2
+xbuf_addr0 addr_low_source 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2
+xbuf_addr1 addr_low_source 0 0 vio vio addr1 sky130_fd_sc_hd__buf_2
+xbuf_addr2 addr_low_source 0 0 vio vio addr2 sky130_fd_sc_hd__buf_2
+xbuf_addr3 addr3_source 0 0 vio vio addr3 sky130_fd_sc_hd__buf_2
 xbuf_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
 xbuf_wl_en wl_en_source 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 xbuf_code0 code0_source 0 0 vio vio code0 sky130_fd_sc_hd__buf_2
 xbuf_code1 code1_source 0 0 vio vio code1 sky130_fd_sc_hd__buf_2
 xbuf_code2 code2_source 0 0 vio vio code2 sky130_fd_sc_hd__buf_2
-xbuf_din0 din_source 0 0 vio vio din0 sky130_fd_sc_hd__buf_2
-xbuf_din1 din_source 0 0 vio vio din1 sky130_fd_sc_hd__buf_2
-xbuf_din2 din_source 0 0 vio vio din2 sky130_fd_sc_hd__buf_2
-xbuf_din3 din_source 0 0 vio vio din3 sky130_fd_sc_hd__buf_2
-xbuf_din4 din_source 0 0 vio vio din4 sky130_fd_sc_hd__buf_2
-xbuf_din5 din_source 0 0 vio vio din5 sky130_fd_sc_hd__buf_2
-xbuf_din6 din_source 0 0 vio vio din6 sky130_fd_sc_hd__buf_2
-xbuf_din7 din_source 0 0 vio vio din7 sky130_fd_sc_hd__buf_2
-xbuf_din8 din_source 0 0 vio vio din8 sky130_fd_sc_hd__buf_2
-xbuf_din9 din_source 0 0 vio vio din9 sky130_fd_sc_hd__buf_2
-xbuf_din10 din_source 0 0 vio vio din10 sky130_fd_sc_hd__buf_2
-xbuf_din11 din_source 0 0 vio vio din11 sky130_fd_sc_hd__buf_2
-xbuf_din12 din_source 0 0 vio vio din12 sky130_fd_sc_hd__buf_2
-xbuf_din13 din_source 0 0 vio vio din13 sky130_fd_sc_hd__buf_2
-xbuf_din14 din_source 0 0 vio vio din14 sky130_fd_sc_hd__buf_2
-xbuf_din15 din_source 0 0 vio vio din15 sky130_fd_sc_hd__buf_2
+xbuf_din0 din_even_source 0 0 vio vio din0 sky130_fd_sc_hd__buf_2
+xbuf_din1 din_odd_source 0 0 vio vio din1 sky130_fd_sc_hd__buf_2
+xbuf_din2 din_even_source 0 0 vio vio din2 sky130_fd_sc_hd__buf_2
+xbuf_din3 din_odd_source 0 0 vio vio din3 sky130_fd_sc_hd__buf_2
+xbuf_din4 din_even_source 0 0 vio vio din4 sky130_fd_sc_hd__buf_2
+xbuf_din5 din_odd_source 0 0 vio vio din5 sky130_fd_sc_hd__buf_2
+xbuf_din6 din_even_source 0 0 vio vio din6 sky130_fd_sc_hd__buf_2
+xbuf_din7 din_odd_source 0 0 vio vio din7 sky130_fd_sc_hd__buf_2
+xbuf_din8 din_even_source 0 0 vio vio din8 sky130_fd_sc_hd__buf_2
+xbuf_din9 din_odd_source 0 0 vio vio din9 sky130_fd_sc_hd__buf_2
+xbuf_din10 din_even_source 0 0 vio vio din10 sky130_fd_sc_hd__buf_2
+xbuf_din11 din_odd_source 0 0 vio vio din11 sky130_fd_sc_hd__buf_2
+xbuf_din12 din_even_source 0 0 vio vio din12 sky130_fd_sc_hd__buf_2
+xbuf_din13 din_odd_source 0 0 vio vio din13 sky130_fd_sc_hd__buf_2
+xbuf_din14 din_even_source 0 0 vio vio din14 sky130_fd_sc_hd__buf_2
+xbuf_din15 din_odd_source 0 0 vio vio din15 sky130_fd_sc_hd__buf_2
 
 * macro
 xcore clk addr0 addr1 addr2 addr3 we din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
@@ -97,7 +102,7 @@ xload_flag flag 0 0 vio vio flag_next sky130_fd_sc_hd__inv_1
 c_flag flag 0 10f
 
 * dout starts opposite to the first read, so each read must move it
-.ic v(dout15)=0
+.ic v(dout15)={vdd}
 
 .save v(clk) v(vdd) v(xcore.sae) v(xcore.bl15) v(xcore.blb15) v(dout15)
 
@@ -118,7 +123,7 @@ let period = 10e-9
 let t_first = 1e-9
 let t_switch = t_first + period + 0.45e-9
 let t_switched = t_switch + 100e-12
-let stop = t_first + 4.5*period + 1e-9
+let stop = t_first + 5.5*period + 1e-9
 
 * one run a tried code: two trial reads at the code, then the reads of the kept code
 * one step lower, so a first trial that passes needs no second run
@@ -148,21 +153,21 @@ while searching
   meas tran dout1 find v(dout15) at=$&sample1
   meas tran dout2 find v(dout15) at=$&sample2
   let fired = (sae_start1 lt half) and (sae_peak1 gt half) and (sae_start2 lt half) and (sae_peak2 gt half)
-  let right = (dout1 gt half) and (dout2 lt half)
+  let right = (dout1 lt half) and (dout2 gt half)
 
   if fired and right
     let searching = 0
     let calibrated = kept
     let last = time[length(time)-1]
     let read = 3
-    while read le 5
+    while read le 6
       meas tran rise when v(clk)=$&half rise=$&read
       meas tran fall when v(clk)=$&half fall=$&read
       meas tran sae_start find v(xcore.sae) at=$&rise
       meas tran sae_peak max v(xcore.sae) from=$&rise to=$&last
       let sample = fall + 0.3e-9
       meas tran dout find v(dout15) at=$&sample
-      let expected = (read eq 3)
+      let expected = (read eq 6)
       if (sae_start lt half) and (sae_peak gt half) and ((dout gt half) eq expected)
         meas tran sense when v(xcore.sae)=$&half rise=1 td=$&rise
         meas tran bl_sense find v(xcore.bl15) at=$&sense
@@ -175,10 +180,17 @@ while searching
         if sae_now gt sae_worst
           let sae_worst = sae_now
         end
+        if expected
+          echo "split_one_mv = $&split_now"
+          echo "sae_one_ns = $&sae_now"
+        else
+          echo "split_zero_mv = $&split_now"
+          echo "sae_zero_ns = $&sae_now"
+        end
       else
         let failed = 1
       end
-      let read = read + 2
+      let read = read + 3
     end
   else
     if code_now gt 0
