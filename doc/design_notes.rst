@@ -391,3 +391,53 @@ row 1's word out for the row 0 read. ``make model_check``, ``make
 model_sweep`` and the logic bench gave no error, and the model bench at tt
 gave the same 2.11% as before.
 
+
+Replica wordline couplings taken as ground in the tile bench
+------------------------------------------------------------
+
+With the extracted tiles in place, the first tile bench at tt put rwl0 at
+662.6 ps after the clock against 657.7 to 658.6 ps in the whole-array column
+bench, and SAE 6 to 7 ps later. Each replica wordline carried the part of its
+wire outside the replica column as one capacitor to ground, which held the
+outer 0.45 fF of the 0.775 fF between rwl0 and rwl1 (and 0.1 fF between the
+pairs). The lines rise together at code 6, so in the array that coupling
+draws almost no charge. The couplings are now named capacitors between the
+replica wordlines, with 1.4 to 1.5 fF left to ground. rwl0 moved to 658.9 ps,
+SAE by 5.0 and 5.5 ps and the split by 31 and 32 mV (``signoff sim
+signoff/alsrep.toml column --corner tt --samples 0`` on working copies before
+commit 421fd92).
+
+Row 8 read with its NAND stack node floating
+--------------------------------------------
+
+The tile bench's final run for row 8 holding 0 first read row 15, and wl8
+then rose 5 ps earlier than in the run for row 8 holding 1 (729.4 against
+734.4 ps after the clock), which raised that polarity's split by 30 mV. The
+node between the pa and pb devices of row 8's NAND3 floats unless pa0 or pb2
+is high. A run that starts from the operating point leaves it at 31 mV,
+while in the macro bench the reads of rows 0 and 4 (pa0 high, pb2 low)
+charge it toward vdd before row 8 is read. A trial that read row 7 before
+row 8 in both runs, as the macro bench does, gave wl8 at 729.2 and 729.8 ps
+with the node still at 31 mV. The first read of each final run is now a row
+on pa0 that holds the other value in column 15 (row 0 before row 8 holding
+1, row 12 before row 8 holding 0), and wl8 rises at 734.3 and 734.4 ps in
+both (a copy of the deck of commit 421fd92 that saves wl8, same command).
+
+Whole-array column bench outside the nominal agreement
+------------------------------------------------------
+
+At tt the whole-array column bench reads 11.1 mV under the macro bench with
+row 8 holding 0 and 3.5 mV over it holding 1, against the 3 mV allowed, with
+SAE 3.9 and 3.3 ps early. Both benches simulate the same extracted array.
+The difference lies within the solver's error at the settings that the
+benches are signed off with: changing only reltol and the largest step moves
+the split of either column bench by 1 to 17 mV and SAE by up to 3.5 ps, and
+the macro bench reads about 10 mV over the whole-array bench run at reltol
+1e-4 and a 10 ps step. The macro's SAE also moves by up to 5 ps from row to
+row at the same code. The tile bench meets the agreement (1.1 and 2.4 mV,
+2.1 and 2.4 ps), and at the fine settings it reads 8.0 and 8.7 mV under the
+whole array, because each tile extracted alone puts the fringe toward its
+neighbour on vss and the named couplings then add 0.25 fF to each bitline
+and to rbl. Nothing was changed. A comparison to 3 mV needs the macro bench
+and the column benches at converged settings, which cost about 2.2 times the
+CPU time in the tile bench at tt (recorded runs, commit 421fd92).

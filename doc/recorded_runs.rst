@@ -2458,3 +2458,282 @@ under its pending row. The model's read current falls by 25%, since the
 model bench characterises the cell from its schematic. The transistor read
 of the model bench (1.4353 ns with and without the patch) and every macro
 bench simulate the drawn array, which the patch does not change.
+
+Critical column on the drawn tiles
+----------------------------------
+
+The column tile and the replica column are written by the array's Magic
+script into GDS files of their own, with every port labelled on metal in the
+tile's top cell (the storage nodes on local interconnect). The labels are
+added after the array's GDS is written, so that file keeps no label below its
+top cell. Each tile has a schematic typed by ``spice/make_array.py``, and both
+are listed with their layouts in both configurations. The tile bench
+(``benches/column.sp``) simulates the two tiles from their own extractions,
+and both column benches read row 8 of column 15 in both polarities. The runs
+below are on commit 421fd92 unless another is named.
+
+``signoff run signoff/alsrep_array.toml --only drc,lvs``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - lvs
+     - drc
+     - area (um2)
+   * - alsrep_array
+     - 2119 devices and 60 ports match
+     - no violation
+     - 3224.3
+   * - alsrep_column
+     - 111 devices and 53 ports match
+     - no violation
+     - 174.64
+   * - alsrep_replica_column
+     - 111 devices and 28 ports match
+     - no violation
+     - 174.64
+
+The array's GDS differs from that of commit 21e87b8 only in the time stamps
+of its library and cell records, and ``signoff extract signoff/alsrep.toml
+alsrep_array`` gives the same netlist line for line. The planted fault
+``short_pitch``, applied to an archive of commit 2efb0ee and built with
+``make layout``, failed ``signoff run signoff/alsrep_array.toml --only drc``
+on poly.2 in all three cells (1,026 KLayout and 1,368 Magic markers in
+alsrep_array).
+
+The cells that signoff supplied, from ``cells.spice`` in each run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and command
+     - Array
+     - Rest
+   * - column (tile), ``signoff sim signoff/alsrep.toml column --corner tt
+       --samples 0``
+     - alsrep_column and alsrep_replica_column extracted by Magic, the other
+       15 columns from the bitcell and precharge schematics
+     - periphery schematic, kit cells extracted
+   * - column (whole array), ``signoff sim signoff/alsrep_array.toml column
+       --corner tt``
+     - alsrep_array extracted by Magic, flat
+     - periphery schematic, kit cells extracted
+   * - macro, ``signoff sim signoff/alsrep.toml macro --corner tt --at
+       pattern=0``, stopped once its decks were written
+     - alsrep_array extracted by Magic, flat, equal line for line to that of
+       the macro run of commit 685d8c5
+     - periphery schematic, kit cells extracted
+
+No tile extraction enters a bench that holds the whole array. signoff still
+marks split_mismatch as schematic in ``spec/values.csv``, because the
+periphery of the bench is not drawn.
+
+Couplings of the critical column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff extract signoff/alsrep.toml alsrep_array alsrep_column
+alsrep_replica_column``. bl15 and blb15 couple to two nets outside their
+tile by more than 0.05 fF, each by 0.2527 fF, and to none other by more than
+0.038 fF. Their couplings to the row wordlines (0.089 to 0.099 fF each) and
+to pch_b lie inside the tile and are in its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - array (fF)
+     - tile alone (fF)
+   * - bl15 to blb14
+     - 0.2527
+     - none
+   * - blb15 to rbl
+     - 0.2527
+     - none
+   * - bl15, all
+     - 6.712
+     - 6.710
+   * - bl15 to vss
+     - 2.240
+     - 2.551
+   * - blb15, all
+     - 6.628
+     - 6.624
+   * - blb15 to vss
+     - 3.116
+     - 3.427
+   * - rbl, all
+     - 6.166
+     - 6.147
+   * - rwl0 to rwl1
+     - 0.775
+     - 0.324
+   * - wl8, all
+     - 27.131
+     - 1.659
+   * - rwl0, all
+     - 3.602
+     - 1.629
+
+A tile extracted alone puts the fringe toward its neighbour on vss, so the
+named couplings add about 0.25 fF to each bitline and to rbl that the
+assembled array does not have. The tile bench carries both named capacitors
+(0.253 fF), the wordline wire outside the tile (25.5 fF), the replica
+wordline wire outside the tile (1.4 to 1.5 fF to ground and the couplings
+between replica wordlines, 0.45 and 0.1 fF), and pch_b less the two tiles'
+share (29.1 fF).
+
+Nominal agreement with the macro bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro figures are the reads of row 8, column 15, in the macro runs at tt
+of commit 685d8c5 (pattern 0 puts 0x5555 in row 8, pattern 1 puts 0xAAAA),
+taken from each run's ``macro.raw`` with ``python3 -m alsrep.row_read
+macro.raw 8 15``. The column figures are ``split_zero_mv``, ``sae_zero_ns``,
+``split_one_mv`` and ``sae_one_ns`` of ``signoff sim signoff/alsrep.toml column
+--corner tt --samples 0`` and ``signoff sim signoff/alsrep_array.toml column
+--corner tt``. SAE is taken from the rising clock edge at the core pin, and
+every run calibrated to code 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - SAE, 0 (ps)
+     - split, 0 (mV)
+     - SAE, 1 (ps)
+     - split, 1 (mV)
+   * - macro
+     - 933.42
+     - 988.37
+     - 933.43
+     - 1017.56
+   * - column, tiles
+     - 931.30 (-2.1)
+     - 987.30 (-1.1)
+     - 931.03 (-2.4)
+     - 1015.20 (-2.4)
+   * - column, whole array
+     - 929.52 (-3.9)
+     - 977.30 (-11.1)
+     - 930.09 (-3.3)
+     - 1021.06 (+3.5)
+
+SAE agrees within 5 ps in every case, and the tile bench's split within 3 mV.
+The whole-array column bench misses the 3 mV in both polarities. Three causes
+were found, two of which were fixed in the tile bench before these runs
+(design notes). The third is the solver. Copies of both decks, run at tt
+under other bench names with only the solver settings changed, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and settings
+     - SAE, 0 (ps)
+     - split, 0 (mV)
+     - SAE, 1 (ps)
+     - split, 1 (mV)
+   * - tiles, as signed off (reltol 1e-3, 100 ps step)
+     - 931.30
+     - 987.30
+     - 931.03
+     - 1015.20
+   * - tiles, reltol 1.25e-3 and 1 ns step, as the macro bench
+     - 931.57
+     - 974.64
+     - 931.44
+     - 1003.00
+   * - tiles, reltol 1e-4 and 10 ps step
+     - 927.77
+     - 970.59
+     - 927.57
+     - 998.38
+   * - whole array, as signed off
+     - 929.52
+     - 977.30
+     - 930.09
+     - 1021.06
+   * - whole array, reltol 1e-4 and 10 ps step
+     - 927.35
+     - 978.57
+     - 926.83
+     - 1007.11
+
+The solver settings alone move the split by 1 to 17 mV and SAE by up to
+3.5 ps, more than the 3 mV allowed, and not by the same amount in both
+polarities.
+With the fine settings the tile bench reads 8.0 and 8.7 mV under the whole
+array, with SAE within 0.8 ps, which is the extra 0.25 fF on its bitlines
+and rbl. The macro bench reads 9.8 and 10.5 mV over the fine whole array,
+with SAE 6.1 and 6.6 ps later. Its SAE also varies by 5 ps between rows at the
+same code (930.17 ps for row 14 to 935.15 ps for row 7 in pattern 0,
+``python3 -m alsrep.row_read macro.raw ROW 15``), while its reads of rows 0,
+4, 8 and 12, on pa0, all lie between 933.42 and 933.91 ps. No macro run with the fine settings was made.
+
+Cost and results
+~~~~~~~~~~~~~~~~
+
+CPU time is the ``Total elapsed time`` that each ngspice run prints. The two
+tile decks were compared side by side at ss_cold, sample 1 (``signoff sim ...
+column --corner ss_cold --samples 2 -j 1``, each as a copy with ``rusage``
+after every run): the deck of commit 21e87b8 took 53.0 s and 6,449
+transient iterations, the deck of this work 50.4 s and 6,365, with 8,286 and
+8,772 equations. The 50-sample run below took 42.1 CPU minutes (50.5 s a
+sample, 70.7 s at most) while other simulations shared the machine,
+against 33.7 in the CI run of commit 641f1cc. The five runs of the
+whole-array column bench, now six cycles in place of five, took 16.9 CPU
+minutes (148 to 278 s a corner) against 17.6 in that CI run.
+
+``signoff sim signoff/alsrep.toml column --corner ss_cold -j 2`` (50
+samples): every sample calibrated to code 6 with no fail. The least split is
+613.83 mV, at sample 45 with row 8 holding 0 (SAE 1.4046 ns, and
+926.55 mV holding 1), and the greatest 1158.59 mV at sample 21. The next least are
+686.11 mV (sample 11) and 687.98 mV (sample 4). On schematic tiles reading
+row 15 the least was 741.3 mV, also at sample 45.
+
+``signoff sim signoff/alsrep_array.toml column --corner
+tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2``, code 6 at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - split, 0 (mV)
+     - split, 1 (mV)
+     - SAE, 0 (ns)
+     - SAE, 1 (ns)
+     - CPU (s)
+   * - tt
+     - 977.30
+     - 1021.06
+     - 0.92952
+     - 0.93009
+     - 200.2
+   * - ss_cold
+     - 954.71
+     - 958.39
+     - 1.42406
+     - 1.42043
+     - 148.2
+   * - ff_hot
+     - 975.81
+     - 1010.28
+     - 0.70681
+     - 0.70705
+     - 277.9
+   * - sf_hot
+     - 1041.15
+     - 1066.29
+     - 1.12775
+     - 1.12735
+     - 198.2
+   * - fs_cold
+     - 735.49
+     - 760.83
+     - 1.13432
+     - 1.13456
+     - 192.4
+
+split_extracted is 735.49 mV at fs_cold, against 783.6 mV when row 15 was
+read. The macro's least split at fs_cold is 717.9 mV and at ss_cold 948.6 mV
+(README), both at row 8 of column 15.
