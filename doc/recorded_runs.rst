@@ -2682,7 +2682,10 @@ transient iterations, the deck of this work 50.4 s and 6,365, with 8,286 and
 sample, 70.7 s at most) while other simulations shared the machine,
 against 33.7 in the CI run of commit 641f1cc. The five runs of the
 whole-array column bench, now six cycles in place of five, took 16.9 CPU
-minutes (148 to 278 s a corner) against 17.6 in that CI run.
+minutes (148 to 278 s a corner) against 17.6 in that CI run. Run side by
+side at ss_cold (``signoff sim ... column --corner ss_cold``, the deck of
+commit 21e87b8 through a copy of its configuration), the six-cycle deck took
+163.4 s and the five-cycle deck 191.7 s, which read row 15 at 994.16 mV.
 
 ``signoff sim signoff/alsrep.toml column --corner ss_cold -j 2`` (50
 samples): every sample calibrated to code 6 with no fail. The least split is
