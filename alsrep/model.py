@@ -10,11 +10,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
-MOST_CELLS = 8
 SPLIT_LOW = 0.1
 KNEE_FRACTION = 0.9
 SWEEP_PERIODS_NS = (5, 4, 3)
+GUARD_STEPS = 11
+GUARD_TOLERANCE_NS = 0.0015
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+GUARD_STEP = re.compile(r"^guard_step\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+SENSE_NAMES = (
+    "t_buffer_1_ns", "t_buffer_8_ns", "t_out_low_ns", "t_out_mid_ns", "t_out_high_ns",
+    "split_low_v", "split_mid_v", "split_high_v", "flag_first_v", "guard_lag_ns",
+)
 PARAMETER_NAMES = (
     "vdd_v", "i_cell_ua", "v_sat_v", "c_bl_ff", "c_rbl_ff", "v_trip_v", "t_wl_ns", "dt_wl_ns",
     "t_buffer_1_ns", "t_buffer_8_ns", "split_low_v", "t_out_low_ns", "split_mid_v", "t_out_mid_ns",
@@ -60,9 +66,70 @@ def saturation_knee(volts, currents, fraction=KNEE_FRACTION):
     raise ModelError(f"the cell current never falls to {fraction:.0%} of {top} uA")
 
 
-def replica_fall_ns(parameters, cells):
-    """Time for the replica bitline to fall from the supply to 0 at the current of n cells."""
-    return parameters["c_rbl_ff"] * parameters["vdd_v"] / (cells * parameters["i_cell_ua"])
+def split_lead_ns(parameters, split):
+    """How long the wordline must be high for the model's bitline split to reach split."""
+    vdd, v_sat = parameters["vdd_v"], parameters["v_sat_v"]
+    c_bl, i_cell = parameters["c_bl_ff"], parameters["i_cell_ua"]
+    if not 0 < split < vdd:
+        raise ModelError(f"a split of {split} V cannot be reached from a {vdd} V bitline")
+    if split <= vdd - v_sat:
+        return c_bl * split / i_cell
+    knee = c_bl * (vdd - v_sat) / i_cell
+    return knee + c_bl * v_sat / i_cell * math.log(v_sat / (vdd - split))
+
+
+def fill_ff(total, devices, name):
+    """Capacitor that makes up a net's load on top of the devices that a deck puts on it."""
+    fill = total - devices
+    if fill <= 0:
+        raise ModelError(f"{name}: the devices' {devices} fF exceed the net's {total} fF")
+    return fill
+
+
+def parse_guard_steps(text):
+    steps = []
+    for line in text.splitlines():
+        match = GUARD_STEP.match(line.strip())
+        if match:
+            try:
+                steps.append((int(float(match.group(1))), float(match.group(2)), float(match.group(3)) > 0.5))
+            except ValueError:
+                raise ModelError(f"guard step line {line.strip()!r} is garbled") from None
+    return steps
+
+
+def guard_from_steps(steps, count=GUARD_STEPS, tolerance=GUARD_TOLERANCE_NS):
+    """Falling-edge offset from SAE at which the flag flips, from the bisection's steps.
+
+    Each step is (number, offset in ns, flagged). The first must flag the read and the
+    second must not, and every flagged offset must lie below every clean one.
+    """
+    if [step[0] for step in steps] != list(range(1, count + 1)):
+        raise ModelError(f"the guard bisection printed steps {[step[0] for step in steps]}, not 1 to {count}")
+    if any(not math.isfinite(offset) or offset <= 0 for _, offset, _ in steps):
+        raise ModelError("a guard step has no falling edge or SAE")
+    if not steps[0][2]:
+        raise ModelError(f"the guard window starts at {steps[0][1]:.4f} ns with the read already clean")
+    if steps[1][2]:
+        raise ModelError(f"the guard window ends at {steps[1][1]:.4f} ns with the read still flagged")
+    flagged = max(offset for _, offset, flag in steps if flag)
+    clean = min(offset for _, offset, flag in steps if not flag)
+    if flagged >= clean:
+        raise ModelError(f"the flag is not monotonic: flagged at {flagged:.4f} ns, clean at {clean:.4f} ns")
+    if clean - flagged > tolerance:
+        raise ModelError(f"the guard bisection ended {1e3 * (clean - flagged):.2f} ps wide")
+    return 0.5 * (flagged + clean), clean - flagged
+
+
+def check_sense(sense, vdd):
+    for name in SENSE_NAMES:
+        if name.endswith("_ns") and sense[name] <= 0:
+            raise ModelError(f"sense.sp: {name} is {sense[name]}, a measure failed")
+    if not 0 < sense["split_low_v"] < sense["split_mid_v"] < sense["split_high_v"]:
+        raise ModelError("sense.sp: the splits at SAE are not in order: "
+                         + ", ".join(f"{sense[f'split_{label}_v']:.4f}" for label in ("low", "mid", "high")))
+    if sense["flag_first_v"] > 0.5 * vdd:
+        raise ModelError("sense.sp: a read whose clock falls long after SAE was flagged")
 
 
 def error_pct(model, transistor):
@@ -134,7 +201,7 @@ class Corner:
         cell = self.ngspice("cell", ["v_trip_v"])
         volts, currents = read_columns(self.directory / "cell_current.txt")
         i_cell, v_sat = saturation_knee(volts, currents)
-        load = self.ngspice("load", ["c_bl_ff", "c_rbl_ff"])
+        load = self.ngspice("load", ["c_bl_ff", "c_rbl_ff", "c_bl_part_ff", "c_rbl_part_ff"])
         wordline = self.ngspice("wordline", ["t_wl_ns", "dt_wl_ns"], {"code": 6})
         parameters = {
             "vdd_v": vdd, "i_cell_ua": i_cell, "v_sat_v": v_sat, "v_trip_v": cell["v_trip_v"],
@@ -142,23 +209,24 @@ class Corner:
             "t_wl_ns": wordline["t_wl_ns"], "dt_wl_ns": wordline["dt_wl_ns"],
         }
 
-        # sense path at three splits, the replica bitline falling at one and at eight cells
-        names = ["t_buffer_ns", "t_out_ns", "t_guard_ns"]
-        runs = {"low": (SPLIT_LOW, MOST_CELLS), "mid": (0.5 * vdd, 1), "high": (vdd, MOST_CELLS)}
-        sensed = {}
-        for label, (split, cells) in runs.items():
-            sensed[label] = self.ngspice(
-                "sense",
-                names,
-                {"split": split, "fall_ns": replica_fall_ns(parameters, cells), "dout_start": 0},
-                {"V_TRIP": parameters["v_trip_v"]},
-            )
-            parameters[f"split_{label}_v"] = split
-            parameters[f"t_out_{label}_ns"] = sensed[label]["t_out_ns"]
-            (self.directory / "sense.log").rename(self.directory / f"sense_{label}.log")
-        parameters["t_buffer_1_ns"] = sensed["mid"]["t_buffer_ns"]
-        parameters["t_buffer_8_ns"] = sensed["high"]["t_buffer_ns"]
-        parameters["t_guard_ns"] = sensed["high"]["t_guard_ns"]
+        # sense path and guard in one run, splits aimed at through the data wordline's lead
+        leads = {label: split_lead_ns(parameters, split) for label, split in (("low", SPLIT_LOW), ("mid", 0.5 * vdd))}
+        sense_parameters = {
+            "c_bl_fill_ff": fill_ff(load["c_bl_ff"], load["c_bl_part_ff"], "c_bl"),
+            "c_rbl_fill_ff": fill_ff(load["c_rbl_ff"], load["c_rbl_part_ff"], "c_rbl"),
+            "t_replica": f"{wordline['t_wl_ns'] - wordline['dt_wl_ns']:.6g}n",
+        }
+        tokens = {"V_TRIP": parameters["v_trip_v"], "LEAD_MID": f"{leads['mid']:.6g}e-9", "LEAD_LOW": f"{leads['low']:.6g}e-9"}
+        sense = self.ngspice("sense", list(SENSE_NAMES), sense_parameters, tokens)
+        check_sense(sense, vdd)
+        steps = parse_guard_steps((self.directory / "sense.log").read_text())
+        try:
+            guard, _ = guard_from_steps(steps)
+        except ModelError as error:
+            raise ModelError(f"sense.sp: {error}") from None
+        for name in SENSE_NAMES[:8]:
+            parameters[name] = sense[name]
+        parameters["t_guard_ns"] = guard
         return parameters
 
     def model(self, parameter_path, period_ns=10, strict=True):

@@ -52,10 +52,106 @@ def test_knee_needs_a_falling_positive_current():
         model.saturation_knee([1.8], [100.0])
 
 
-def test_replica_fall_time():
-    parameters = {"c_rbl_ff": 18.0, "vdd_v": 1.8, "i_cell_ua": 145.0}
-    assert model.replica_fall_ns(parameters, 8) == pytest.approx(18.0 * 1.8 / (8 * 145.0))
-    assert model.replica_fall_ns(parameters, 1) == pytest.approx(8 * model.replica_fall_ns(parameters, 8))
+# knee at 0.9 ns and a time constant of 0.9 ns below it
+KNEE_AT_HALF = {"vdd_v": 1.8, "v_sat_v": 0.9, "c_bl_ff": 100.0, "i_cell_ua": 100.0}
+
+
+def test_lead_for_a_split_in_saturation():
+    assert model.split_lead_ns(KNEE_AT_HALF, 0.5) == pytest.approx(0.5)
+    assert model.split_lead_ns(KNEE_AT_HALF, 0.1) == pytest.approx(0.1)
+
+
+def test_lead_for_a_split_below_the_knee():
+    assert model.split_lead_ns(KNEE_AT_HALF, 1.8 - 0.9 * math.exp(-1)) == pytest.approx(1.8)
+    assert model.split_lead_ns(KNEE_AT_HALF, 1.8 - 0.9 * math.exp(-2)) == pytest.approx(2.7)
+
+
+@pytest.mark.parametrize("split", [0.0, -0.1, 1.8, 2.0])
+def test_lead_for_an_unreachable_split_fails(split):
+    with pytest.raises(model.ModelError):
+        model.split_lead_ns(KNEE_AT_HALF, split)
+
+
+def test_fill_capacitor():
+    assert model.fill_ff(17.8, 3.6, "c_bl") == pytest.approx(14.2)
+    with pytest.raises(model.ModelError):
+        model.fill_ff(3.6, 17.8, "c_bl")
+    with pytest.raises(model.ModelError):
+        model.fill_ff(7.7, 7.7, "c_rbl")
+
+
+def steps_around(flip, count=model.GUARD_STEPS, low=0.5, window=0.512):
+    """The bisection that the sense deck runs, on a gate that flags below flip."""
+    steps = []
+    lo, hi = low, low + window
+    for number in range(1, count + 1):
+        at = lo if number == 1 else hi if number == 2 else 0.5 * (lo + hi)
+        flagged = at < flip
+        steps.append((number, at, flagged))
+        if number > 2:
+            if flagged:
+                lo = at
+            else:
+                hi = at
+    return steps
+
+
+@pytest.mark.parametrize("flip", [0.5123, 0.7492, 1.0001])
+def test_guard_from_a_bisection(flip):
+    guard, bracket = model.guard_from_steps(steps_around(flip))
+    assert guard == pytest.approx(flip, abs=0.0006)
+    assert 0 < bracket <= 0.0011
+
+
+def test_guard_takes_the_highest_flagged_and_lowest_clean_offsets():
+    steps = [(1, 0.50, True), (2, 1.00, False), (3, 0.7500, True), (4, 0.7510, False), (5, 0.7405, True),
+             (6, 0.7515, False)]
+    guard, bracket = model.guard_from_steps(steps, count=6)
+    assert guard == pytest.approx(0.7505)
+    assert bracket == pytest.approx(0.001)
+    steps = [(1, 0.50, True), (2, 1.00, False), (3, 0.7510, False), (4, 0.7500, True), (5, 0.7515, False),
+             (6, 0.7405, True)]
+    assert model.guard_from_steps(steps, count=6)[0] == pytest.approx(0.7505)
+
+
+def test_guard_steps_are_read_from_the_log():
+    text = "noise\nguard_step 1 0.533575 1\nguard_step 2 1.04558 0\nt_out_ns = 0.48\n  guard_step 3 0.789554 0\n"
+    assert model.parse_guard_steps(text) == [(1, 0.533575, True), (2, 1.04558, False), (3, 0.789554, False)]
+    with pytest.raises(model.ModelError):
+        model.parse_guard_steps("guard_step 1 abc 1\n")
+
+
+def test_guard_bisection_that_went_wrong_fails():
+    good = steps_around(0.7492)
+    cases = [
+        good[:-1],
+        good[1:],
+        [good[1], good[0]] + good[2:],
+        [(1, good[0][1], False)] + good[1:],
+        good[:1] + [(2, good[1][1], True)] + good[2:],
+        good[:5] + [(6, -1.0, good[5][2])] + good[6:],
+        good[:5] + [(6, good[5][1], not good[5][2])] + good[6:],
+    ]
+    for steps in cases:
+        with pytest.raises(model.ModelError):
+            model.guard_from_steps(steps)
+    with pytest.raises(model.ModelError):
+        model.guard_from_steps(steps_around(0.7492, count=8), count=8)
+
+
+SENSE = {
+    "t_buffer_1_ns": 0.28, "t_buffer_8_ns": 0.23, "t_out_low_ns": 0.48, "t_out_mid_ns": 0.479,
+    "t_out_high_ns": 0.481, "split_low_v": 0.028, "split_mid_v": 0.56, "split_high_v": 1.77,
+    "flag_first_v": 0.0, "guard_lag_ns": 0.53,
+}
+
+
+def test_sense_figures_are_checked():
+    model.check_sense(SENSE, 1.8)
+    for change in ({"t_out_mid_ns": -1.0}, {"t_buffer_1_ns": -1.0}, {"split_mid_v": 1.9},
+                   {"split_low_v": 0.6}, {"split_low_v": -1.0}, {"flag_first_v": 1.7}):
+        with pytest.raises(model.ModelError):
+            model.check_sense(dict(SENSE, **change), 1.8)
 
 
 def test_error_against_the_transistors():
@@ -138,7 +234,7 @@ def test_search_fails_when_every_read_is_flagged(image, tmp_path):
 @pytest.mark.parametrize("name", ["cell", "load", "wordline", "sense", "read"])
 def test_decks_keep_no_placeholder(tmp_path, name):
     corner = model.Corner(tmp_path, "/kit/header.spice", "/run/cells.spice")
-    text = corner.deck(name, {"code": 6}, {"V_TRIP": 0.8}).read_text()
+    text = corner.deck(name, {"code": 6}, {"V_TRIP": 0.8, "LEAD_MID": "0.1e-9", "LEAD_LOW": "0.01e-9"}).read_text()
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert "/kit/header.spice" in includes and "/run/cells.spice" in includes
     assert all("/" in path for path in includes)

@@ -61,7 +61,7 @@ xlat_din14 0 lat_open din_l14 vdd 0 alsrep_input_latch
 xlat_din15 0 lat_open din_l15 vdd 0 alsrep_input_latch
 
 * timing, with SAE held low because only the rising edge of the lines is wanted
-vsae sae 0 0
+xbuf_sae 0 0 0 vio vio sae sky130_fd_sc_hd__buf_2
 xclock clk rwl0 we_l wlen_l wl_en sae lat_open pch_b pd_clk wl_en_eff wen oen arm vdd 0 alsrep_clock_gen
 * wires between blocks, as alsrep_core estimates them
 c_pd_clk pd_clk 0 15f
@@ -76,7 +76,8 @@ c_pb0 pb0 0 10f
 c_pb1 pb1 0 10f
 c_pb2 pb2 0 10f
 c_pb3 pb3 0 10f
-c_pch_b pch_b 0 32f
+* pch_b from the clock generator to the array's pin; the array's extraction holds the rest
+c_pch_b pch_b 0 5f
 * write and output latch enables of the 16 columns, at 1.4 fF per um of gate width
 c_wen_columns wen 0 24f
 c_oen_columns oen 0 28f
