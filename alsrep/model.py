@@ -13,7 +13,7 @@ DECKS = ROOT / "model" / "decks"
 SPLIT_LOW = 0.1
 KNEE_FRACTION = 0.9
 SWEEP_PERIODS_NS = (5, 4, 3)
-GUARD_STEPS = 11
+GUARD_STEPS = 12
 GUARD_TOLERANCE_NS = 0.0015
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 GUARD_STEP = re.compile(r"^guard_step\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -216,7 +216,10 @@ class Corner:
             "c_rbl_fill_ff": fill_ff(load["c_rbl_ff"], load["c_rbl_part_ff"], "c_rbl"),
             "t_replica": f"{wordline['t_wl_ns'] - wordline['dt_wl_ns']:.6g}n",
         }
-        tokens = {"V_TRIP": parameters["v_trip_v"], "LEAD_MID": f"{leads['mid']:.6g}e-9", "LEAD_LOW": f"{leads['low']:.6g}e-9"}
+        tokens = {
+            "V_TRIP": parameters["v_trip_v"], "LEAD_MID": f"{leads['mid']:.6g}e-9", "LEAD_LOW": f"{leads['low']:.6g}e-9",
+            "GUARD_STEPS": GUARD_STEPS,
+        }
         sense = self.ngspice("sense", list(SENSE_NAMES), sense_parameters, tokens)
         check_sense(sense, vdd)
         steps = parse_guard_steps((self.directory / "sense.log").read_text())

@@ -80,7 +80,7 @@ def test_fill_capacitor():
         model.fill_ff(7.7, 7.7, "c_rbl")
 
 
-def steps_around(flip, count=model.GUARD_STEPS, low=0.5, window=0.512):
+def steps_around(flip, count=model.GUARD_STEPS, low=0.5, window=1.024):
     """The bisection that the sense deck runs, on a gate that flags below flip."""
     steps = []
     lo, hi = low, low + window
@@ -96,7 +96,7 @@ def steps_around(flip, count=model.GUARD_STEPS, low=0.5, window=0.512):
     return steps
 
 
-@pytest.mark.parametrize("flip", [0.5123, 0.7492, 1.0001])
+@pytest.mark.parametrize("flip", [0.5123, 0.7492, 1.1513, 1.4987])
 def test_guard_from_a_bisection(flip):
     guard, bracket = model.guard_from_steps(steps_around(flip))
     assert guard == pytest.approx(flip, abs=0.0006)
@@ -136,7 +136,7 @@ def test_guard_bisection_that_went_wrong_fails():
         with pytest.raises(model.ModelError):
             model.guard_from_steps(steps)
     with pytest.raises(model.ModelError):
-        model.guard_from_steps(steps_around(0.7492, count=8), count=8)
+        model.guard_from_steps(steps_around(0.7492, count=9), count=9)
 
 
 SENSE = {
@@ -234,7 +234,7 @@ def test_search_fails_when_every_read_is_flagged(image, tmp_path):
 @pytest.mark.parametrize("name", ["cell", "load", "wordline", "sense", "read"])
 def test_decks_keep_no_placeholder(tmp_path, name):
     corner = model.Corner(tmp_path, "/kit/header.spice", "/run/cells.spice")
-    text = corner.deck(name, {"code": 6}, {"V_TRIP": 0.8, "LEAD_MID": "0.1e-9", "LEAD_LOW": "0.01e-9"}).read_text()
+    text = corner.deck(name, {"code": 6}, {"V_TRIP": 0.8, "LEAD_MID": "0.1e-9", "LEAD_LOW": "0.01e-9", "GUARD_STEPS": 12}).read_text()
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert "/kit/header.spice" in includes and "/run/cells.spice" in includes
     assert all("/" in path for path in includes)

@@ -181,19 +181,22 @@ c_flag flag 0 10f
 .control
 let supply = @vsupply[dc]
 let half = 0.5*supply
+let upper = 0.9*supply
 let trip = @V_TRIP@
 let lead_mid = @LEAD_MID@
 let lead_low = @LEAD_LOW@
 
-* timing: the early data wordline discharges blb fully before SAE, and the clock of the
-* first run falls long after dout has risen
+* Timing. The early data wordline discharges blb fully before SAE, and the clock of the
+* first run falls long after dout has risen. A split is aimed at from the data wordline
+* at 90%, because the cell draws little current below that. The flag is read 0.8 ns after
+* the falling edge at the core pin.
 let t_early = 0.4e-9
 let t_never = 50e-9
 let fall_first = 3.5e-9
 let stop_first = 4.3e-9
 let stop_sense = 3.5e-9
 let settle = 0.8e-9
-let window = 0.512e-9
+let window = 1.024e-9
 
 * results kept from one run to the next; -1 stays wherever a measure failed
 let sense_first = -1
@@ -230,7 +233,7 @@ meas tran m_sense when v(sae)=$&half rise=1
 meas tran m_output when v(dout15)=$&half rise=1
 meas tran m_bl find v(bl15) at=m_sense
 meas tran m_blb find v(blb15) at=m_sense
-meas tran m_wordline when v(wl)=$&half rise=1
+meas tran m_wordline when v(wl)=$&upper rise=1
 meas tran m_fall when v(clk)=$&half fall=1
 meas tran m_gate_clock when v(xerror.ck)=$&half fall=1
 meas tran m_gate_sae when v(xerror.sae_late)=$&half rise=1
@@ -299,7 +302,7 @@ echo "guard_lag_ns = $&gate_lag_ns"
 let lo = sense_first + gate_lag - fall_delay
 let hi = lo + window
 alterparam t_data = $&t_early
-repeat 11
+repeat @GUARD_STEPS@
   let step = step + 1
   let at = 0.5*(lo + hi)
   if step eq 1
@@ -308,7 +311,7 @@ repeat 11
   if step eq 2
     let at = hi
   end
-  let stop = at + settle
+  let stop = at + fall_delay + settle
   alterparam t_fall = $&at
   reset
   tran 20p $&stop
