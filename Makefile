@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
-.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare read_path model_check model_corners model_calibration model_sweep clean
+.PHONY: all generated layout layout_plot macro reset logic plot plots code_sweep_plot split_plot butterfly_plot check test signoff flow replica_start column_against_macro pilot code_sweep bitline_cap crossings energy_breakdown bitline_load replica_flip raw_compare read_path model_check model_corners model_calibration model_flag model_sweep clean
 
 all: macro
 
@@ -186,6 +186,18 @@ model_corners: layout
 model_calibration: layout
 	@mkdir -p build
 	$(SIGNOFF) sim benches/model.toml model_calibration --corner $(MODEL_CORNERS) -j 2 --out build/model_calibration | tee build/model_calibration.log
+
+# the model's flag against the circuit's on every read of the flag bench, at every corner
+GUARD_RUN := build/model_flag
+
+model_flag: cosim layout
+	@mkdir -p $(GUARD_RUN)
+	$(SIGNOFF) sim $(CONFIG) flag --corner $(MODEL_CORNERS) -j 2 --out $(GUARD_RUN)/flag | tee $(GUARD_RUN)/flag.log
+	$(SIGNOFF) sim benches/model.toml model_calibration --corner $(MODEL_CORNERS) -j 2 --out $(GUARD_RUN)/model | tee $(GUARD_RUN)/model.log
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+		echo "$$corner:"; \
+		$(PYTHON) -m alsrep.guard $(GUARD_RUN)/flag/spec/flag/$$corner/flag.raw $(GUARD_RUN)/model/spec/model_calibration/$$corner/command.log || status=1; \
+	done; exit $$status
 
 # the model alone at every code, with the parameter files of the five corners in model/corners
 SWEEP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold

@@ -5,11 +5,21 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alsrep import model, raw
-from alsrep.flag import is_nominal
 from alsrep.waves import WaveformError, Waves, cycles, ready_time
 
 CODE_PINS = ["v(code0)", "v(code1)", "v(code2)"]
 CODE_LEAD = 50e-12
+
+# The bench's kit buffers stretch the high phase at the core pin by up to 3% at ss_cold,
+# so a full read is one whose phases are within 10% of half the period.
+FULL_TOLERANCE = 0.1
+
+
+def is_full(cycle, half_period):
+    if cycle.previous_fall is None:
+        return False
+    phases = (cycle.fall - cycle.rise, cycle.rise - cycle.previous_fall)
+    return all(abs(phase - half_period) <= FULL_TOLERANCE * half_period for phase in phases)
 
 
 @dataclass
@@ -45,7 +55,7 @@ def decisions(waves, t_guard_ns, model_sae_ns, model_code):
             raise WaveformError(f"{waves.source}: a read at {cycle.rise * 1e9:.3f} ns runs at code {code}, "
                                 f"the model at code {model_code}")
         sae = waves.first_crossing("v(xcore.sae)", "rise", cycle.rise, cycle.fall)
-        if is_nominal(cycle, half_period):
+        if is_full(cycle, half_period):
             if sae is None:
                 raise WaveformError(f"{waves.source}: SAE never rises in the full read at {cycle.rise * 1e9:.3f} ns")
             full.append(sae - cycle.rise)

@@ -66,7 +66,9 @@ with the time constant c_bl * v_sat / i_cell:
 SAE to dout, t_out, is interpolated in the logarithm of the split between
 the three characterised splits and held at t_out_high above the highest one.
 The access is t_sae + t_out(split). A read is flagged when
-t_sae > t_fall - t_guard, where t_fall is the falling edge.
+t_sae > t_fall - t_guard, where t_fall is the falling edge. t_guard is the
+whole window of the error gate, from SAE to the falling edge at which the
+flag no longer rises.
 
 Parameters
 ----------
@@ -102,19 +104,85 @@ them and writes ``model.params`` in the run folder.
        with the input latches, clock generator, decoder and extracted array.
    * - t_buffer_1_ns, t_buffer_8_ns
      - sense.sp
-     - rbl at v_trip to SAE at vdd/2, rbl falling as it would with one and with
-       eight cells.
+     - rbl at v_trip to SAE at vdd/2, with rbl discharged by one and by eight
+       replica cells.
    * - split_low_v, split_mid_v, split_high_v and t_out_low_ns, t_out_mid_ns,
        t_out_high_ns
      - sense.sp
-     - SAE to dout at vdd/2 with 16 sense amplifiers, output latches and their
-       loads, at a split of 0.1 V, vdd/2 and vdd.
+     - SAE to dout at vdd/2, and the split of column 15 at SAE, in three reads
+       whose data wordline rises at different times before SAE.
    * - t_guard_ns
      - sense.sp
-     - Delay of the error gate's guarded SAE less the delay of its clock.
+     - Offset of the falling clock edge at the core pin from SAE at which the
+       error gate's flag flips, found by bisection.
 
 ``model/typical.params`` holds the tt parameters rounded by hand. It drives
 ``make model_check`` and the tests.
+
+Sense deck
+----------
+
+Every block of the read path after the wordlines is driven as in the core.
+The clock, the wordlines and the latched request (we_l, wlen_l and wl_en)
+come through sky130_fd_sc_hd__buf_2 from the bench's sources, and the
+replica wordlines rise t_wl - dt_wl after the clock as in the core. Eight
+switched replica cells hang on rbl with its precharge, the dummy driver and
+the replica buffer, so the buffer's first stage loads rbl through its Miller
+capacitance. Each of the 16 columns has its own bitline pair with its
+precharge and one cell that discharges blb, and the sense amplifier's
+kickback lands on that pair. The load deck measures, as it measures c_bl and
+c_rbl, the capacitance of the devices that the sense deck puts on a bitline
+(3.6 fF at tt) and on rbl (7.7 fF), and the sense deck adds the rest of c_bl
+and c_rbl to each bitline and to rbl as a capacitor. The clock generator's
+outputs and SAE carry the wire estimates of ``alsrep_core``, and pch_b also
+carries the 27 fF that the array's extraction holds.
+
+The deck is one ngspice run that changes its parameters with ``alterparam``
+and ``reset`` between transients:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Replica cells
+     - Data wordline
+     - Gives
+   * - 1
+     - 8
+     - 0.4 ns after the clock, so blb is fully discharged at SAE
+     - t_buffer_8, t_out_high and split_high, and the clock's buffer delay and
+       the error gate's own lag for the bisection below
+   * - 2
+     - 1
+     - as in run 1
+     - t_buffer_1
+   * - 3
+     - 8
+     - placed so that the model's bitline equation, counted from the
+       wordline's 90% point, reaches vdd/2 at SAE
+     - t_out_mid and split_mid
+   * - 4
+     - 8
+     - the same for 0.1 V
+     - t_out_low and split_low
+   * - 5 to 16
+     - 8
+     - as in run 1
+     - t_guard
+
+The cell starts to draw current well before its wordline reaches 90%, so
+split_mid and split_low come out above their aims. The splits that the deck
+measures at SAE are the parameters, and they must rise from low to high.
+
+The guard runs move the falling clock edge against SAE. The first places the
+edge where SAE, delayed by the error gate's four guard stages, meets the gate's
+own clock, and it must flag the read.
+The second places it 1.024 ns later, and it must not. Each of the other ten
+halves the window, so the flip is bracketed within 1 ps of the falling edge's
+time, and t_guard is the middle of the last flagged and the first clean
+offset, each measured from SAE to the falling edge at half supply. The flag is
+read 0.8 ns after the edge. ``alsrep.model`` checks the steps: twelve of them,
+every flagged offset below every clean one, and a last bracket under 1.5 ps.
 
 Model bench
 -----------

@@ -106,3 +106,10 @@ def test_missing_files_fail(tmp_path, capsys):
     assert guard.main([str(tmp_path / "flag.raw"), str(log)]) == 1
     assert guard.main([str(tmp_path / "flag.raw"), str(tmp_path / "none.log")]) == 1
     assert guard.main([]) == 2
+
+
+def test_full_reads_stretched_by_the_kit_buffers_place_sae():
+    highs = [5.15e-9 if high == 5e-9 else high for high in HIGHS]
+    sae_delay, reads = guard.decisions(flag_bench(highs=highs), 0.75, 0.90, 6)
+    assert sae_delay == pytest.approx(0.9, abs=0.002)
+    assert [read.circuit for read in reads] == [read.model for read in reads]
