@@ -27,7 +27,7 @@ class Read:
     rise_ns: float
     high_ns: float
     fall_after_sae_ns: float
-    fired: bool
+    fall_after_own_sae_ns: float | None
     circuit: bool
     model: bool
     guard_only: bool
@@ -66,11 +66,12 @@ def decisions(waves, t_guard_ns, model_sae_ns, model_code):
     result = []
     for cycle in reads:
         high = cycle.fall - cycle.rise
+        sae = waves.first_crossing("v(xcore.sae)", "rise", cycle.rise, cycle.fall)
         result.append(Read(
             rise_ns=1e9 * cycle.rise,
             high_ns=1e9 * high,
             fall_after_sae_ns=1e9 * (high - sae_delay),
-            fired=waves.first_crossing("v(xcore.sae)", "rise", cycle.rise, cycle.fall) is not None,
+            fall_after_own_sae_ns=None if sae is None else 1e9 * (cycle.fall - sae),
             circuit=waves.high("v(flag)", cycle.end),
             model=model_sae_ns > 1e9 * high - t_guard_ns,
             guard_only=1e9 * (high - sae_delay) < t_guard_ns,
@@ -97,9 +98,10 @@ def main(arguments):
     print(f"t_guard_ns = {figures['t_guard_ns']:.4f}")
     print(f"model_sae_ns = {figures['model_sae_ns']:.4f}")
     print(f"circuit_sae_ns = {sae_delay:.4f}")
-    print("rise_ns high_ns fall_after_sae_ns sae_before_fall circuit_flag model_flag guard_only_flag")
+    print("rise_ns high_ns fall_after_sae_ns fall_after_own_sae_ns circuit_flag model_flag guard_only_flag")
     for read in reads:
-        print(f"{read.rise_ns:.3f} {read.high_ns:.3f} {read.fall_after_sae_ns:.3f} {int(read.fired)} "
+        own = "none" if read.fall_after_own_sae_ns is None else f"{read.fall_after_own_sae_ns:.3f}"
+        print(f"{read.rise_ns:.3f} {read.high_ns:.3f} {read.fall_after_sae_ns:.3f} {own} "
               f"{int(read.circuit)} {int(read.model)} {int(read.guard_only)}")
     disagreements = sum(read.circuit != read.model or read.circuit != read.guard_only for read in reads)
     print(f"reads = {len(reads)}")

@@ -65,7 +65,8 @@ def test_every_read_after_ready_is_judged():
     assert [read.circuit for read in reads] == expected
     assert [read.model for read in reads] == expected
     assert [read.guard_only for read in reads] == expected
-    assert reads[2].fired and not reads[6].fired
+    assert reads[2].fall_after_own_sae_ns == pytest.approx(0.05, abs=0.002)
+    assert reads[6].fall_after_own_sae_ns is None
 
 
 def test_the_guard_and_the_model_sae_move_the_decision():
