@@ -40,9 +40,14 @@ split that the architecture aimed at
 is not reached, and the read energy pays for the full bitline swing.
 
 The error-window gate arms on every enabled read and raises ``flag`` at the
-falling edge that closes a read whose SAE has not risen by that edge less a
-guard of four long-channel gate delays. The flag holds until the next falling
-edge.
+falling edge that closes a read whose SAE has not risen by that edge less the
+gate's window. The window covers a guard of four long-channel gate delays on
+SAE and the settling of the gate's fired latch and flag register after it.
+From SAE to the last falling edge that is still flagged it is 0.56 ns at
+ff_hot, 0.75 ns at tt and 1.15 ns at ss_cold (model bench of commit 0f63111
+at every corner, bisection on the gate's schematic). A symmetric clock
+therefore needs a high phase of at least SAE plus the window, for example
+2.58 ns at ss_cold. The flag holds until the next falling edge.
 
 Calibration
 -----------

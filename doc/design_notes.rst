@@ -452,3 +452,66 @@ of seven access devices (about 0.27 fC each) lands on its 18 fF. At these
 biases the junctions conduct picoamperes at most, far below any current that
 the read path carries, so nothing was changed. Both are listed in the design
 review.
+
+Model flag window shorter than the error gate's
+-----------------------------------------------
+
+The model flagged a read whose SAE came later than the falling edge less
+t_guard, and t_guard was the delay from SAE to the gate's guarded SAE less the
+delay from the clock to the gate's register clock. The gate also needs its
+fired latch, the miss gate and the master latch of its register to settle
+before that clock falls, so the model passed reads that the circuit flags
+(at tt with a 3 ns clock, by 45 ps in the design review's case). t_guard is
+now found by bisection of the falling edge against SAE on the gate with its
+real SAE and clock drive. It grew by 148 ps (ff_hot) to 359 ps (ss_cold), to
+0.559 to 1.151 ns, and the model's search now fails at tt with a 3 ns clock,
+at ss_cold with 5 ns and at sf_hot with 4 ns (model bench and
+``make model_calibration`` of commits 0f63111 and c0df4b1, in Recorded
+runs).
+
+Wordline deck counted the array's pch_b wire twice
+--------------------------------------------------
+
+The model's wordline deck instantiates the extracted array, whose extraction
+holds 27 fF of pch_b wire, and it also carried the 32 fF estimate of a deck
+without the array. The predecode clock waits for pch_b, so t_wl came out
+0.7574 ns at tt against 0.7290 ns on the whole core, and that 28 ps hid most
+of the model's early SAE (access error 0.05% at tt,
+``signoff sim signoff/alsrep.toml model --corner tt`` on commit 6341050). The
+deck now carries the core's 5 fF, t_wl is 0.7267 ns and the access error at
+tt is 1.79% (commit 0f63111).
+
+Guard bisection read the flag before it rose at ss_cold
+-------------------------------------------------------
+
+The first form of the guard bisection read the flag 0.8 ns after the clock
+source's falling edge. At ss_cold the bench's two clock buffers delay that
+edge by about 0.5 ns, so the flag had not risen and the first step, which
+must flag the read, came out clean and stopped the model bench. The flag is
+now read 0.8 ns after the edge at the core pin. In the same deck a comparison
+written as ``let flagged = v(flag) > half`` wrote a file named ``half``,
+because ``>`` and ``<`` redirect output and input in ngspice's control
+language, and the comparisons now use ``gt`` and ``eq``.
+
+Error gate fired by the previous read's guarded SAE
+---------------------------------------------------
+
+In the flag bench at ff_hot (commit 6341050), the second of the two reads with
+1.2 ns phases stayed unflagged although its falling edge came 0.510 ns after
+its SAE, inside the 0.559 ns window. SAE of the first read fell only after the
+next rising edge, because the low phase was too short for the precharge. The
+gate's low-seen latch takes SAE through the first guard stage, while the
+fired latch takes it after all four, so low-seen was set while the first
+read's guarded SAE was still high and that stale edge set the fired latch.
+A copy of the model bench's sense deck at ff_hot (commit 0f63111) with two
+1.2 ns high phases around a 1.2 ns low phase, the wordlines falling 0.3 ns
+after the clock source and no replica wordline in the second read, shows the
+same at ff_hot and at tt. At ff_hot the first SAE falls 0.10 ns before the
+second rising edge, low-seen rises 0.22 ns and fired 0.31 ns after that edge,
+before the stale guarded SAE falls (0.44 ns), and the read whose SAE never
+rises is not flagged. At tt the first SAE falls 0.16 ns after the edge, with
+the same outcome. The flag bench's read had valid data, so no row
+failed, and a 1.2 ns low phase leaves the precharge unfinished, which the
+interface timing already rules out. The gate was not changed.
+Setting low-seen from the guarded SAE instead of the first stage would keep
+a stale SAE from firing the latch for any low phase.

@@ -203,11 +203,20 @@ bit at vdd/2. The transistor read starts from the array presets with
 of gmin stepping against 25 s of settling before the first edge.
 
 ``make model_calibration`` runs the same decks and the model's search alone
-at every corner, at the 10 ns clock and at 5, 4 and 3 ns.
+at every corner, at the 10 ns clock and at 5, 4 and 3 ns. ``make model_flag``
+runs the flag bench and the model's search at every corner, and
+``python3 -m alsrep.guard`` then compares the circuit's flag on every read
+after ready with the model's decision for that read.
+
+The sense deck's sixteen transients take about 30 s of CPU at each corner,
+about a quarter of the model bench.
 
 The model leaves out the write time, the precharge and the low-phase order,
-so a cycle that is too short for them is not caught by it. It also leaves
-out mismatch and any dependence of t_wl on the row.
+so a cycle that is too short for them is not caught by it. Its flag window
+is that of a gate that has settled in a full low phase. After a low phase too
+short for the precharge, the gate can take the previous read's SAE for the
+present one and leave a read unflagged that the model flags (design notes).
+The model also leaves out mismatch and any dependence of t_wl on the row.
 
 Each access waits in one of four slots, each an ``always`` block of its own
 with its own copies of the request, so an access may outlast its clock

@@ -2534,3 +2534,355 @@ cells' layout moves access by 0.5% and SAE by 3.4 ps at tt. The pattern 1 run
 at tt of commit 685d8c5 gives access 1.4229 ns, split 1001.3 mV, energy
 5.703 pJ and SAE 0.9326 ns (1.4464 ns, 979.0 mV, 5.770 pJ and 0.9604 ns on
 246b819).
+
+Model decks on driven blocks and the guard by bisection
+--------------------------------------------------------
+
+The sense deck now drives its blocks as the core does (Real-number model,
+Sense deck): rbl from eight replica cells on the rest of c_rbl, each sense
+amplifier from its own bitline pair with a cell and the rest of c_bl, and the
+clock, wordlines and latched request through sky130_fd_sc_hd__buf_2. t_guard
+is the falling-edge offset from SAE at which the error gate's flag flips,
+found by bisection. The wordline deck also lost 27 fF on pch_b that the
+extracted array in it already holds (design notes). The model bench at every
+corner is this command, on commit 0f63111::
+
+   signoff sim signoff/alsrep.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --out build/model_all -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - model access (ns)
+     - core access (ns)
+     - error (%)
+     - model SAE (ns)
+     - core SAE (ns)
+     - model split (mV)
+     - core split (mV)
+     - CPU (s)
+   * - tt
+     - 6
+     - 1.3851
+     - 1.4104
+     - 1.79
+     - 0.9055
+     - 0.9315
+     - 1298.7
+     - 1027.0
+     - 114.3
+   * - ss_cold
+     - 6
+     - 2.2127
+     - 2.2643
+     - 2.28
+     - 1.3738
+     - 1.4252
+     - 1226.6
+     - 991.9
+     - 118.3
+   * - ff_hot
+     - 6
+     - 1.0448
+     - 1.0562
+     - 1.08
+     - 0.6959
+     - 0.7089
+     - 1328.2
+     - 1025.6
+     - 110.4
+   * - sf_hot
+     - 6
+     - 1.6967
+     - 1.7226
+     - 1.50
+     - 1.1020
+     - 1.1290
+     - 1301.5
+     - 1088.3
+     - 106.4
+   * - fs_cold
+     - 6
+     - 1.6900
+     - 1.7303
+     - 2.33
+     - 1.0929
+     - 1.1350
+     - 1030.7
+     - 768.3
+     - 107.6
+
+model_agreement holds at every corner, from 1.08% (ff_hot) to 2.33% (fs_cold).
+The CPU column sums user and system time from ``cpu.log`` of each run
+folder, 557 s (9.3 minutes) for the five corners and 5 min 40 s of wall time
+with two runs at once. The sense deck takes 28.8 to 37.0 s of it at each
+corner (160 s in all), the load deck 21 to 23 s, the wordline deck 19 to 22 s
+and the core read 34 to 37 s. The same bench at tt on commit 6341050, before
+these changes, took 87.4 s, of which 8.8 s went to its three sense runs
+(``signoff sim signoff/alsrep.toml model --corner tt --out build/model_base_tt``).
+Sixteen of the sense deck's transients are about 2 s each, twelve of them the
+guard's bisection.
+
+At tt the earlier deck gave an access error of 0.05% (same command at tt,
+commit 6341050). Its wordline deck put the wordline 28 ps late (0.7574 ns
+against 0.7290 ns on the core), which offset the model's early SAE. With
+pch_b corrected, t_wl is 0.7267 ns, and the model's SAE lies 13 to 51 ps
+before the core's at every corner, as the replica equation takes the full
+cell current all the way to v_trip.
+
+The parameters from the block decks (times in ns, voltages in V, capacitances
+in fF, currents in uA) are below. i_cell, v_sat, v_trip, c_bl and c_rbl are
+unchanged from the earlier record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_wl, dt_wl
+     - t_buffer 1, 8
+     - split low, mid, high
+     - t_out low, mid, high
+     - t_guard
+   * - tt
+     - 0.7267, 0.0698
+     - 0.2817, 0.2300
+     - 0.390, 1.075, 1.773
+     - 0.4789, 0.4788, 0.4811
+     - 0.7492
+   * - ss_cold
+     - 1.0942, 0.0983
+     - 0.4615, 0.3512
+     - 0.315, 0.919, 1.578
+     - 0.8387, 0.8384, 0.8393
+     - 1.1513
+   * - ff_hot
+     - 0.5711, 0.0606
+     - 0.1962, 0.1714
+     - 0.534, 1.264, 1.943
+     - 0.3493, 0.3489, 0.3488
+     - 0.5594
+   * - sf_hot
+     - 0.8831, 0.0874
+     - 0.3403, 0.2859
+     - 0.474, 1.060, 1.571
+     - 0.5936, 0.5933, 0.5959
+     - 0.9958
+   * - fs_cold
+     - 0.8839, 0.0812
+     - 0.3650, 0.2676
+     - 0.236, 0.860, 1.590
+     - 0.5966, 0.5968, 0.5979
+     - 0.8940
+
+With the bitlines on their own capacitance, t_out hardly depends on the split
+(under 3 ps at every corner), because the bitline goes on falling while the
+amplifier resolves. The devices that the sense deck puts on a bitline came
+to 3.52 to 3.77 fF and those on rbl to 7.39 to 8.17 fF (load deck), so the
+fill capacitors are 13.2 to 15.4 fF and 9.9 to 11.3 fF.
+
+Guard
+~~~~~
+
+The table gives, at each corner, the guard as the error gate's lag (SAE to
+its guarded SAE less the clock to its register clock, measured in the first
+run of the same deck, which is how t_guard was defined before) and the guard
+by bisection. The last column is the bracket left by the twelfth step, from
+the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lag (ns)
+     - bisection (ns)
+     - difference (ps)
+     - last bracket (ps)
+   * - tt
+     - 0.5336
+     - 0.7492
+     - 215.6
+     - 0.85
+   * - ss_cold
+     - 0.7928
+     - 1.1513
+     - 358.5
+     - 1.00
+   * - ff_hot
+     - 0.4117
+     - 0.5594
+     - 147.6
+     - 0.65
+   * - sf_hot
+     - 0.7373
+     - 0.9958
+     - 258.5
+     - 1.00
+   * - fs_cold
+     - 0.6135
+     - 0.8940
+     - 280.5
+     - 1.00
+
+The gate needs the fired latch, the miss gate and its master latch to settle
+after the guarded SAE, 148 to 359 ps that the lag left out.
+
+Flag bench reads against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flag bench ran once at each corner on commit 6341050, one run at a time::
+
+   signoff sim signoff/alsrep.toml flag --corner C --out build/flag_runs/C
+
+Every row met at every corner (misses 5, 5, 3, 4 and 4 at tt, ss_cold,
+ff_hot, sf_hot and fs_cold), and each run took 444 to 496 s of CPU. For every
+read after ready,
+``python3 -m alsrep.guard build/flag_runs/C/spec/flag/C/flag.raw build/model_all/spec/model/C/command.log``
+compares the circuit's flag at the end of the cycle with the model's decision
+(model SAE later than the falling edge less t_guard). The offset below is the
+falling edge at the core pin less the SAE that the run's full reads give
+(0.930, 1.425, 0.708, 1.130 and 1.134 ns after the rising edge). The circuit's
+flag (c) and the model's (m) are 1 for a flagged read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - tt offset, c, m
+     - ss_cold offset, c, m
+     - ff_hot offset, c, m
+     - sf_hot offset, c, m
+     - fs_cold offset, c, m
+   * - cut at SAE less the guard (0.2 ns)
+     - -0.202, 1, 1
+     - -0.214, 1, 1
+     - -0.195, 1, 1
+     - -0.194, 1, 1
+     - -0.184, 1, 1
+   * - cut at SAE - 20 ps
+     - -0.022, 1, 1
+     - -0.038, 1, 1
+     - -0.013, 1, 1
+     - -0.014, 1, 1
+     - -0.013, 1, 1
+   * - cut at SAE
+     - -0.005, 1, 1
+     - -0.012, 1, 1
+     - 0.001, 1, 1
+     - 0.002, 1, 1
+     - 0.003, 1, 1
+   * - cut at SAE + 20 ps
+     - 0.019, 1, 1
+     - 0.003, 1, 1
+     - 0.029, 1, 1
+     - 0.026, 1, 1
+     - 0.034, 1, 1
+   * - cut at SAE + 50 ps
+     - 0.045, 1, 1
+     - 0.031, 1, 1
+     - 0.057, 1, 1
+     - 0.054, 1, 1
+     - 0.055, 1, 1
+   * - cut too short for any wordline
+     - -0.630, 1, 1
+     - not at the core
+     - -0.401, 1, 1
+     - -0.819, 1, 1
+     - -0.835, 1, 1
+   * - first 1.2 ns read
+     - 0.273, 1, 1
+     - -0.248, 1, 1
+     - 0.502, 1, 1
+     - 0.081, 1, 1
+     - 0.055, 1, 1
+   * - second 1.2 ns read
+     - 0.284, 1, 1
+     - -0.243, 1, 1
+     - 0.502, 0, 1
+     - 0.089, 1, 1
+     - 0.089, 1, 1
+
+Every cut read agrees at every corner, and so does every full read (eight a
+run, nine at ss_cold, none flagged, the falling edge 3.7 to 4.3 ns after
+SAE). At ss_cold the
+0.13 ns clock pulse of the shortest cut (0.3 ns less the bench's 0.17 ns
+skew correction at its source) does not pass the bench's two clock buffers,
+so that read never reaches the core. The cut reads all lie within 0.06 ns of
+SAE, far inside every corner's t_guard, so they check the side on which both
+flag. The nearest the reads come to the flip is the first 1.2 ns read at
+ff_hot, 0.502 ns after SAE against a t_guard of 0.559 ns, which both flag.
+
+The one disagreement is the second 1.2 ns read at ff_hot, which the circuit
+leaves unflagged 0.510 ns after its own SAE. It follows a 1.2 ns low phase, in
+which the first read's SAE falls only after the next rising edge, and the
+error gate's fired latch is then set by the first read's guarded SAE (design
+notes). That read's data were valid, but the same path leaves a miss
+unflagged. The model keeps the settled gate and flags the read.
+
+Model calibration at every corner, driven decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model_calibration`` on commit c0df4b1 ran the block decks and the
+model's search at each corner, at the 10 ns clock and at 5, 4 and 3 ns,
+in 5 min 42 s of user time for the five corners::
+
+   signoff sim benches/model.toml model_calibration --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 2 --out build/model_calibration
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 ns
+     - 5 ns
+     - 4 ns
+     - 3 ns
+     - model access at 10 ns (ns)
+   * - tt
+     - code 6
+     - code 6
+     - code 6
+     - fail
+     - 1.3851
+   * - ss_cold
+     - code 6
+     - fail
+     - fail
+     - fail
+     - 2.2127
+   * - ff_hot
+     - code 6
+     - code 6
+     - code 6
+     - code 6
+     - 1.0448
+   * - sf_hot
+     - code 6
+     - code 6
+     - fail
+     - fail
+     - 1.6967
+   * - fs_cold
+     - code 6
+     - code 6
+     - code 6
+     - fail
+     - 1.6900
+
+The search now fails once SAE plus the wider t_guard passes the falling edge:
+at tt with a 3 ns clock (0.906 + 0.749 ns against 1.5 ns), at ss_cold with a
+5 ns clock (1.374 + 1.151 ns against 2.5 ns) and at sf_hot with a 4 ns clock
+(1.102 + 0.996 ns against 2 ns). The earlier record passed all three. In the
+failing searches the model's testbench counts 20 to 38 errors, because the
+core is left at code 0 and its reads are flagged. These short clocks were not
+run on the transistors.
+
+Typical parameters
+~~~~~~~~~~~~~~~~~~
+
+``model/typical.params`` now holds the tt parameters of the model bench above,
+rounded by hand (t_guard 0.75 ns). On commit 672d488, ``make logic`` gave
+failures = 0 over the six cases, and ``make model_check`` gave code 6, an
+access of 1.3885 ns and no error. The planted fault ``guard_missing``, applied
+to a copy of that commit, gave 8 failures in ``python3 -m alsrep.logic``, as
+before. The parameter files of the logic bench's other dies and of
+``model/corners`` were not changed.
