@@ -132,8 +132,9 @@ capacitance. Each of the 16 columns has its own bitline pair with its
 precharge and one cell that discharges blb, and the sense amplifier's
 kickback lands on that pair. The load deck measures, as it measures c_bl and
 c_rbl, the capacitance of the devices that the sense deck puts on a bitline
-(3.6 fF at tt) and on rbl (7.7 fF), and the sense deck adds the rest of c_bl
-and c_rbl to each bitline and to rbl as a capacitor. The clock generator's
+(3.6 fF at tt) and on rbl (7.7 fF at tt, model bench of commit 0f63111), and
+the sense deck adds the rest of c_bl and c_rbl to each bitline and to rbl as a
+capacitor. The clock generator's
 outputs and SAE carry the wire estimates of ``alsrep_core``, and pch_b also
 carries the 27 fF that the array's extraction holds.
 
@@ -149,7 +150,8 @@ and ``reset`` between transients:
      - Gives
    * - 1
      - 8
-     - 0.4 ns after the clock, so blb is fully discharged at SAE
+     - 0.2 ns after the clock at the sources, so blb is fully discharged at
+       SAE
      - t_buffer_8, t_out_high and split_high, and the clock's buffer delay and
        the error gate's own lag for the bisection below
    * - 2
@@ -175,9 +177,9 @@ split_mid and split_low come out above their aims. The splits that the deck
 measures at SAE are the parameters, and they must rise from low to high.
 
 The guard runs move the falling clock edge against SAE. The first places the
-edge where SAE, delayed by the error gate's four guard stages, meets the gate's
-own clock, and it must flag the read.
-The second places it 1.024 ns later, and it must not. Each of the other ten
+edge where SAE, delayed by the error gate's four guard stages, meets the
+gate's own clock, and it must flag the read. The second places it 1.024 ns
+later, and it must not. Each of the other ten
 halves the window, so the flip is bracketed within 1 ps of the falling edge's
 time, and t_guard is the middle of the last flagged and the first clean
 offset, each measured from SAE to the falling edge at half supply. The flag is
@@ -208,8 +210,9 @@ runs the flag bench and the model's search at every corner, and
 ``python3 -m alsrep.guard`` then compares the circuit's flag on every read
 after ready with the model's decision for that read.
 
-The sense deck's sixteen transients take about 30 s of CPU at each corner,
-about a quarter of the model bench.
+The sense deck's sixteen transients take 29 to 37 s of CPU at each corner,
+about a quarter of the model bench (model bench of commit 0f63111 at every
+corner, in Recorded runs).
 
 The model leaves out the write time, the precharge and the low-phase order,
 so a cycle that is too short for them is not caught by it. Its flag window
