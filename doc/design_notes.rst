@@ -632,8 +632,10 @@ same at ff_hot and at tt. At ff_hot the first SAE falls 0.10 ns before the
 second rising edge, low-seen rises 0.22 ns and fired 0.31 ns after that edge,
 before the stale guarded SAE falls (0.44 ns), and the read whose SAE never
 rises is not flagged. At tt the first SAE falls 0.16 ns after the edge, with
-the same outcome. The flag bench's read had valid data, so no row
-failed, and a 1.2 ns low phase leaves the precharge unfinished, which the
-interface timing already rules out. The gate was not changed.
-Setting low-seen from the guarded SAE instead of the first stage would keep
-a stale SAE from firing the latch for any low phase.
+the same outcome. The flag bench's read had valid data, so no row failed.
+Low-seen now takes the guarded SAE through one more inverter, so it is set
+only once the stale SAE has left the guard, and the fired latch can then be
+set only by a new rise. On the same two decks with the changed gate, low-seen
+rises 0.115 ns (ff_hot) and 0.164 ns (tt) after the stale guarded SAE falls,
+fired stays low, and the read is flagged (flag high at the end of both runs,
+against 0.09 mV and 3.7 uV with the old gate).
