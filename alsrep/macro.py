@@ -28,25 +28,28 @@ READY_CYCLES = 20
 REPLICA_LOW = 0.1
 
 
+HALVES = ("checkerboard", "inverse")
+
+
 def pattern_word(pattern, row):
     return 0x5555 if (row + pattern) % 2 == 0 else 0xAAAA
-
-
-def read_pattern(waves):
-    value = waves.constant("v(pattern)")
-    pattern = round(value)
-    if pattern not in (0, 1) or abs(value - pattern) > 0.01:
-        raise WaveformError(f"{waves.source}: pattern is {value}, not 0 or 1")
-    return pattern
 
 
 def is_calibrated(cycle, ready):
     return ready is not None and cycle.complete and cycle.rise > ready
 
 
-def data_errors(waves, runs, pattern, ready):
+def plan_end(waves):
+    """Time at which the testbench raised done, at the edge that closes the last read."""
+    done = waves.first_crossing("v(done)", "rise")
+    if done is None or not waves.high("v(done)", waves.stop):
+        raise WaveformError(f"{waves.source}: the run ended before its plan was done")
+    return done
+
+
+def data_errors(waves, runs, ready):
     """Wrong read bits and flagged reads, against a model that follows every write."""
-    memory = [pattern_word(pattern, row) ^ FULL_WORD for row in range(ROWS)]
+    memory = [pattern_word(0, row) ^ FULL_WORD for row in range(ROWS)]
     wrong_bits = flagged = 0
     for cycle in runs:
         if not cycle.complete:
@@ -121,15 +124,33 @@ def common_length(first, second):
     return int(lengths[-1, -1])
 
 
-def missing_accesses(waves, runs, pattern, ready):
-    expected = [("write", row, pattern_word(pattern, row)) for row in range(ROWS)]
-    expected += [("read", row, None) for row in range(ROWS)]
+def missing_accesses(waves, runs, ready):
+    expected = []
+    for pattern in range(len(HALVES)):
+        expected += [("write", row, pattern_word(pattern, row)) for row in range(ROWS)]
+        expected += [("read", row, None) for row in range(ROWS)]
     seen = []
     for cycle in runs:
         if cycle.wl_en and is_calibrated(cycle, ready):
             data = waves.word(DIN, cycle.request) if cycle.we else None
             seen.append((cycle.kind, cycle.addr, data))
     return len(expected) - common_length(expected, seen)
+
+
+def halves(runs, ready):
+    """Calibrated reads of the checkerboard and of its inverse, split at the first write after a read."""
+    split = ([], [])
+    half = 0
+    previous = None
+    for cycle in runs:
+        if not (cycle.wl_en and is_calibrated(cycle, ready)):
+            continue
+        if cycle.kind == "write" and previous == "read":
+            half = 1
+        if cycle.kind == "read":
+            split[half].append(cycle)
+        previous = cycle.kind
+    return split
 
 
 def access_time(waves, reads):
@@ -143,6 +164,23 @@ def access_time(waves, reads):
     if worst is None:
         raise WaveformError(f"{waves.source}: no dout bit changes in a calibrated read")
     return worst
+
+
+def earliest_dout(waves, runs, release):
+    """Least delay from the rising edge to a dout crossing in any read after release."""
+    earliest = None
+    for cycle in runs:
+        # search reads count as well, since the controller samples dout only in its search
+        if cycle.kind != "read" or not cycle.complete or cycle.rise < release:
+            continue
+        for name in DOUT:
+            time = waves.first_crossing(name, "any", cycle.rise, cycle.end)
+            if time is not None:
+                delay = time - cycle.rise
+                earliest = delay if earliest is None else min(earliest, delay)
+    if earliest is None:
+        raise WaveformError(f"{waves.source}: no dout bit changes in a read")
+    return earliest
 
 
 def bitline_split(waves, reads):
@@ -190,11 +228,11 @@ def wordline_lead(waves, runs, ready):
 
 
 def measure(waves):
-    pattern = read_pattern(waves)
+    plan_end(waves)
     runs = cycles(waves)
     release, ready = ready_time(waves)
 
-    wrong_bits, flagged = data_errors(waves, runs, pattern, ready)
+    wrong_bits, flagged = data_errors(waves, runs, ready)
     counts = {
         "data": wrong_bits,
         "flag": flagged,
@@ -202,18 +240,30 @@ def measure(waves):
         "control": control_errors(waves, runs, release, ready),
         "wordline": wordline_errors(waves, runs),
         "replica": replica_errors(waves, runs),
-        "missing": missing_accesses(waves, runs, pattern, ready),
+        "missing": missing_accesses(waves, runs, ready),
     }
     print("errors by kind: " + ", ".join(f"{kind} {count}" for kind, count in counts.items()), file=sys.stderr)
 
-    reads = [cycle for cycle in runs if cycle.kind == "read" and is_calibrated(cycle, ready)]
-    if not reads:
-        raise WaveformError(f"{waves.source}: no calibrated read")
+    parts = halves(runs, ready)
+    for name, reads in zip(HALVES, parts):
+        if not reads:
+            raise WaveformError(f"{waves.source}: no calibrated read of the {name}")
+    by_half = [
+        (access_time(waves, reads), bitline_split(waves, reads), read_energy(waves, reads)) for reads in parts
+    ]
+    for name, (access, split, energy) in zip(HALVES, by_half):
+        print(
+            f"{name}: access {access * 1e9:.4f} ns, split {split * 1e3:.2f} mV, energy {energy * 1e12:.4f} pJ",
+            file=sys.stderr,
+        )
+
+    reads = parts[0] + parts[1]
     return {
         "errors": sum(counts.values()),
-        "access_ns": f"{access_time(waves, reads) * 1e9:.4f}",
-        "split_mv": f"{bitline_split(waves, reads) * 1e3:.2f}",
-        "energy_pj": f"{read_energy(waves, reads) * 1e12:.4f}",
+        "access_ns": f"{max(half[0] for half in by_half) * 1e9:.4f}",
+        "dout_earliest_ns": f"{earliest_dout(waves, runs, release) * 1e9:.4f}",
+        "split_mv": f"{min(half[1] for half in by_half) * 1e3:.2f}",
+        "energy_pj": f"{max(half[2] for half in by_half) * 1e12:.4f}",
         "dt_wl_ps": f"{wordline_lead(waves, runs, ready) * 1e12:.2f}",
         "sae_ns": f"{sense_delay(waves, reads) * 1e9:.4f}",
         "reads": len(reads),

@@ -1,6 +1,9 @@
 alsrep macro bench with the calibration controller in Icarus
-.param pattern=0 period_ns=10 replica_start=1 cycles=41
+.param period_ns=10 replica_start=1 cycles=88
 .include ../spice/alsrep_core.spice
+
+* the array starts at the inverse of the checkerboard that the plan writes first
+.param pattern=0
 .include preset.inc
 
 * supplies, the bench's own io supply apart from the core's
@@ -8,8 +11,6 @@ vcore vdd 0 {vdd}
 vio vio 0 {vdd}
 
 * run constants
-vpattern pattern 0 {pattern}
-c_pattern pattern 0 1f
 vperiod period 0 {period_ns}
 c_period period 0 1f
 
@@ -64,21 +65,19 @@ c_flag flag 0 10f
 asense [clk dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3
 + dout2 dout1 dout0 flag] [clk_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d
 + dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d flag_d] sense
-aconstant [pattern] [pattern_d] constant
-acontrol [clk_d pattern_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
+acontrol [clk_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
 + dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d flag_d] [rst_n_d ready_d fail_d
-+ code2_d code1_d code0_d addr3_d addr2_d addr1_d addr0_d we_d din15_d din14_d din13_d din12_d
-+ din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d wl_en_d]
-+ controller
++ done_d code2_d code1_d code0_d addr3_d addr2_d addr1_d addr0_d we_d din15_d din14_d din13_d
++ din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d
++ wl_en_d] controller
 adrive [code2_d code1_d code0_d addr3_d addr2_d addr1_d addr0_d we_d din15_d din14_d din13_d din12_d
 + din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d wl_en_d]
 + [code2_drive code1_drive code0_drive addr3_drive addr2_drive addr1_drive addr0_drive we_drive
 + din15_drive din14_drive din13_drive din12_drive din11_drive din10_drive din9_drive din8_drive
 + din7_drive din6_drive din5_drive din4_drive din3_drive din2_drive din1_drive din0_drive
 + wl_en_drive] drive
-astatus [rst_n_d ready_d fail_d] [rst_n ready fail] drive
+astatus [rst_n_d ready_d fail_d done_d] [rst_n ready fail done] drive
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
-.model constant adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/macro_tb.vvp"] delay=200p)
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
@@ -109,7 +108,7 @@ xbuf_din1 din1_drive 0 0 vio vio din1 sky130_fd_sc_hd__buf_2
 xbuf_din0 din0_drive 0 0 vio vio din0 sky130_fd_sc_hd__buf_2
 xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 
-.save v(clk) v(vdd) i(vcore) v(pattern) v(period) v(rst_n) v(ready) v(fail)
+.save v(clk) v(vdd) i(vcore) v(period) v(rst_n) v(ready) v(fail) v(done)
 .save v(addr0) v(addr1) v(addr2) v(addr3) v(we) v(wl_en) v(code0) v(code1) v(code2)
 .save v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10)
 + v(din11) v(din12) v(din13) v(din14) v(din15)
@@ -131,13 +130,16 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 
 * largest step 1 ns: trtol 1 under the bridges sets the steps at every edge, and the quiet
 * parts of a cycle no longer run at 100 ps. reltol 1.25e-3 loosens the truncation test a
-* quarter, since xtrtol takes whole numbers only and 2 moved SAE by 8 ps at ss_cold. The run
-* keeps all its cycles: at ff_hot the reset is released a cycle later, and the last read
-* then needs the idle cycle to end.
+* quarter, since xtrtol takes whole numbers only and 2 moved SAE by 8 ps at ss_cold.
 .options reltol=1.25e-3
+
+* The stop time allows ready on the 20th edge after release. The run ends earlier, at the
+* first point after done rises, which lies between every corner's half supply and the
+* lowest supply. The raw file then ends just past the edge that closes the last read.
 .tran 1n {cycles*period_ns*1e-9} uic
 
 .control
+stop when v(done) > 1.2
 run
 set filetype=binary
 write macro.raw

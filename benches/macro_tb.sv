@@ -2,12 +2,12 @@
 
 module macro_tb (
     input  logic        clk,
-    input  logic        pattern,
     input  logic [15:0] dout,
     input  logic        flag,
     output logic        rst_n,
     output logic        ready,
     output logic        fail,
+    output logic        done,
     output logic [2:0]  code,
     output logic [3:0]  addr,
     output logic        we,
@@ -16,13 +16,15 @@ module macro_tb (
 );
 
     localparam int rows = 16;
+    localparam int plan_length = 4 * rows;
 
     logic [3:0]  user_addr;
     logic        user_we;
     logic [15:0] user_din;
     logic        user_wl_en;
     logic [3:0]  data_row;
-    logic [5:0]  request = '0;
+    logic        inverse;
+    logic [6:0]  request = '0;
     logic [1:0]  reset_edges = '0;
 
     alsrep_cal cal (
@@ -35,6 +37,7 @@ module macro_tb (
 
     // rst_n starts unknown so that its first fall resets alsrep_cal at time zero
     initial #0 rst_n = 1'b0;
+    initial done = 1'b0;
 
     // reset for two cycles, then one request each time ready was high at the edge
     always @(posedge clk) begin
@@ -42,15 +45,22 @@ module macro_tb (
             reset_edges <= reset_edges + 2'd1;
         if (reset_edges == 2'd1)
             rst_n <= 1'b1;
-        if (ready && request != 6'(2 * rows))
-            request <= request + 6'd1;
+        if (ready && request != 7'(plan_length))
+            request <= request + 7'd1;
     end
 
-    // writes of the pattern to every row, reads of every row, then idle with din held
+    // The last read ends at the edge after the core took it, and ngspice stops the run on
+    // done, so no idle cycle follows.
+    always @(posedge clk)
+        if (request == 7'(plan_length))
+            done <= 1'b1;
+
+    // checkerboard writes, reads, inverse writes, reads, then idle with din held
+    assign inverse    = request >= 7'(2 * rows);
     assign user_addr  = request[3:0];
-    assign user_we    = request < 6'(rows);
-    assign user_wl_en = request < 6'(2 * rows);
-    assign data_row   = request < 6'(rows) ? request[3:0] : 4'd15;
-    assign user_din   = (data_row[0] ^ pattern) ? 16'hAAAA : 16'h5555;
+    assign user_we    = request < 7'(plan_length) && !request[4];
+    assign user_wl_en = request < 7'(plan_length);
+    assign data_row   = user_we ? request[3:0] : 4'd15;
+    assign user_din   = (data_row[0] ^ inverse) ? 16'hAAAA : 16'h5555;
 
 endmodule

@@ -37,7 +37,8 @@ def alone_preset():
 def main(path):
     lines = [
         "* typed by benches/make_preset.py; edit the script, not this file",
-        "* array at the inverse of the pattern that the bench writes, so every write flips its cells",
+        "* array at the inverse of the pattern that a bench writes first, so every write flips its cells",
+        "* (pattern 0: the checkerboard of 0x5555 on even rows)",
     ]
     for column in range(COLUMNS):
         for row in range(ROWS):

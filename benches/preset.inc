@@ -1,5 +1,6 @@
 * typed by benches/make_preset.py; edit the script, not this file
-* array at the inverse of the pattern that the bench writes, so every write flips its cells
+* array at the inverse of the pattern that a bench writes first, so every write flips its cells
+* (pattern 0: the checkerboard of 0x5555 on even rows)
 .ic v(xcore.xarray.c0q0)={vdd*pattern} v(xcore.xarray.c0qb0)={vdd*(1-pattern)}
 .ic v(xcore.xarray.c0q1)={vdd*(1-pattern)} v(xcore.xarray.c0qb1)={vdd*(1-(1-pattern))}
 .ic v(xcore.xarray.c0q2)={vdd*pattern} v(xcore.xarray.c0qb2)={vdd*(1-pattern)}

@@ -87,6 +87,9 @@ class MacroRun:
         self.replica_upset = None
         self.current = {"read": 1e-3, "write": 2e-3, "idle": 0.0}
         self.precharge = 0.5e-3
+        self.finished = True
+        self.done_delay = 0.25 * NANO
+        self.stop_after = None
 
     def add(self, kind, addr=0, din=0, **options):
         self.cycles.append(dict(kind=kind, addr=addr, din=din, **options))
@@ -102,20 +105,24 @@ class MacroRun:
         self.add("read", 15)
 
     @classmethod
-    def standard(cls, pattern=0, wait=2, **settings):
-        """Reset, search at rows 0 and 15, ready, 16 writes of the pattern and 16 reads."""
-        run = cls(pattern, **settings)
+    def standard(cls, wait=2, **settings):
+        """Reset, search at rows 0 and 15, ready, then 16 writes and 16 reads of the checkerboard
+        and of its inverse, ending just after the edge that closes the last read."""
+        run = cls(**settings)
         run.add_search()
         for _ in range(wait - 1):
             run.add("idle")
         run.ready_cycle = run.add("idle")
-        run.first_write = len(run.cycles)
-        for row in range(16):
-            run.add("write", row, pattern_word(pattern, row))
-        run.first_read = len(run.cycles)
-        for row in range(16):
-            run.add("read", row)
+        run.first_write, run.first_read = [], []
+        for pattern in (0, 1):
+            run.first_write.append(len(run.cycles))
+            for row in range(16):
+                run.add("write", row, pattern_word(pattern, row))
+            run.first_read.append(len(run.cycles))
+            for row in range(16):
+                run.add("read", row)
         run.add("idle")
+        run.stop_after = 0.35 * NANO
         return run
 
     def rises(self):
@@ -144,7 +151,7 @@ class MacroRun:
             + [f"v(xcore.bl{bit})" for bit in range(16)]
             + [f"v(xcore.blb{bit})" for bit in range(16)]
             + [f"v(xcore.xarray.rq{cell})" for cell in range(8)]
-            + ["v(rst_n)", "v(ready)", "v(fail)", "v(pattern)", "v(period)"]
+            + ["v(rst_n)", "v(ready)", "v(fail)", "v(done)", "v(pattern)", "v(period)"]
         )
         traces = {name: Trace(0.0) for name in names}
         traces["v(vdd)"] = Trace(vdd)
@@ -249,9 +256,14 @@ class MacroRun:
                 flag = raised
 
         if self.replica_upset is not None:
-            traces[f"v(xcore.xarray.rq{self.replica_upset})"].step(rises[-1] + 1 * NANO, vdd)
+            traces[f"v(xcore.xarray.rq{self.replica_upset})"].step(rises[-1] + 0.1 * NANO, vdd)
+        if self.finished:
+            traces["v(done)"].step(rises[-1] + self.done_delay, vdd)
         traces["i(vcore)"] = current
-        stop = rises[-1] + self.cycles[-1].get("period", self.period)
+        if self.stop_after is None:
+            stop = rises[-1] + self.cycles[-1].get("period", self.period)
+        else:
+            stop = rises[-1] + self.stop_after
         return sample(traces, stop)
 
     def write(self, path, binary=True):
