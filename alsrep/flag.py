@@ -1,8 +1,8 @@
-"""Misses of SAE against the closing clock edge, and the error flag raised for them."""
+"""Misses of SAE against the closing clock edge, the error flag raised for them, and the flag's delay."""
 
 import sys
 
-from alsrep.waves import WaveformError, cycles, load, print_figures, ready_time
+from alsrep.waves import WaveformError, cycles, load, plan_end, print_figures, ready_time
 
 PHASE_TOLERANCE = 0.02
 
@@ -15,11 +15,27 @@ def is_nominal(cycle, half_period):
     return all(abs(phase - half_period) <= PHASE_TOLERANCE * half_period for phase in (high, low))
 
 
+def flag_delays(waves, release):
+    """Delays from the falling clock edge before each flag crossing after release, by edge."""
+    falls = waves.crossings("v(clk)", "fall")
+    delays = {"rise": [], "fall": []}
+    for edge, found in delays.items():
+        for time in waves.crossings("v(flag)", edge, start=release):
+            before = falls[falls < time]
+            if not len(before):
+                raise WaveformError(f"{waves.source}: flag moves at {time * 1e9:.3f} ns before any falling clock edge")
+            found.append(float(time - before[-1]))
+        if not found:
+            raise WaveformError(f"{waves.source}: the flag never {edge}s after reset release")
+    return delays
+
+
 def measure(waves):
+    plan_end(waves)
     half_period = 0.5e-9 * waves.constant("v(period)")
     if half_period <= 0:
         raise WaveformError(f"{waves.source}: the nominal period is not positive")
-    _, ready = ready_time(waves)
+    release, ready = ready_time(waves)
     if ready is None:
         raise WaveformError(f"{waves.source}: ready never rises")
 
@@ -39,10 +55,24 @@ def measure(waves):
             unflagged += not flagged
         elif flagged and is_nominal(cycle, half_period):
             false_flags += 1
+        sense = "none" if fired is None else f"{(fired - cycle.rise) * 1e9:.4f} ns"
+        print(
+            f"read at {cycle.rise * 1e9:.3f} ns: high {(cycle.fall - cycle.rise) * 1e9:.4f} ns, SAE {sense}, "
+            f"{'miss' if fired is None else 'no miss'}, {'flagged' if flagged else 'not flagged'}",
+            file=sys.stderr,
+        )
 
     if not reads:
         raise WaveformError(f"{waves.source}: no read after ready")
-    return {"misses": misses, "unflagged_misses": unflagged, "false_flags": false_flags}
+    delays = flag_delays(waves, release)
+    return {
+        "misses": misses,
+        "unflagged_misses": unflagged,
+        "false_flags": false_flags,
+        "flag_rise_delay_ns": f"{max(delays['rise']) * 1e9:.4f}",
+        "flag_fall_delay_ns": f"{max(delays['fall']) * 1e9:.4f}",
+        "flag_earliest_ns": f"{min(delays['rise'] + delays['fall']) * 1e9:.4f}",
+    }
 
 
 def main():

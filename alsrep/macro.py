@@ -1,4 +1,4 @@
-"""Function, access, split, energy and replica wordline lead of the macro bench."""
+"""Function, access, split, energy, replica wordline lead and earliest dout of the macro bench."""
 
 import sys
 
@@ -11,6 +11,7 @@ from alsrep.waves import (
     bus,
     cycles,
     load,
+    plan_end,
     print_figures,
     ready_time,
 )
@@ -37,14 +38,6 @@ def pattern_word(pattern, row):
 
 def is_calibrated(cycle, ready):
     return ready is not None and cycle.complete and cycle.rise > ready
-
-
-def plan_end(waves):
-    """Time at which the testbench raised done, at the edge that closes the last read."""
-    done = waves.first_crossing("v(done)", "rise")
-    if done is None or not waves.high("v(done)", waves.stop):
-        raise WaveformError(f"{waves.source}: the run ended before its plan was done")
-    return done
 
 
 def data_errors(waves, runs, ready):

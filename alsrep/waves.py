@@ -183,6 +183,14 @@ def ready_time(waves):
     return release, waves.first_crossing("v(ready)", "rise", start=release)
 
 
+def plan_end(waves):
+    """Time at which the testbench raised done, at the edge that closes the last step of its plan."""
+    done = waves.first_crossing("v(done)", "rise")
+    if done is None or not waves.high("v(done)", waves.stop):
+        raise WaveformError(f"{waves.source}: the run ended before its plan was done")
+    return done
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -85,16 +85,16 @@ aconstant [pattern period_bit11 period_bit10 period_bit9 period_bit8 period_bit7
 acontrol [clk_d sae_d pattern_d period11_d period10_d period9_d period8_d period7_d period6_d
 + period5_d period4_d period3_d period2_d period1_d period0_d dout15_d dout14_d dout13_d dout12_d
 + dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
-+ flag_d] [clock_source_d rst_n_d ready_d fail_d code2_d code1_d code0_d addr3_d addr2_d addr1_d
-+ addr0_d we_d din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d
-+ din4_d din3_d din2_d din1_d din0_d wl_en_d] controller
++ flag_d] [clock_source_d rst_n_d ready_d fail_d done_d code2_d code1_d code0_d addr3_d addr2_d
++ addr1_d addr0_d we_d din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d
++ din5_d din4_d din3_d din2_d din1_d din0_d wl_en_d] controller
 adrive [clock_source_d code2_d code1_d code0_d addr3_d addr2_d addr1_d addr0_d we_d din15_d din14_d
 + din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d
 + din0_d wl_en_d] [clk_source code2_drive code1_drive code0_drive addr3_drive addr2_drive
 + addr1_drive addr0_drive we_drive din15_drive din14_drive din13_drive din12_drive din11_drive
 + din10_drive din9_drive din8_drive din7_drive din6_drive din5_drive din4_drive din3_drive
 + din2_drive din1_drive din0_drive wl_en_drive] drive
-astatus [rst_n_d ready_d fail_d] [rst_n ready fail] drive
+astatus [rst_n_d ready_d fail_d done_d] [rst_n ready fail done] drive
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
 .model constant adc_bridge(in_low=0.5 in_high=0.5 rise_delay=5p fall_delay=5p)
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/flag_tb.vvp"] delay=200p)
@@ -127,7 +127,7 @@ xbuf_din1 din1_drive 0 0 vio vio din1 sky130_fd_sc_hd__buf_2
 xbuf_din0 din0_drive 0 0 vio vio din0 sky130_fd_sc_hd__buf_2
 xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 
-.save v(clk) v(vdd) i(vcore) v(pattern) v(period) v(rst_n) v(ready) v(fail)
+.save v(clk) v(vdd) i(vcore) v(pattern) v(period) v(rst_n) v(ready) v(fail) v(done)
 .save v(addr0) v(addr1) v(addr2) v(addr3) v(we) v(wl_en) v(code0) v(code1) v(code2)
 .save v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10)
 + v(din11) v(din12) v(din13) v(din14) v(din15)
@@ -147,9 +147,13 @@ xbuf_wl_en wl_en_drive 0 0 vio vio wl_en sky130_fd_sc_hd__buf_2
 + v(xcore.xarray.rq3) v(xcore.xarray.rq4) v(xcore.xarray.rq5) v(xcore.xarray.rq6)
 + v(xcore.xarray.rq7)
 
-.tran 100p {(23*period_ns+25)*1e-9} uic
+* The stop time allows ready on the 20th edge after release and the 13 steps of the plan
+* at the nominal period. The run ends at the first point after done rises, just past the
+* edge that closes the last step.
+.tran 100p {(36*period_ns+5)*1e-9} uic
 
 .control
+stop when v(done) > 1.2
 run
 set filetype=binary
 write flag.raw

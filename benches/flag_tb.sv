@@ -11,6 +11,7 @@ module flag_tb (
     output logic        rst_n,
     output logic        ready,
     output logic        fail,
+    output logic        done,
     output logic [2:0]  code,
     output logic [3:0]  addr,
     output logic        we,
@@ -21,9 +22,9 @@ module flag_tb (
     localparam real guard_ns        = 0.2;
     localparam real short_phase_ns  = 1.2;
     localparam real no_wordline_ns  = 0.3;
-    localparam int  calibrated      = 4;
-    localparam int  plan_length     = 19;
-    localparam int  no_wordline_cut = 14;
+    localparam int  calibrated      = 2;
+    localparam int  plan_length     = 13;
+    localparam int  no_wordline_cut = 10;
 
     typedef enum logic [2:0] {
         read_cycle, cut_read, write_cycle, blocked_write, short_read, idle_cycle
@@ -60,33 +61,39 @@ module flag_tb (
         .core_dout(dout), .core_flag(flag)
     );
 
-    // plan after ready
+    // Plan after ready, by the rows that each step serves. Steps 0 and 1 time SAE for the
+    // cuts and must not flag (flag_calibrated). Every cut misses or lands within the gate's
+    // guard of SAE (flag_on_miss, flag_misses_seen), and the no-wordline cut is a read whose
+    // SAE never rises. The write after the first cut, the blocked write after the second and
+    // the read after the third must not flag (flag_calibrated). The two short reads miss at
+    // ss_cold, the second after a 1.2 ns low phase, shorter than the low-phase order takes
+    // there (flag_on_miss).
     function automatic kind_t kind(input int step);
         case (step)
-            0, 1, 2, 3, 9, 11, 13, 15: return read_cycle;
-            4, 6, 8, 10, 12, 14:       return cut_read;
-            5:                         return write_cycle;
-            7:                         return blocked_write;
-            16, 17:                    return short_read;
-            default:                   return idle_cycle;
+            0, 1, 7:             return read_cycle;
+            2, 4, 6, 8, 9, 10:   return cut_read;
+            3:                   return write_cycle;
+            5:                   return blocked_write;
+            11, 12:              return short_read;
+            default:             return idle_cycle;
         endcase
     endfunction
 
     function automatic logic [3:0] row(input int step);
         case (step)
-            0, 2, 13:  return 4'd0;
-            5, 9, 16:  return 4'd1;
-            7, 11, 17: return 4'd2;
-            default:   return 4'd15;
+            0, 7:    return 4'd0;
+            3, 11:   return 4'd1;
+            5, 12:   return 4'd2;
+            default: return 4'd15;
         endcase
     endfunction
 
     function automatic real cut_offset_ns(input int step);
         case (step)
-            4:       return -guard_ns;
-            6:       return -0.020;
-            10:      return 0.020;
-            12:      return 0.050;
+            2:       return -guard_ns;
+            4:       return -0.020;
+            8:       return 0.020;
+            9:       return 0.050;
             default: return 0.0;
         endcase
     endfunction
@@ -97,6 +104,7 @@ module flag_tb (
 
     // rst_n starts unknown so that its first fall resets alsrep_cal at time zero
     initial #0 rst_n = 1'b0;
+    initial done = 1'b0;
 
     // reset for two cycles, then one plan step each time ready was high at the edge
     always @(posedge clk) begin
@@ -107,6 +115,11 @@ module flag_tb (
         if (ready && request != plan_length)
             request <= request + 1;
     end
+
+    // raised at the edge that closes the last step, where ngspice stops the run
+    always @(posedge clk)
+        if (request == plan_length)
+            done <= 1'b1;
 
     assign user_addr  = row(request);
     assign user_we    = kind(request) == write_cycle || kind(request) == blocked_write;

@@ -5,10 +5,14 @@ from alsrep import flag, raw, waves
 from synthetic import NANO, MacroRun, parse_figures, write_raw
 
 
+FIGURES = ["misses", "unflagged_misses", "false_flags", "flag_rise_delay_ns", "flag_fall_delay_ns", "flag_earliest_ns"]
+
+
 def calibrated(period=10 * NANO):
-    """Reset, a short search, ready, then four reads at the nominal clock."""
+    """Reset, a short search whose first read raises the flag, ready, then four reads at the nominal clock."""
     run = MacroRun(period=period)
     run.add_search()
+    run.cycles[4]["flag"] = True
     run.add("idle")
     run.ready_cycle = run.add("idle")
     for _ in range(4):
@@ -17,15 +21,24 @@ def calibrated(period=10 * NANO):
 
 
 @pytest.fixture
-def measure(signoff_dir, capsys):
+def figures(signoff_dir, capsys):
     def run_module(run):
         run.write(signoff_dir / "flag.raw")
         assert flag.main() == 0
-        figures = parse_figures(capsys.readouterr().out)
-        assert list(figures) == ["misses", "unflagged_misses", "false_flags"]
-        return figures["misses"], figures["unflagged_misses"], figures["false_flags"]
+        printed = parse_figures(capsys.readouterr().out)
+        assert list(printed) == FIGURES
+        return printed
 
     return run_module
+
+
+@pytest.fixture
+def measure(figures):
+    def counts(run):
+        printed = figures(run)
+        return printed["misses"], printed["unflagged_misses"], printed["false_flags"]
+
+    return counts
 
 
 def test_calibrated_reads_only(measure):
@@ -137,6 +150,99 @@ def test_several_misses(measure):
     assert measure(run) == (4, 2, 0)
 
 
+# flag delay from the falling clock edge
+def test_flag_delays_of_the_search(figures):
+    run = calibrated()
+    run.add("idle")
+    printed = figures(run)
+    assert printed["flag_rise_delay_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert printed["flag_fall_delay_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert printed["flag_earliest_ns"] == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.3), (0.3, 0.45)])
+def test_flag_rise_delay_largest(figures, first, second):
+    run = calibrated()
+    run.add("read", 0, high=1.0 * NANO, sae=None, flag=True, flag_delay=first * NANO)
+    run.add("read", 0)
+    run.add("read", 0, high=1.0 * NANO, sae=None, flag=True, flag_delay=second * NANO)
+    run.add("read", 0)
+    run.add("idle")
+    printed = figures(run)
+    assert printed["flag_rise_delay_ns"] == pytest.approx(0.45, abs=1e-4)
+    assert printed["flag_fall_delay_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert printed["flag_earliest_ns"] == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.38, 0.12), (0.12, 0.38)])
+def test_flag_fall_delay_largest_and_earliest(figures, first, second):
+    run = calibrated()
+    run.add("read", 0, high=1.0 * NANO, sae=None, flag=True)
+    run.add("read", 0, flag_delay=first * NANO)
+    run.add("read", 0, high=1.0 * NANO, sae=None, flag=True)
+    run.add("write", 3, 0x1234, flag_delay=second * NANO)
+    run.add("idle")
+    printed = figures(run)
+    assert printed["flag_fall_delay_ns"] == pytest.approx(0.38, abs=1e-4)
+    assert printed["flag_rise_delay_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert printed["flag_earliest_ns"] == pytest.approx(0.12, abs=1e-4)
+
+
+def test_flag_delay_counted_from_the_falling_edge(figures):
+    # a cut high phase moves the falling edge, and the delay follows it
+    run = calibrated()
+    for high in (1.1, 2.7):
+        run.add("read", 0, high=high * NANO, sae=None, flag=True, flag_delay=0.4 * NANO)
+        run.add("read", 0, flag_delay=0.3 * NANO)
+    run.add("idle")
+    printed = figures(run)
+    assert printed["flag_rise_delay_ns"] == pytest.approx(0.4, abs=1e-4)
+    assert printed["flag_fall_delay_ns"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_flag_that_never_rises_fails(signoff_dir):
+    run = calibrated()
+    run.cycles[4]["flag"] = False
+    run.add("idle")
+    run.write(signoff_dir / "flag.raw")
+    with pytest.raises(waves.WaveformError, match="never rises"):
+        flag.main()
+
+
+def test_flag_that_never_falls_fails(signoff_dir):
+    run = calibrated()
+    for spec in run.cycles[5:]:
+        spec["flag"] = True
+    run.add("idle", flag=True)
+    run.write(signoff_dir / "flag.raw")
+    with pytest.raises(waves.WaveformError, match="never falls"):
+        flag.main()
+
+
+def test_flag_before_any_falling_edge_fails(signoff_dir):
+    run = calibrated()
+    run.add("idle")
+    vectors = run.build()
+    time = vectors["time"]
+    early = np.flatnonzero((time > 0) & (time < 9.0 * NANO))
+    assert len(early) >= 3
+    vectors["v(rst_n)"][early[0]:] = 1.8
+    vectors["v(flag)"][early[1]:early[2]] = 1.8
+    write_raw(signoff_dir / "flag.raw", vectors)
+    with pytest.raises(waves.WaveformError, match="before any falling clock edge"):
+        flag.main()
+
+
+# runs in which a figure cannot be measured
+def test_plan_not_done_fails(signoff_dir):
+    run = calibrated()
+    run.add("idle")
+    run.finished = False
+    run.write(signoff_dir / "flag.raw")
+    with pytest.raises(waves.WaveformError, match="before its plan was done"):
+        flag.main()
+
+
 def test_ready_never_rises_fails(signoff_dir):
     run = calibrated()
     run.ready_cycle = None
@@ -156,7 +262,9 @@ def test_no_read_after_ready_fails(signoff_dir):
         flag.main()
 
 
-@pytest.mark.parametrize("name", ["v(xcore.sae)", "v(flag)", "v(period)", "v(clk)", "v(wl_en)", "v(ready)"])
+@pytest.mark.parametrize(
+    "name", ["v(xcore.sae)", "v(flag)", "v(period)", "v(clk)", "v(wl_en)", "v(ready)", "v(done)", "v(rst_n)"]
+)
 def test_missing_vector_fails(signoff_dir, name):
     run = calibrated()
     run.add("idle")
