@@ -45,7 +45,6 @@ module flag_tb (
     int          first_step = 0;
 
     realtime     rise_time;
-    int          seen = 0;
     real         sae_sum = 0.0;
     real         skew_sum = 0.0;
     int          sae_count = 0;
@@ -98,8 +97,9 @@ module flag_tb (
         endcase
     endfunction
 
-    function automatic logic calibrated_cycle(input int edge_number);
-        return first_step != 0 && edge_number >= first_step && edge_number < first_step + calibrated;
+    // request is one ahead of the step that the core took at the last edge
+    function automatic logic calibrated_step();
+        return ready && request >= 1 && request <= calibrated;
     endfunction
 
     // rst_n starts unknown so that its first fall resets alsrep_cal at time zero
@@ -127,19 +127,17 @@ module flag_tb (
     assign user_din   = (user_addr[0] ^ pattern) ? 16'hAAAA : 16'h5555;
 
     // sense enable delay and clock skew on the core pin, from the calibrated reads
-    always @(posedge clk) begin
-        seen++;
+    always @(posedge clk)
         rise_time = $realtime;
-    end
 
     always @(posedge sae)
-        if (calibrated_cycle(seen)) begin
+        if (calibrated_step()) begin
             sae_sum += $realtime - rise_time;
             sae_count++;
         end
 
     always @(negedge clk)
-        if (calibrated_cycle(seen)) begin
+        if (calibrated_step()) begin
             skew_sum += ($realtime - rise_time) - last_high_ns;
             skew_count++;
         end
