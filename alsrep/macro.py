@@ -119,9 +119,9 @@ def common_length(first, second):
 
 def missing_accesses(waves, runs, ready):
     expected = []
-    for pattern in range(len(HALVES)):
+    for pattern, order in enumerate((range(ROWS - 1, -1, -1), range(ROWS))):
         expected += [("write", row, pattern_word(pattern, row)) for row in range(ROWS)]
-        expected += [("read", row, None) for row in range(ROWS)]
+        expected += [("read", row, None) for row in order]
     seen = []
     for cycle in runs:
         if cycle.wl_en and is_calibrated(cycle, ready):

@@ -55,9 +55,11 @@ module macro_tb (
         if (request == 7'(plan_length))
             done <= 1'b1;
 
-    // checkerboard writes, reads, inverse writes, reads, then idle with din held
+    // Checkerboard writes, reads from row 15 down, inverse writes, reads from row 0 up, then
+    // idle with din held. The first read of each half then changes every dout bit after
+    // 17 cycles of hold, which is the slowest read at ss_cold.
     assign inverse    = request >= 7'(2 * rows);
-    assign user_addr  = request[3:0];
+    assign user_addr  = request < 7'(2 * rows) && request[4] ? ~request[3:0] : request[3:0];
     assign user_we    = request < 7'(plan_length) && !request[4];
     assign user_wl_en = request < 7'(plan_length);
     assign data_row   = user_we ? request[3:0] : 4'd15;

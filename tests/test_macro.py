@@ -61,7 +61,7 @@ def test_halves_split_at_the_inverse_writes(signoff_dir):
     loaded = waves.load("macro.raw")
     _, ready = waves.ready_time(loaded)
     first, second = macro.halves(waves.cycles(loaded), ready)
-    assert [cycle.addr for cycle in first] == list(range(16))
+    assert [cycle.addr for cycle in first] == list(range(15, -1, -1))
     assert [cycle.addr for cycle in second] == list(range(16))
     assert first[-1].end <= second[0].rise - 16 * run.period
 
@@ -145,7 +145,7 @@ def test_earliest_dout_takes_the_first_crossing(measure):
     # dout holds the previous read's word, and one bit pulses early
     run = MacroRun.standard()
     read = run.first_read[0] + 3
-    run.cycles[read]["dout"] = pattern_word(0, 2)
+    run.cycles[read]["dout"] = pattern_word(0, run.cycles[read - 1]["addr"])
     run.cycles[read]["glitches"] = [(0.8 * NANO, 8), (1.0 * NANO, 8)]
     assert measure(run)["dout_earliest_ns"] == pytest.approx(0.8, abs=1e-4)
 
@@ -254,7 +254,8 @@ def test_wordline_lead_largest_magnitude(measure, first, second):
 @pytest.mark.parametrize("half", [0, 1])
 def test_wrong_read_bits(measure, half):
     run = MacroRun.standard()
-    run.cycles[run.first_read[half] + 4]["dout"] = pattern_word(half, 4) ^ 0b1011_0000_0000
+    read = run.cycles[run.first_read[half] + 4]
+    read["dout"] = pattern_word(half, read["addr"]) ^ 0b1011_0000_0000
     run.cycles[4]["dout"] = 0x1234
     assert measure(run)["errors"] == 3
 
