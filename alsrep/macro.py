@@ -119,7 +119,8 @@ def common_length(first, second):
 
 def missing_accesses(waves, runs, ready):
     expected = []
-    for pattern, order in enumerate((range(ROWS - 1, -1, -1), range(ROWS))):
+    checkerboard_order = list(range(1, ROWS)) + [0]
+    for pattern, order in enumerate((checkerboard_order, range(ROWS))):
         expected += [("write", row, pattern_word(pattern, row)) for row in range(ROWS)]
         expected += [("read", row, None) for row in order]
     seen = []

@@ -55,11 +55,12 @@ module macro_tb (
         if (request == 7'(plan_length))
             done <= 1'b1;
 
-    // Checkerboard writes, reads from row 15 down, inverse writes, reads from row 0 up, then
-    // idle with din held. The first read of each half then changes every dout bit after
-    // 17 cycles of hold, which is the slowest read at ss_cold.
+    // Checkerboard writes, reads of rows 1 to 15 and then 0, inverse writes, reads of rows 0
+    // to 15, then idle with din held. The first read of each half changes every dout bit
+    // after the writes, which is the slowest read, and each half keeps the rising address
+    // steps (3 to 4, 7 to 8, 11 to 12) that give the least split.
     assign inverse    = request >= 7'(2 * rows);
-    assign user_addr  = request < 7'(2 * rows) && request[4] ? ~request[3:0] : request[3:0];
+    assign user_addr  = request < 7'(2 * rows) && request[4] ? request[3:0] + 4'd1 : request[3:0];
     assign user_we    = request < 7'(plan_length) && !request[4];
     assign user_wl_en = request < 7'(plan_length);
     assign data_row   = user_we ? request[3:0] : 4'd15;

@@ -106,16 +106,16 @@ class MacroRun:
 
     @classmethod
     def standard(cls, wait=2, **settings):
-        """Reset, search at rows 0 and 15, ready, then 16 writes of the checkerboard, its reads
-        from row 15 down, 16 writes of the inverse and its reads from row 0 up, ending just after
-        the edge that closes the last read."""
+        """Reset, search at rows 0 and 15, ready, then 16 writes of the checkerboard, its reads of
+        rows 1 to 15 and 0, 16 writes of the inverse and its reads of rows 0 to 15, ending just
+        after the edge that closes the last read."""
         run = cls(**settings)
         run.add_search()
         for _ in range(wait - 1):
             run.add("idle")
         run.ready_cycle = run.add("idle")
         run.first_write, run.first_read = [], []
-        for pattern, order in ((0, range(15, -1, -1)), (1, range(16))):
+        for pattern, order in ((0, list(range(1, 16)) + [0]), (1, range(16))):
             run.first_write.append(len(run.cycles))
             for row in range(16):
                 run.add("write", row, pattern_word(pattern, row))

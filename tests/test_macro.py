@@ -61,7 +61,7 @@ def test_halves_split_at_the_inverse_writes(signoff_dir):
     loaded = waves.load("macro.raw")
     _, ready = waves.ready_time(loaded)
     first, second = macro.halves(waves.cycles(loaded), ready)
-    assert [cycle.addr for cycle in first] == list(range(15, -1, -1))
+    assert [cycle.addr for cycle in first] == list(range(1, 16)) + [0]
     assert [cycle.addr for cycle in second] == list(range(16))
     assert first[-1].end <= second[0].rise - 16 * run.period
 
