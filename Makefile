@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alsrep.toml
 
-# a core run holds about 2.7 GB, so parallel runs are bounded by memory as well as cores
-JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
+# a macro run peaks at 3.0 GB, so parallel runs are bounded by memory at 3.6 GB a run as well
+# as by the cores that this process may use
+JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gb // 3.6))))")
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc spice/alsrep_array.spice
 
@@ -51,7 +52,7 @@ raw_compare:
 	PYTHONPATH=. $(PYTHON) doc/compare_raw.py $(RAW_RUN)
 
 # doc/read_tt.png from the typical macro run of make, or from READ_RUN
-READ_RUN ?= build/signoff/alsrep.sim.macro/spec/macro/tt_pattern_0
+READ_RUN ?= build/signoff/alsrep.sim.macro/spec/macro/tt
 
 plot:
 	$(call require,$(PYTHON),numpy matplotlib spicelib)
@@ -103,8 +104,8 @@ flow:
 
 # the switched replica cells start at 1 in every bench; this runs them from 0 as well
 replica_start: cosim
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=0 --at pattern=0 --out build/replica_start_0 | tee build/replica_start_0.log
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=1 --at pattern=0 --out build/replica_start_1 | tee build/replica_start_1.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=0 --at period_ns=10 --out build/replica_start_0 | tee build/replica_start_0.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --at replica_start=1 --at period_ns=10 --out build/replica_start_1 | tee build/replica_start_1.log
 
 # column bench against the macro bench, typical and without mismatch
 column_against_macro: cosim
