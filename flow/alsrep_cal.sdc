@@ -31,10 +31,12 @@ set status_outputs [get_ports {ready fail}]
 set_output_delay -clock clk -max 0.3 $status_outputs
 set_output_delay -clock clk -min -0.3 $status_outputs
 
-# Read data and flag hold from the falling edge that ends the read until after the next
-# rising edge, where the search samples them. The 0.2 ns after the fall is the d_cosim
-# delay of the macro bench, which stands in for a clock-to-output that no routed flop
-# has shown yet.
-set core_results [get_ports {core_dout[*] core_flag}]
-set_input_delay -clock clk -clock_fall -max 0.2 $core_results
-set_input_delay -clock clk -clock_fall -min 0.2 $core_results
+# Read data changes in the high phase of a read, between the earliest dout change and the
+# access time of the macro bench over the five corners, both from the rising edge.
+set_input_delay -clock clk -max 2.35 [get_ports {core_dout[*]}]
+set_input_delay -clock clk -min 1.01 [get_ports {core_dout[*]}]
+
+# The flag is set at the falling edge that ends a read and held to the next one, with the
+# flag bench's delays from that edge over the five corners.
+set_input_delay -clock clk -clock_fall -max 0.48 [get_ports core_flag]
+set_input_delay -clock clk -clock_fall -min 0.15 [get_ports core_flag]
