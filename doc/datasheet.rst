@@ -148,18 +148,28 @@ through ``sky130_fd_sc_hd__buf_2`` and load every output with a
      - Gates the wordlines together with its latched copy, so it may change
        only while clk is low. The controller launches it on the falling edge.
    * - dout
-     - Valid at the access time after the rising edge of a read (results
-       of the CI run below), and unchanged until the next read. The controller takes it
-       0.2 ns after the falling edge.
+     - Changes in the high phase of a read, no earlier than 1.010 ns (ff_hot)
+       and no later than the access time, 2.341 ns (ss_cold), after the
+       rising edge, and holds until the next read. The SDC takes it 1.01 ns
+       (minimum) to 2.35 ns (maximum) after the rising edge.
    * - flag
      - Set at the falling edge of a missed read and held to the next falling
-       edge. The controller takes it 0.2 ns after the falling edge.
+       edge. It crosses half the supply 0.151 ns (ff_hot) to 0.480 ns
+       (ss_cold, falling) after the falling edge at the core pin. The SDC
+       takes it 0.15 to 0.48 ns after the falling edge.
    * - ready, fail, code
      - Change on the rising edge, and are timed as the request pins.
 
-The 0.2 ns at the falling edge is the co-simulation delay of the macro bench.
-No clock-to-output time of dout or flag has been measured on a routed
-design.
+The dout figures are the ``access_ns`` and ``dout_earliest_ns`` of the macro
+bench at the five corners (``signoff sim signoff/alsrep.toml macro --corner
+C --at period_ns=10`` of commit 1d02b8a). The earliest change counts the
+search's reads as well, since the controller samples dout only in its search.
+The flag figures are the largest ``flag_rise_delay_ns`` and
+``flag_fall_delay_ns`` and the least ``flag_earliest_ns`` of the flag bench at
+the five corners (``signoff sim signoff/alsrep.toml flag --corner C`` of
+commit 4a44231 at tt and ss_cold and 9278415, with the same flag deck, at the
+other corners). Both benches load each output with an inv_1 input and
+10 fF, as the timing above assumes.
 
 .. figure:: read_tt.png
 

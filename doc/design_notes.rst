@@ -391,3 +391,47 @@ row 1's word out for the row 0 read. ``make model_check``, ``make
 model_sweep`` and the logic bench gave no error, and the model bench at tt
 gave the same 2.11% as before.
 
+
+Slowest read and least split lost in the combined macro run
+-----------------------------------------------------------
+
+The first macro run with both patterns after one calibration read each half
+from row 0 up (``signoff sim signoff/alsrep.toml macro --corner ss_cold --at
+period_ns=10`` of commit 4a44231). It gave an access of 2.3189 ns and a mean
+read energy of 4.7132 pJ for the inverse, where the separate run of pattern 1
+gave 2.3408 ns and 4.7581 pJ (commit 246b819), 0.9% less each. The slowest
+read of that separate run was its first, of row 0 after the search and 16
+writes, which changed every dout bit: SAE rose as in the next read (1.4748
+against 1.4730 ns after the clock), but dout crossed 36 to 39 ps later in
+both directions. In the combined run the first read of each half returned the
+word already on dout, left by the search's last read and by the checkerboard's
+last read, so no read changed dout after a run of writes, and such a read
+draws about 0.7 pJ less. Why the output path is slower after dout has held
+for many cycles was not traced.
+
+Reading the checkerboard from row 15 down brought the access back to
+2.3407 ns but raised the least split from 948.65 to 959.26 mV at ss_cold and
+from 966.22 to 977.83 mV at tt, 1.2% over the separate runs (commit ad05ea6).
+The least split comes from rows 0, 4, 8 and 12 of the checkerboard accessed
+after rows 15, 3, 7 and 11, where the address turns over three or four bits,
+so the split of a read depends on the address before it. The checkerboard is
+now read from row 1 up to row 15 and then row 0, and the inverse from row 0
+up, which keeps both reads. At commit 1d02b8a the combined run is within
+2 ps and 0.1% of the worse separate run in every figure at tt and ss_cold
+(``doc/recorded_runs.rst``).
+
+Flag testbench timed its cuts from one read
+-------------------------------------------
+
+With two calibrated reads in the shortened flag plan, the first run printed
+``sense enable 0.944 ns after the clock in 1 reads`` (``signoff sim
+signoff/alsrep.toml flag --corner tt`` of commit 1493088). The testbench took
+a cycle as calibrated by its own count of rising clock edges, and that count
+runs one ahead of the core pin: the testbench releases reset on its second
+rising edge, and reset was released at 5.69 ns, just after the first edge at
+the core pin (5.43 ns). The cycle at which ready rose was still before the
+count started, so the old plan of four calibrated reads timed SAE from three
+of them and the new plan of two from one. The testbench now takes a read as
+calibrated by the index of its request, and the same run at commit 4a44231
+printed 0.955 ns from 2 reads. With the skew of the high phase, taken from the
+same reads, the cuts moved by 7 ps at most.

@@ -2458,3 +2458,410 @@ under its pending row. The model's read current falls by 25%, since the
 model bench characterises the cell from its schematic. The transistor read
 of the model bench (1.4353 ns with and without the patch) and every macro
 bench simulate the drawn array, which the patch does not change.
+
+Both patterns in one macro run
+------------------------------
+
+The macro bench now runs both patterns after one calibration. The array
+starts at the inverse of the checkerboard, and after reset and the search
+the testbench writes the checkerboard to rows 0 to 15, reads rows 1 to 15
+and then row 0, writes the inverse to rows 0 to 15 and reads rows 0 to 15
+(the read order is explained in the design notes). The testbench raises
+``done`` at the rising edge that closes the last read, and the deck stops the
+transient on it with ``stop when v(done) > 1.2`` before ``run``. In ngspice 45
+in batch mode this pauses the run at the first accepted point at which the
+condition holds, logs ``condition met``, ``doAnalyses: pause requested`` and
+``run simulation interrupted``, then carries on with the commands after
+``run``, so the raw file ends at that point and ngspice exits with status 0.
+The raw files end 0.27 to 0.35 ns after the closing edge. The stop time of
+``.tran`` (88 periods) allows ready on the 20th edge after release, and
+``alsrep.macro`` fails the run when ``done`` has not risen by its end.
+
+The separate runs are those of the old deck at commit 246b819, one for each
+pattern::
+
+   signoff sim signoff/alsrep.toml macro --corner C --at pattern=P --out build/before/C_pP
+
+(the second tt run with ``--at period_ns=10`` as well). The combined runs are
+of commit 1d02b8a::
+
+   signoff sim signoff/alsrep.toml macro --corner C --at period_ns=10 --out build/runs/m3_C
+
+Other simulations shared the machine, so the CPU times scatter by 15% or
+more, and the iteration count is the steadier measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, pattern 0
+     - tt, pattern 1
+     - tt, combined
+     - ss_cold, pattern 0
+     - ss_cold, pattern 1
+     - ss_cold, combined
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - access (ns)
+     - 1.4392
+     - 1.4464
+     - 1.4481
+     - 2.3188
+     - 2.3408
+     - 2.3408
+   * - split (mV)
+     - 966.22
+     - 979.00
+     - 966.81
+     - 948.65
+     - 959.59
+     - 949.09
+   * - read energy (pJ)
+     - 5.7271
+     - 5.7700
+     - 5.7709
+     - 4.7136
+     - 4.7581
+     - 4.7580
+   * - dt_wl (ps)
+     - 78.07
+     - 78.07
+     - 78.07
+     - 108.31
+     - 108.31
+     - 108.31
+   * - SAE after clk (ns)
+     - 0.9603
+     - 0.9604
+     - 0.9603
+     - 1.4750
+     - 1.4748
+     - 1.4749
+   * - code
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+   * - simulated periods
+     - 41
+     - 41
+     - 71.55
+     - 41
+     - 41
+     - 71.56
+   * - transient iterations
+     - 44,162
+     - 44,100
+     - 79,119
+     - 47,034
+     - 47,147
+     - 84,141
+   * - CPU (s)
+     - 721.6
+     - 836.2
+     - 1,109.1
+     - 759.1
+     - 770.3
+     - 1,149.2
+
+Every figure of the combined run is within 2 ps or 0.1% of the worse of the
+two separate runs: access 1.7 ps over at tt, the split 0.06% and 0.05% over
+the least, the energy within 0.02% of the larger. Per half, the combined run
+prints the checkerboard's access, split and energy beside the inverse's
+(2.3233 ns, 949.09 mV and 4.7528 pJ against 2.3408 ns, 959.51 mV and
+4.7580 pJ at ss_cold). A combined run takes 10.4% (tt) and 10.7% (ss_cold)
+fewer iterations than the two separate runs, since the reset, the search and
+one trailing idle cycle are paid once and no idle cycle follows the last
+read.
+
+The other corners and the 200 MHz stretch row, from the same commit and
+command (``--at period_ns=5`` for 200 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - tt, 5 ns period
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - access (ns)
+     - 1.0819
+     - 1.7689
+     - 1.7741
+     - 1.4480
+   * - earliest dout change (ns)
+     - 1.0103
+     - 1.6258
+     - 1.6432
+     - 1.3376
+   * - split (mV)
+     - 980.54
+     - 1054.00
+     - 718.21
+     - 970.81
+   * - read energy (pJ)
+     - 7.2829
+     - 4.5434
+     - 4.7338
+     - 5.7708
+   * - dt_wl (ps)
+     - 68.58
+     - 97.84
+     - 89.10
+     - 76.80
+   * - SAE after clk (ns)
+     - 0.7286
+     - 1.1632
+     - 1.1717
+     - 0.9594
+   * - code
+     - 6
+     - 6
+     - 6
+     - 6
+   * - simulated periods
+     - 72.55
+     - 71.56
+     - 71.56
+     - 71.61
+   * - transient iterations
+     - 75,762
+     - 74,454
+     - 80,339
+     - 75,390
+   * - CPU (s)
+     - 1,139.6
+     - 1,081.4
+     - 1,148.8
+     - 1,036.7
+
+The earliest dout change at tt and ss_cold is 1.3351 and 2.0615 ns. At
+ff_hot reset is released after the second clock edge, not the first, so the
+run is one period longer. Every corner calibrates to code 6 and every figure
+stays within 2.1 ps or 0.2% of the CI run of commit 4f2b082 (datasheet). The
+speed_200 row is met with no errors.
+
+A sign-off of the macro rows now takes six runs in place of twelve: 358.8
+simulated periods at 100 MHz and 71.6 at 200 MHz, 430 in all against 492
+(41 a run). At the 146 CPU minutes that the twelve runs took in the CI run
+of commit 641f1cc, that is about 128 CPU minutes, or 131 by the iteration
+counts above.
+
+The peak memory of the combined run at ss_cold, sampled from
+``/proc/PID/status`` of its ngspice process every 3 s up to 3 s before it
+ended, is a VmHWM of 3,054,888 kB (2.91 GiB). ngspice's own ``Maximum ngspice
+program size`` is 3,073.1 MB, against 3,067.1 MB for a separate run of the
+old deck at ss_cold, so the longer run holds no more memory. The Makefile
+bounds parallel runs at 3.6 GB each, 20% over the larger of the two
+figures (3.0 GB).
+
+Flag plan by row
+----------------
+
+The flag plan keeps the steps that the flag rows need and ends at the edge
+that closes its last step, where the testbench raises ``done`` and ngspice
+stops, as in the macro bench. The steps after ready:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Access
+     - Rows
+   * - 0, 1
+     - reads of rows 0 and 15 at the nominal clock, which time SAE for the
+       cuts
+     - flag_calibrated
+   * - 2
+     - cut read of row 15 at SAE less the guard
+     - flag_on_miss, flag_misses_seen
+   * - 3
+     - write of row 1 after that cut (design review R1)
+     - flag_calibrated
+   * - 4
+     - cut at SAE - 20 ps
+     - flag_on_miss (R11)
+   * - 5
+     - blocked write of row 2 after that cut (R1)
+     - flag_calibrated
+   * - 6
+     - cut at SAE
+     - flag_on_miss (R11)
+   * - 7
+     - read of row 0 at the nominal clock after that cut
+     - flag_calibrated
+   * - 8, 9
+     - cuts at SAE + 20 and + 50 ps
+     - flag_on_miss (R11)
+   * - 10
+     - cut of 0.3 ns, too short for any wordline, so SAE never rises
+     - flag_on_miss, flag_misses_seen (R11)
+   * - 11, 12
+     - reads of rows 1 and 2 with a 1.2 ns high phase, the second after a
+       1.2 ns low phase
+     - flag_on_miss
+
+The old plan (commit 246b819) had two more reads at the nominal clock before
+the cuts, three more nominal reads between cuts (rows 1, 2 and 15), an idle
+step, and idle cycles to its fixed end at 255 ns. At tt it simulated 29
+rising edges and 255 ns in 6,140 time points, the new one 21 edges and
+169.0 ns in 4,225 points (31% fewer). The runs below were made while four to
+eight other simulations shared the machine, so their CPU times scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - misses
+     - unflagged misses
+     - false flags
+     - flag rise delay (ns)
+     - flag fall delay (ns)
+     - earliest flag change (ns)
+     - CPU (s)
+   * - tt
+     - 4
+     - 0
+     - 0
+     - 0.2005
+     - 0.2895
+     - 0.2000
+     - 456.7
+   * - ss_cold
+     - 6
+     - 0
+     - 0
+     - 0.3138
+     - 0.4798
+     - 0.3123
+     - 367.8
+   * - ff_hot
+     - 3
+     - 0
+     - 0
+     - 0.1516
+     - 0.2014
+     - 0.1511
+     - 297.5
+   * - sf_hot
+     - 5
+     - 0
+     - 0
+     - 0.2378
+     - 0.3490
+     - 0.2368
+     - 276.1
+   * - fs_cold
+     - 4
+     - 0
+     - 0
+     - 0.2476
+     - 0.3603
+     - 0.2470
+     - 298.7
+   * - tt, old plan
+     - 4
+     - 0
+     - 0
+     -
+     -
+     -
+     - 406.7
+
+The new plan's runs are ``signoff sim signoff/alsrep.toml flag --corner C``
+of commit 4a44231 (tt and ss_cold) and 9278415 (the other corners, same flag
+deck). The old plan's run is the same command on a copy of commit 246b819
+(``git archive``). Every flag row is met at every corner. The CI run of
+commit 4f2b082 counted 4, 5, 3, 5 and 5 misses with the old plan. The
+flag delays are taken from the falling clock edge at the core pin to the
+flag crossing half the supply, the largest of each direction and the least
+of both, over every flag change after reset release. The flag sign-off now
+simulates 21 or 22 rising edges a run in place of 29, which at the
+44.5 CPU minutes of the CI run of commit 641f1cc comes to about 32 CPU
+minutes.
+
+The trimmed deck was also run at the macro bench's 1 ns largest step and
+reltol 1.25e-3, on a copy of ``benches/flag.sp`` made by::
+
+   sed -e 's#^\.include preset.inc#.include ../benches/preset.inc#' \
+       -e 's#^\.tran 100p #.options reltol=1.25e-3\n.tran 1n #' benches/flag.sp > build/flag_step.sp
+
+and run as bench ``flag_step`` of a configuration in ``build/`` that
+includes ``signoff/alsrep.toml`` (``signoff sim build/flag_step.toml
+flag_step --corner C``, commits 9278415 and 991dc00, same flag deck). Every
+row kept its verdict, but two cut reads fell on the other side of their SAE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - misses, 100 ps
+     - misses, 1 ns
+     - cut reads that changed
+     - CPU (s), 1 ns
+   * - tt
+     - 4
+     - 3
+     - SAE - 20 ps: high phase 0.9411 ns and no SAE, against 0.9605 ns and
+       SAE at 0.9575 ns
+     - 269.9
+   * - ss_cold
+     - 6
+     - 6
+     - none
+     - 270.6
+   * - ff_hot
+     - 3
+     - 3
+     - none
+     - 273.5
+   * - sf_hot
+     - 5
+     - 4
+     - SAE + 0: high phase 1.1599 ns and no SAE, against 1.1714 ns and SAE
+       at 1.1623 ns
+     - 227.5
+   * - fs_cold
+     - 4
+     - 4
+     - none
+     - 250.4
+
+The cuts are placed from the SAE time that Icarus measures in the same run,
+and at the 1 ns step that time and the high-phase skew moved the cut edges by
+up to 19 ps. The flag delays moved by 2.3 ps at most. The 1 ns step is not
+kept.
+
+Controller timing of dout and flag
+----------------------------------
+
+``flow/alsrep_cal.sdc`` takes the figures of the two benches above over the
+five corners. core_dout is timed from the rising edge, from 1.01 ns (the
+least earliest dout change, 1.0103 ns at ff_hot) to 2.35 ns (the largest
+access, 2.3408 ns at ss_cold). The earliest change counts the search's reads
+too, since the controller uses dout only in its search. The search's reads
+below code 6 are not in the macro bench, and at ss_cold they were up to
+0.3 ns slower on the schematic (code sweep above), which the setup slack of
+core_dout covers. core_flag is timed from the falling edge, from 0.15 ns
+(0.1511 ns at ff_hot) to 0.48 ns (the falling flag at ss_cold, 0.4798 ns).
+The flow bench on commit 991dc00::
+
+   signoff sim signoff/alsrep.toml flow --corner tt --out build/flow_sim
+
+gave a setup slack of 1.327 ns (slow corner, core_flag to code[2], against
+1.429 ns from core_dout to code[2] with both pins at 0.2 ns after the falling
+edge), a hold slack of 0.266 ns (fast corner, fail to its output, unchanged)
+and no route violations.
