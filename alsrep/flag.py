@@ -4,7 +4,9 @@ import sys
 
 from alsrep.waves import WaveformError, cycles, load, plan_end, print_figures, ready_time
 
-PHASE_TOLERANCE = 0.02
+# The bench buffers stretch the high phase at the core pin by up to 0.16 ns (3.2%) at
+# ss_cold, while every cut or short phase of the plan is over 60% short of nominal.
+PHASE_TOLERANCE = 0.1
 
 
 def is_nominal(cycle, half_period):

@@ -23,8 +23,9 @@ module flag_tb (
     localparam real short_phase_ns  = 1.2;
     localparam real no_wordline_ns  = 0.3;
     localparam int  calibrated      = 2;
-    localparam int  plan_length     = 13;
+    localparam int  plan_length     = 14;
     localparam int  no_wordline_cut = 10;
+    localparam int  stale_cut       = 13;
 
     typedef enum logic [2:0] {
         read_cycle, cut_read, write_cycle, blocked_write, short_read, idle_cycle
@@ -66,11 +67,14 @@ module flag_tb (
     // SAE never rises. The write after the first cut, the blocked write after the second and
     // the read after the third must not flag (flag_calibrated). The two short reads miss at
     // ss_cold, the second after a 1.2 ns low phase, shorter than the low-phase order takes
-    // there (flag_on_miss).
+    // there (flag_on_miss). The last step is a second no-wordline cut after another 1.2 ns
+    // low phase, so at the faster corners the SAE of the short read before it is still
+    // high at its rising edge and must not stand in for its own (flag_on_miss).
     function automatic kind_t kind(input int step);
         case (step)
             0, 1, 7:             return read_cycle;
-            2, 4, 6, 8, 9, 10:   return cut_read;
+            2, 4, 6, 8, 9, 10,
+            stale_cut:           return cut_read;
             3:                   return write_cycle;
             5:                   return blocked_write;
             11, 12:              return short_read;
@@ -153,13 +157,13 @@ module flag_tb (
                      sae_ns, sae_count, skew_ns);
         end
         if (step >= 0 && kind(step) == cut_read) begin
-            high = (step == no_wordline_cut ? no_wordline_ns : sae_ns + cut_offset_ns(step)) - skew_ns;
+            high = (step == no_wordline_cut || step == stale_cut ? no_wordline_ns : sae_ns + cut_offset_ns(step)) - skew_ns;
         end else if (step >= 0 && kind(step) == short_read) begin
             // the low phase after the last short read stays nominal: a request needs a full
             // low phase to reach the latches, so the idle cycle after it would otherwise
             // repeat the short read
             high = short_phase_ns - skew_ns;
-            if (kind(step + 1) == short_read)
+            if (kind(step + 1) == short_read || step + 1 == stale_cut)
                 low = short_phase_ns + skew_ns;
         end
     endtask

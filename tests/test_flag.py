@@ -105,13 +105,14 @@ def test_flag_after_write_or_blocked_cycle(measure, kind, high):
 @pytest.mark.parametrize(
     "high, previous_period, counted",
     [
-        (5.05, 10.0, 1),
-        (4.95, 10.0, 1),
-        (5.15, 10.0, 0),
-        (4.85, 10.0, 0),
-        (5.0, 10.05, 1),
-        (5.0, 10.15, 0),
-        (5.0, 9.85, 0),
+        (5.16, 10.0, 1),
+        (4.84, 10.0, 1),
+        (5.45, 10.0, 1),
+        (5.55, 10.0, 0),
+        (4.45, 10.0, 0),
+        (5.0, 10.45, 1),
+        (5.0, 10.55, 0),
+        (5.0, 9.45, 0),
     ],
 )
 def test_flag_counted_only_at_the_nominal_phases(measure, high, previous_period, counted):
