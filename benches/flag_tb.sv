@@ -67,9 +67,9 @@ module flag_tb (
     // SAE never rises. The write after the first cut, the blocked write after the second and
     // the read after the third must not flag (flag_calibrated). The two short reads miss at
     // ss_cold, the second after a 1.2 ns low phase, shorter than the low-phase order takes
-    // there (flag_on_miss). The last step is a second no-wordline cut after another 1.2 ns
-    // low phase, so at the faster corners the SAE of the short read before it is still
-    // high at its rising edge and must not stand in for its own (flag_on_miss).
+    // there (flag_on_miss). The last step is a second cut at SAE less the guard after
+    // another 1.2 ns low phase, so at the faster corners the SAE of the short read before it
+    // falls only after the rising edge and must not stand in for its own (flag_on_miss).
     function automatic kind_t kind(input int step);
         case (step)
             0, 1, 7:             return read_cycle;
@@ -93,7 +93,7 @@ module flag_tb (
 
     function automatic real cut_offset_ns(input int step);
         case (step)
-            2:       return -guard_ns;
+            2, stale_cut: return -guard_ns;
             4:       return -0.020;
             8:       return 0.020;
             9:       return 0.050;
@@ -157,7 +157,7 @@ module flag_tb (
                      sae_ns, sae_count, skew_ns);
         end
         if (step >= 0 && kind(step) == cut_read) begin
-            high = (step == no_wordline_cut || step == stale_cut ? no_wordline_ns : sae_ns + cut_offset_ns(step)) - skew_ns;
+            high = (step == no_wordline_cut ? no_wordline_ns : sae_ns + cut_offset_ns(step)) - skew_ns;
         end else if (step >= 0 && kind(step) == short_read) begin
             // the low phase after the last short read stays nominal: a request needs a full
             // low phase to reach the latches, so the idle cycle after it would otherwise
