@@ -701,6 +701,47 @@ code. From the CI run of commit 4f2b082:
 Layout
 ------
 
+The array core is drawn by ``layout/alsrep_array.tcl``, a Magic script that
+``make layout`` runs into ``build/layout/alsrep_array.gds``. The 6T cell is
+5.21 by 1.41 um under the kit's ordinary logic rules, mirrored in row pairs
+that share their supply and bitline contacts, with the wordline on metal 1 and
+the bitlines and supplies on metal 2. Each column tile holds its precharge,
+substrate and well taps at both ends, and an edge cell above and below the
+sixteen rows. A dummy column stands on each side with its bitlines at vdd. The
+replica column uses the same cell, with eight cells on rwl0 to rwl7 and the
+rest tied. The load column beside it holds the two access-sized devices that
+load each replica wordline, whose driver is scaled down with them. Every edge
+and tied cell has its word line and q strapped to vss, so it holds 0 from
+power up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - area, with replica, load and dummy columns and precharge
+     - 3,224 um2 (stretch limit 2,560)
+     - ``signoff run signoff/alsrep_array.toml --only drc,lvs`` on the merge of the read energy work
+   * - bitline wire, column 15
+     - 6.7 fF
+     - extraction of commit f0f6a74
+   * - replica bitline wire
+     - 6.2 fF
+     - same
+   * - row wordline wire
+     - 27 fF
+     - same
+   * - replica wordline wire
+     - 7.7 fF with the 6.3 um loads, 3.6 fF with the 0.42 um loads of the present load column
+     - same, and ``signoff extract signoff/alsrep_array.toml alsrep_array`` of commit 5188078
+   * - bitline 15 and replica bitline in the array, wire and devices, small signal
+     - 14.25 and 13.70 fF (rbl 3.9% lower)
+     - ``make bitline_cap`` at tt, extraction of commit f0f6a74
+   * - bitline 0 and replica bitline with what the core hangs on them (sense amplifier input, write or dummy driver, replica buffer)
+     - 17.88 and 18.31 fF (rbl 2.4% higher)
+     - ``make bitline_load`` at tt, extracted array and schematic periphery of commit bb2bb47
+
 .. figure:: array_layout.png
 
    ``alsrep_array`` as drawn by ``layout/alsrep_array.tcl`` at commit

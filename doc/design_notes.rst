@@ -638,7 +638,12 @@ only once the stale SAE has left the guard, and the fired latch can then be
 set only by a new rise. On the same two decks with the changed gate, low-seen
 rises 0.115 ns (ff_hot) and 0.164 ns (tt) after the stale guarded SAE falls,
 fired stays low, and the read is flagged (flag high at the end of both runs,
-against 0.09 mV and 3.7 uV with the old gate).
+against 0.09 mV and 3.7 uV with the old gate). The flag bench now ends with a
+cut at SAE less the guard after a 1.2 ns low phase. At ff_hot the SAE of the
+short read before it falls 0.08 ns after the cut's rising edge, and with the
+old gate that cut was an unflagged miss (``signoff sim signoff/alsrep.toml
+flag --corner ff_hot`` on commit 49b0381 with the old gate); with the new gate
+every flag row is met at the five corners on commit 49b0381.
 
 Slowest read and least split lost in the combined macro run
 -----------------------------------------------------------

@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Findings R1 to R13 came from that review, S1 to S5 from a second reading of
 the plan and the specification, and R14 to R18 from the review of the first
 transistor macro and its waveforms. A1 to A3 were found while the array core
-was drawn and extracted, and A4 when the planted faults were added. Each row gives the failing case, its severity,
+was drawn and extracted, and A4 when the planted faults were added. R19 to
+R32 came from the review of the drawn array, the model and the logic, and of
+the plan's next stage, and F1 to F3 were found while those findings were
+repaired. Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Status
 names the run that last showed it, or says plainly that it has not run yet.
 
@@ -75,8 +78,12 @@ names the run that last showed it, or says plainly that it has not run yet.
        error gate) and the other columns as wordline and enable loads.
      - ``make column_against_macro``: SAE within 5 ps and split within 3 mV
        at tt without mismatch
-     - SAE within 1.8 ps; split not yet compared in the same polarity
-       (``doc/recorded_runs.rst``)
+     - Column tile bench on the extracted tiles, row 8 of column 15: SAE
+       within 2.4 ps and split within 2.4 mV in both polarities (commit
+       421fd92). The whole-array column bench is within 5 ps but its split
+       differs by -11.1 and +3.5 mV, under 1 ps of the bitline's slew and
+       within the solver's own spread (recorded runs), so its split
+       agreement is open
    * - R6
      - The CPU budget was set from 1.5 s per simulated ns where this machine
        measured 3.8.
@@ -308,3 +315,171 @@ names the run that last showed it, or says plainly that it has not run yet.
      - ``signoff sim signoff/alsrep.toml snm`` at the five corners on a
        patched copy of commit 99d82cc: 173.9 mV at sf_hot, 191.2 at ff_hot,
        275.4 at tt; listed miss in signoff/pending
+
+   * - R19
+     - wl_en_no_wordline saw only the rows that its bench blocked (3, 5, 10,
+       12, 6 and 0), so a shorted wl_en series device on row 7 passed.
+     - medium
+     - The wlen plan (``benches/make_wlen.py``) holds a blocked write on
+       every row at code 7, so each blocked access also holds all eight
+       replica wordlines down. Blocked cycles have a 2.5 ns high phase.
+     - wl_en_no_wordline, ``tests/test_wlen_plan.py``, fault ``wlen_short``,
+       and a recorded run of the same short on row 7
+     - 0 risen wordlines at the five corners (commit 332afeb); the short on
+       row 7 is caught at tt and ss_cold (patched copy of 332afeb); CI_WLEN
+   * - R20
+     - The pull-down fault was entered only against read_snm, which cannot
+       see it.
+     - medium
+     - A second entry of the same patch, ``pulldown_narrow_lvs``, fails lvs
+       of alsrep_array. The read_snm entry stays as a listed miss. The cell
+       is not weakened.
+     - faults ``pulldown_narrow_lvs`` and ``pulldown_narrow``
+     - CI_PULLDOWN
+   * - R21
+     - The model's flag window left out the fired latch, miss gate and master
+       gate, so at tt with a 3 ns clock it left 45 ps of margin where the
+       circuit flagged.
+     - medium
+     - t_guard is found by bisection of the falling edge against SAE on the
+       error gate with its real SAE and clock drive, to 1 ps. The model's flag
+       was compared with every read of a flag bench run at each corner.
+     - model bench, ``make model_flag``, ``make model_calibration``
+     - window 0.56 ns (ff_hot) to 1.15 ns (ss_cold); every cut read agrees at
+       every corner (flag bench runs of commit 6341050); calibration rerun
+       (recorded runs)
+   * - R22
+     - split_extracted read its second polarity after a cycle that left the
+       high bitline low already.
+     - low
+     - The whole-array column bench reads row 8, writes the other value,
+       reads row 0 and reads row 8 again, so each polarity follows a cycle
+       that left its high bitline low.
+     - split_extracted
+     - CI_SPLIT_EXTRACTED
+   * - R23
+     - The model's characterisation decks drove rbl, the sense amplifier
+       inputs and the clock generator's controls from ideal sources.
+     - low
+     - rbl is discharged by replica cells, each sense amplifier has a
+       bitline pair with a cell and its precharge, and the controls come
+       through buf_2.
+     - model_agreement
+     - CI_MODEL
+   * - R24
+     - Two read energies in the datasheet, pending rows for a settled plan
+       sentence and for a crossing that does not apply, JOBS from
+       os.cpu_count(), a 19 kB README.
+     - low
+     - One figure from the CI run, the two rows removed (the crossing is in
+       the datasheet's list of what is not checked), JOBS from the cores of
+       the affinity mask and 3.6 GB a run, and a README that leaves run
+       histories to the recorded runs.
+     - README, datasheet, signoff/pending
+     - JOBS gives 6 on this machine and 2 under ``taskset -c 0,1`` (commit
+       9278415)
+   * - R25
+     - At ss_cold clock to wordline took 1.14 ns and SAE to dout 0.84 ns of
+       the access, and the bitlines rose above the supply.
+     - low
+     - ``make read_path`` times each stage. SAE to dout is 0.22 ns in the
+       sense amplifier, 0.36 ns in the output latch behind ``oen`` and
+       0.26 ns in the driver. The excursion comes from ``pch_b`` at precharge
+       off and, larger, from the sense amplifier's reset as SAE falls. It is
+       over 0.1 V at tt (111 mV) and ff_hot (139.5 mV), and the sense
+       amplifier outputs (240 mV) and rbl (-141 mV) go further. The junction
+       currents are tens of picoamperes to 0.3 nA for under 1.5 ns a cycle,
+       so the circuit was not changed (design notes).
+     - ``make read_path`` and the read bench at every corner
+     - open, forward bias over 0.1 V at tt and ff_hot (read bench of commit
+       13c3d76)
+   * - R26
+     - The sign-off's cost follows its simulated cycles, and twelve macro
+       runs paid the reset and search twelve times.
+     - medium
+     - One macro run a corner holds both patterns after one calibration and
+       stops once its plan is done, the flag plan has the 14 steps that its
+       rows need and also stops when done, and make check runs both
+       configurations side by side.
+     - CPU table in the README, cpu_budget
+     - CI_CPU
+   * - R27
+     - The budget could not be met at 200 CPU minutes or on 2 cores.
+     - high
+     - Budget restated at 250 CPU minutes and 40 minutes on 8 cores. The
+       README states the 2-core shortfall.
+     - CPU table in the README, cpu_budget
+     - CI_CPU
+   * - R28
+     - The column benches read row 15, not the critical row 8, and separate
+       tiles lost the couplings of the assembled array.
+     - medium
+     - Both column benches read row 8 of column 15 in both polarities. The
+       tile bench simulates the extracted tiles with the couplings of the
+       assembled array (blb15 to rbl and bl15 to blb14, 0.253 fF each) as
+       named capacitors.
+     - split_mismatch, split_extracted
+     - CI_SPLIT_MISMATCH
+   * - R29
+     - A sense amplifier fault planted in its schematic stops being caught
+       once the amplifier is drawn.
+     - medium
+     - While the amplifier is schematic, ``sa_pair_minimum`` (input pair at
+       0.42/0.15 um) is caught by offset_sigma. The offset bench brackets
+       +-400 mV so that the faulted samples give figures.
+     - fault ``sa_pair_minimum``
+     - offset sigma 92.41 mV with the patch (patched copy of commit 1c6350e);
+       CI_SA
+   * - R30
+     - The wire estimates between blocks sat in the leaves, and the clock
+       generator's 30 fF on ``pch_b`` repeated the array's extracted wire.
+     - medium
+     - The estimates are capacitors of ``alsrep_core`` under their wires'
+       names, and ``pch_b`` keeps 5 fF for the stretch outside the array.
+     - macro figures before and after (recorded runs)
+     - SAE 31 ps earlier at tt and 49 ps at ss_cold, from ``pch_b`` alone
+       (commit 2767b76)
+   * - R31
+     - The benches' kit cells were simulated from their SPICE netlists.
+     - low
+     - buf_2, buf_4 and inv_1 are [[cell]] entries with parasitics "c".
+     - signoff's source column
+     - access 0.5% and SAE 3.4 ps later at tt (commit 685d8c5)
+   * - R32
+     - The controller's SDC took core_flag and core_dout 0.2 ns after the
+       falling edge, with no measurement behind it.
+     - low
+     - The flag bench prints the flag's delay from the falling edge and the
+       macro bench the earliest dout change after the rising edge.
+       core_dout is constrained from the rising edge (1.01 to 2.35 ns) and
+       core_flag from the falling edge (0.15 to 0.48 ns).
+     - flow bench, datasheet pin timing
+     - CI_FLOW
+   * - F1
+     - The error gate's low-seen latch took SAE after one guard stage and the
+       fired latch after four, so after a 1.2 ns low phase a stale SAE still
+       in the guard set the fired latch and a read whose SAE never rose was
+       not flagged (at ff_hot and tt).
+     - medium
+     - Low-seen takes the guarded SAE through one more inverter. The flag
+       bench ends with a no-wordline cut after a 1.2 ns low phase.
+     - flag_on_miss
+     - CI_F1
+   * - F2
+     - The flag bench took a read as nominal only within 2% of the half
+       period, while the bench buffers stretch the core pin's high phase by
+       up to 3.2% at ss_cold, so flag_calibrated counted no read there.
+     - medium
+     - Nominal within 10%, every cut or short phase being over 60% short.
+     - flag_calibrated, ``tests/test_flag.py``
+     - CI_F2
+   * - F3
+     - The combined macro run that read both halves from row 0 up had no
+       read right after a block of writes, whose dout is the slowest, so its
+       access came out 0.9% low.
+     - low
+     - The checkerboard is read from row 1 up and then row 0, and the inverse
+       from row 0 up.
+     - access
+     - within 2 ps of the worse separate run at tt and ss_cold (commit
+       1d02b8a)

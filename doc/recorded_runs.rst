@@ -3747,3 +3747,80 @@ gave a setup slack of 1.327 ns (slow corner, core_flag to code[2], against
 1.429 ns from core_dout to code[2] with both pins at 0.2 ns after the falling
 edge), a hold slack of 0.266 ns (fast corner, fail to its output, unchanged)
 and no route violations.
+
+Error gate against a stale SAE
+------------------------------
+
+The flag bench of commit 49b0381 ends with a cut read at SAE less the guard after
+a 1.2 ns low phase. Each figure is from ``signoff sim signoff/alsrep.toml flag
+--corner C``, with the error gate before its change (low-seen from the first
+guard stage) and after it (low-seen from the guarded SAE).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate
+     - Misses
+     - Unflagged misses
+     - False flags
+     - Flag rise delay (ns)
+     - Flag fall delay (ns)
+   * - tt
+     - before
+     - 5
+     - 0
+     - 0
+     - 0.2044
+     - 0.2937
+   * - ff_hot
+     - before
+     - 4
+     - 1
+     - 0
+     - 0.1540
+     - 0.2054
+   * - tt
+     - after
+     - 5
+     - 0
+     - 0
+     - 0.2044
+     - 0.2942
+   * - ss_cold
+     - after
+     - 7
+     - 0
+     - 0
+     - 0.3210
+     - 0.4888
+   * - ff_hot
+     - after
+     - 4
+     - 0
+     - 0
+     - 0.1543
+     - 0.2054
+   * - sf_hot
+     - after
+     - 5
+     - 0
+     - 0
+     - 0.2425
+     - 0.3554
+   * - fs_cold
+     - after
+     - 5
+     - 0
+     - 0
+     - 0.2521
+     - 0.3659
+
+At ff_hot the short read before the last cut has its SAE 0.70 ns after the
+clock, and that SAE falls 0.08 ns after the cut's rising edge. With the old
+gate the stale guarded SAE set the fired latch, and the cut, whose SAE never
+rose, went unflagged. At tt the short read before it misses, so no stale SAE
+reaches the cut. With the changed gate every flag row holds at the five
+corners. The runs read calibrated reads as nominal within 10% of the half
+period, and at ss_cold their high phase at the core pin is 5.11 to 5.12 ns.
+
