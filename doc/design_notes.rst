@@ -688,3 +688,16 @@ of them and the new plan of two from one. The testbench now takes a read as
 calibrated by the index of its request, and the same run at commit 4a44231
 printed 0.955 ns from 2 reads. With the skew of the high phase, taken from the
 same reads, the cuts moved by 7 ps at most.
+
+Model sense deck read the flag before the register had switched
+---------------------------------------------------------------
+
+The model bench of the CI run of commit b641ce8 stopped at ss_cold with "a
+read whose clock falls long after SAE was flagged". The first run of the
+sense deck stopped 0.8 ns after the falling edge at the clock source, which at
+ss_cold is only 0.27 ns after the edge at the core pin, before the flag
+register's output had moved from its operating point. The error gate's
+change had left that operating point with the flag high. The first run now
+stops 1.5 ns after the source edge. The same deck run by hand with the model
+bench's start-up file then reads the flag at 0.08 mV, against 1.650 V before.
+

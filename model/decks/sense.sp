@@ -189,11 +189,13 @@ let lead_low = @LEAD_LOW@
 * Timing. The early data wordline discharges blb fully before SAE, and the clock of the
 * first run falls long after dout has risen. A split is aimed at from the data wordline
 * at 90%, because the cell draws little current below that. The flag is read 0.8 ns after
-* the falling edge at the core pin.
+* the falling edge at the core pin. The first run has no measured edge yet, so it runs
+* 1.5 ns past the edge at the source, which leaves 0.8 ns after the bench buffers' delay
+* at every corner; the flag register starts at its operating point, which may be high.
 let t_early = 0.4e-9
 let t_never = 50e-9
 let fall_first = 3.5e-9
-let stop_first = 4.3e-9
+let stop_first = 5.0e-9
 let stop_sense = 3.5e-9
 let settle = 0.8e-9
 let window = 1.024e-9
