@@ -4,9 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/alsrep.toml
 
-# a macro run peaks at 3.0 GB, so parallel runs are bounded by memory at 3.6 GB a run as well
-# as by the cores that this process may use
-JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gb // 3.6))))")
+# The macro, flag and whole-array column runs peak at 2.9 GiB and the single leak run at
+# 4.5 GiB, so parallel runs are bounded by memory at 3.2 GiB a run as well as by the cores
+# that this process may use.
+JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gb // 3.2))))")
 
 GENERATED := benches/preset.inc benches/leak_preset.inc benches/wlen_save.inc benches/wlen_plan.inc spice/alsrep_array.spice spice/alsrep_column.spice spice/alsrep_replica_column.spice
 
