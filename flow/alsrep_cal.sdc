@@ -33,10 +33,10 @@ set_output_delay -clock clk -min -0.3 $status_outputs
 
 # Read data changes in the high phase of a read, between the earliest dout change and the
 # access time of the macro bench over the five corners, both from the rising edge.
-set_input_delay -clock clk -max 2.35 [get_ports {core_dout[*]}]
-set_input_delay -clock clk -min 1.01 [get_ports {core_dout[*]}]
+set_input_delay -clock clk -max 2.29 [get_ports {core_dout[*]}]
+set_input_delay -clock clk -min 0.99 [get_ports {core_dout[*]}]
 
 # The flag is set at the falling edge that ends a read and held to the next one, with the
 # flag bench's delays from that edge over the five corners.
-set_input_delay -clock clk -clock_fall -max 0.48 [get_ports core_flag]
+set_input_delay -clock clk -clock_fall -max 0.49 [get_ports core_flag]
 set_input_delay -clock clk -clock_fall -min 0.15 [get_ports core_flag]
