@@ -2,7 +2,7 @@
 
 import sys
 
-from alsrep.waves import WaveformError, cycles, load, plan_end, print_figures, ready_time
+from alsrep.waves import WaveformError, calibrated_timing, cycles, load, plan_end, print_figures
 
 # The bench buffers stretch the high phase at the core pin by up to 0.16 ns (3.2%) at
 # ss_cold, while every cut or short phase of the plan is over 60% short of nominal.
@@ -34,12 +34,7 @@ def flag_delays(waves, release):
 
 def measure(waves):
     plan_end(waves)
-    half_period = 0.5e-9 * waves.constant("v(period)")
-    if half_period <= 0:
-        raise WaveformError(f"{waves.source}: the nominal period is not positive")
-    release, ready = ready_time(waves)
-    if ready is None:
-        raise WaveformError(f"{waves.source}: ready never rises")
+    half_period, release, ready = calibrated_timing(waves)
 
     reads = misses = unflagged = false_flags = 0
     for cycle in cycles(waves):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alsrep import model, raw
-from alsrep.waves import WaveformError, Waves, cycles, ready_time
+from alsrep.waves import WaveformError, Waves, calibrated_timing, cycles
 
 CODE_PINS = ["v(code0)", "v(code1)", "v(code2)"]
 CODE_LEAD = 50e-12
@@ -40,12 +40,7 @@ def decisions(waves, t_guard_ns, model_sae_ns, model_code):
     the falling edge less t_guard_ns. guard_only takes SAE where the circuit's full reads
     of the same run put it instead, and so judges the guard alone.
     """
-    half_period = 0.5e-9 * waves.constant("v(period)")
-    if half_period <= 0:
-        raise WaveformError(f"{waves.source}: the nominal period is not positive")
-    _, ready = ready_time(waves)
-    if ready is None:
-        raise WaveformError(f"{waves.source}: ready never rises")
+    half_period, _, ready = calibrated_timing(waves)
 
     reads = [cycle for cycle in cycles(waves) if cycle.rise > ready and cycle.fall is not None and cycle.kind == "read"]
     full = []

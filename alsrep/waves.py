@@ -183,6 +183,17 @@ def ready_time(waves):
     return release, waves.first_crossing("v(ready)", "rise", start=release)
 
 
+def calibrated_timing(waves):
+    """Half of the nominal clock period, reset release and the first rise of ready, which must rise."""
+    half_period = 0.5e-9 * waves.constant("v(period)")
+    if half_period <= 0:
+        raise WaveformError(f"{waves.source}: the nominal period is not positive")
+    release, ready = ready_time(waves)
+    if ready is None:
+        raise WaveformError(f"{waves.source}: ready never rises")
+    return half_period, release, ready
+
+
 def plan_end(waves):
     """Time at which the testbench raised done, at the edge that closes the last step of its plan."""
     done = waves.first_crossing("v(done)", "rise")

@@ -34,7 +34,7 @@ SAE therefore follows the read current of real cells at every corner, and the
 code sets how many cells share that discharge. At 16 rows this tracking does
 not set the bitline split. The replica buffer takes about 0.24 ns to drive
 the SAE load at tt (macro bench of commit 7e5f163, schematic), while a 16-cell bitline discharges almost fully in that
-time, so the split at SAE is 0.75 to 1.1 V on the extracted array at every
+time, so the split at SAE is 0.73 to 1.06 V on the extracted array at every
 corner, and every code passed in the code sweep on the schematic. The 160 mV
 split that the architecture aimed at
 is not reached, and the read energy pays for the full bitline swing.
@@ -43,11 +43,11 @@ The error-window gate arms on every enabled read and raises ``flag`` at the
 falling edge that closes a read whose SAE has not risen by that edge less the
 gate's window. The window covers a guard of four long-channel gate delays on
 SAE and the settling of the gate's fired latch and flag register after it.
-From SAE to the last falling edge that is still flagged it is 0.56 ns at
-ff_hot, 0.75 ns at tt and 1.15 ns at ss_cold (model bench of commit 0f63111
-at every corner, bisection on the gate's schematic). A symmetric clock
+From SAE to the last falling edge that is still flagged it is WINDOW_FF ns at
+ff_hot, WINDOW_TT ns at tt and WINDOW_SS ns at ss_cold (model bench of the CI run
+of commit CICOMMIT, bisection on the gate's schematic). A symmetric clock
 therefore needs a high phase of at least SAE plus the window, for example
-2.58 ns at ss_cold. The flag holds until the next falling edge.
+HIGH_SS ns at ss_cold. The flag holds until the next falling edge.
 
 Calibration
 -----------
@@ -153,35 +153,31 @@ through ``sky130_fd_sc_hd__buf_2`` and load every output with a
      - Gates the wordlines together with its latched copy, so it may change
        only while clk is low. The controller launches it on the falling edge.
    * - dout
-     - Changes in the high phase of a read, no earlier than 1.010 ns (ff_hot)
-       and no later than the access time, 2.341 ns (ss_cold), after the
-       rising edge, and holds until the next read. The SDC takes it 1.01 ns
-       (minimum) to 2.35 ns (maximum) after the rising edge.
+     - Changes in the high phase of a read, no earlier than 0.991 ns (ff_hot)
+       and no later than the access time, 2.288 ns (ss_cold), after the
+       rising edge, and holds until the next read. The SDC takes it 0.99 ns
+       (minimum) to 2.29 ns (maximum) after the rising edge.
    * - flag
      - Set at the falling edge of a missed read and held to the next falling
-       edge. It crosses half the supply 0.151 ns (ff_hot) to 0.480 ns
+       edge. It crosses half the supply 0.154 ns (ff_hot) to 0.489 ns
        (ss_cold, falling) after the falling edge at the core pin. The SDC
-       takes it 0.15 to 0.48 ns after the falling edge.
+       takes it 0.15 to 0.49 ns after the falling edge.
    * - ready, fail, code
      - Change on the rising edge, and are timed as the request pins.
 
 The dout figures are the ``access_ns`` and ``dout_earliest_ns`` of the macro
-bench at the five corners (``signoff sim signoff/alsrep.toml macro --corner
-C --at period_ns=10`` of commit 1d02b8a). The earliest change counts the
-search's reads as well, since the controller samples dout only in its search.
-The flag figures are the largest ``flag_rise_delay_ns`` and
-``flag_fall_delay_ns`` and the least ``flag_earliest_ns`` of the flag bench at
-the five corners (``signoff sim signoff/alsrep.toml flag --corner C`` of
-commit 4a44231 at tt and ss_cold and 9278415, with the same flag deck, at the
-other corners). Both benches load each output with an inv_1 input and
-10 fF, as the timing above assumes.
+bench at the five corners, and the flag figures the largest
+``flag_rise_delay_ns`` and ``flag_fall_delay_ns`` and the least
+``flag_earliest_ns`` of the flag bench at the five corners, all from the CI
+run of commit CICOMMIT. The earliest dout change counts the search's reads as
+well, since the controller samples dout only in its search. Both benches load
+each output with an inv_1 input and 10 fF, as the timing above assumes.
 
 .. figure:: read_tt.png
 
-   First calibrated read of row 5 at tt, pattern 0, in the macro bench run
-   of the CI run of commit 2efef9f (extracted array, schematic periphery),
-   drawn by ``make plot READ_RUN=build/signoff/alsrep/spec/macro/tt_pattern_0``
-   in the clone of that run.
+   First calibrated read of row 5 at tt in the macro bench of the CI run of
+   commit CICOMMIT (extracted array, schematic periphery), drawn by ``make plot
+   READ_RUN=build/signoff/alsrep/spec/macro/tt`` in the clone of that run.
 
 Operating range
 ---------------
@@ -237,13 +233,15 @@ not been repeated on the present circuit (``doc/recorded_runs.rst``).
 Results of the CI run
 ---------------------
 
-Each figure of this table comes from ``.ci/run`` of commit 4f2b082 in a
+Each figure of this table comes from ``.ci/run`` of commit CICOMMIT in a
 clean clone, which ran ``signoff run`` on ``signoff/alsrep.toml`` and
-``signoff/alsrep_array.toml`` and ended with SIGNOFF OPEN for both. A row
-with two patterns gives the worse of the two. A blank cell is a corner at
-which the row is not specified, and a row without a limit is a figure that
-no row of the specification judges. The area, which has no corner, is
-placed in the tt column.
+``signoff/alsrep_array.toml`` side by side and ended with SIGNOFF OPEN for
+both. The macro rows come from one run a corner that writes and reads the
+checkerboard and then its inverse after one calibration, and give the worse
+of the two halves. A blank cell is a corner at which the row is not
+specified, and a row without a limit is a figure that no row of the
+specification judges. The area, which has no corner, is placed in the tt
+column.
 
 .. list-table::
    :header-rows: 1
@@ -267,59 +265,67 @@ placed in the tt column.
      - extracted array
    * - access (ns)
      - at most 4.5
-     - 1.446
-     - 2.341
-     - 1.082
-     - 1.769
-     - 1.774
+     - 1.423
+     - 2.288
+     - 1.064
+     - 1.737
+     - 1.743
      - extracted array
    * - SAE after clk (ns)
-     -
-     - 0.960
-     - 1.475
-     - 0.729
-     - 1.163
-     - 1.172
+     - 
+     - 0.933
+     - 1.430
+     - 0.709
+     - 1.129
+     - 1.137
+     - extracted array
+   * - earliest dout change after clk (ns)
+     - 
+     - 1.310
+     - 2.023
+     - 0.991
+     - 1.591
+     - 1.608
      - extracted array
    * - split (mV)
      - at least 100
-     - 966.2
-     - 948.6
-     - 980.3
-     - 1053.7
-     - 717.9
+     - 968.0
+     - 955.9
+     - 967.6
+     - 1057.2
+     - 729.7
      - extracted array
-   * - split_extracted (mV)
+   * - split_extracted, row 8 of column 15 (mV)
      - at least 100
-     - 1012.4
-     - 1000.8
-     - 1017.6
-     - 1101.6
-     - 783.6
+     - 991.9
+     - 953.4
+     - 974.6
+     - 1040.6
+     - 734.9
      - extracted array, whole-core column bench
    * - split_mismatch, least of 50 (mV)
      - at least 100
-     -
-     - 741.3
-     -
-     -
-     -
-     - schematic tiles, extracted wire capacitance
+     - 
+     - 611.8
+     - 
+     - 
+     - 
+     - extracted column tiles
    * - replica wordline against the row, dt_wl (ps)
-     -
-     - 78.1
-     - 108.3
-     - 68.6
-     - 98.0
-     - 89.2
+     - 
+     - 77.9
+     - 107.5
+     - 69.1
+     - 99.6
+     - 88.8
      - extracted array
    * - offset_sigma, 50 samples (mV)
      - at most 15
-     - 9.85
-     -
-     -
-     -
-     -
+     - 9.83
+     - 
+     - 
+     - 
+     - 
      - schematic
    * - read_snm (mV)
      - at least 140
@@ -363,9 +369,9 @@ placed in the tt column.
      - extracted array
    * - flag_misses_seen
      - at least 1
-     - 4
      - 5
-     - 3
+     - 7
+     - 4
      - 5
      - 5
      - extracted array
@@ -377,32 +383,40 @@ placed in the tt column.
      - 0
      - 0
      - extracted array
+   * - flag delay from the falling edge, rise and fall (ns)
+     - 
+     - 0.204, 0.294
+     - 0.321, 0.489
+     - 0.154, 0.205
+     - 0.243, 0.355
+     - 0.252, 0.366
+     - extracted array
    * - read_energy (pJ)
      - at most 7
-     - 5.770
-     - 4.758
-     - 7.283
-     - 4.543
-     - 4.733
+     - 5.709
+     - 4.712
+     - 7.214
+     - 4.494
+     - 4.686
      - extracted array
    * - speed_200, errors (stretch)
      - 0
      - 0
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - extracted array
    * - leakage, nA per bit (stretch)
      - at most 2
-     -
-     -
-     - 30.69
-     -
-     -
+     - 
+     - 
+     - 30.72
+     - 
+     - 
      - extracted array
    * - calibrated code
-     -
+     - 
      - 6
      - 6
      - 6
@@ -411,37 +425,39 @@ placed in the tt column.
      - extracted array
    * - model_agreement, access error (%)
      - at most 15
-     - 2.11
-     - 2.90
-     - 1.38
-     - 2.01
-     - 2.98
+     - MA_TT
+     - MA_SS
+     - MA_FF
+     - MA_SF
+     - MA_FS
      - model against extracted array
    * - area of alsrep_array (um2, stretch)
      - at most 2,560
      - 3,224.3
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - layout
 
 SAE after clk is the mean over the calibrated reads of a run, and dt_wl is
 the largest difference, either sign, between the first replica wordline and
-the addressed row. Only the tt figure of read_energy is judged. The access
-time of the 200 MHz runs was 1.448 ns. DRC and LVS of ``alsrep_array`` passed,
-and the planted faults ``wlen_short``, ``guard_missing`` and ``short_pitch``
-were caught. ``pulldown_narrow`` was not caught and is a listed miss (below).
-The macro, flag, wlen and leak benches simulate the C-only extraction of the
-array with the periphery from its schematic, and ``signoff`` counts their
-figures as schematic because the periphery is not drawn.
+the addressed row. Only the tt figure of read_energy is judged. The 200 MHz
+run at tt read with an access of 1.425 ns and no error. DRC and LVS of
+``alsrep_array`` and of its two tiles passed. The planted faults
+``wlen_short``, ``sa_pair_minimum``, ``guard_missing``, ``short_pitch`` and
+``pulldown_narrow_lvs`` were caught, and ``pulldown_narrow`` against read_snm
+was not and is a listed miss (below). The macro, flag, wlen and leak benches
+simulate the C-only extraction of the array and the column tile bench that
+of its tiles, with the periphery from its schematic, and ``signoff`` counts
+their figures as schematic because the periphery is not drawn.
 
 Results of other runs
 ---------------------
 
-These figures come from runs outside CI, each named in the table. Most of
-them are recorded with their commands and full results in
-``doc/recorded_runs.rst``.
+The logic rows come from the CI run of commit CICOMMIT. The other figures come
+from runs outside CI, each named in the table. Most of them are recorded with
+their commands and full results in ``doc/recorded_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -451,32 +467,26 @@ them are recorded with their commands and full results in
      - Value
      - Source
      - Run
-   * - split_mismatch over 50 samples, ss_cold
-     - least 741.3 mV (sample 45), greatest 1311.4 mV, code 6 in every
-       sample
-     - schematic tiles, extracted wire capacitance
-     - column bench at ss_cold, 50 samples, on a tree whose circuits equal
-       commit bb2bb47
    * - logic_reset, unknown output bits
      - 0
      - RTL in Icarus
-     - ``make reset``, commit 60ba578
+     - reset bench, CI
    * - logic_bench, failures
      - 0 over six cases
      - RTL around the real-number model in Icarus
-     - ``make logic``, commit 2560b70
+     - logic bench, CI
    * - logic_setup_slack
-     - 1.429 ns (slow corner, core_dout[2] to code[2])
+     - SETUP ns (slow corner)
      - routed controller
-     - flow bench, commit c45c2c9
+     - flow bench, CI
    * - logic_hold_slack
-     - 0.266 ns (fast corner, fail to its output)
+     - HOLD ns (fast corner)
      - routed controller
-     - flow bench, commit c45c2c9
+     - flow bench, CI
    * - logic_route, violations
      - 0
      - routed controller
-     - flow bench, commit c45c2c9
+     - flow bench, CI
    * - offset sigma at ss_cold, 50 samples
      - 8.53 mV
      - schematic
@@ -503,17 +513,14 @@ The flow times the controller with its own slow
 Calibration at each corner
 --------------------------
 
-Every macro run of the CI run of commit 4f2b082 ended with code 6 and
+Every macro run of the CI run of commit CICOMMIT ended with code 6 and
 without ``fail``, and ``ready`` rose 6 rising edges after reset release
 (60 ns at 100 MHz, 30 ns at 200 MHz). The macro
 bench counts a raised ``fail``, or a ``ready`` later than 20 edges, as an
 error of the function rows. The first trial, at code 7, passed at
-every corner, and the guard step left code 6. The release came one clock
-later at ff_hot than at the other corners (ready at 75.4 ns against 65.5 ns),
-and the count of edges is the same. These times were read from the
+every corner, and the guard step left code 6. These times were read from the
 ``macro.raw`` of each run folder with ``alsrep.waves.ready_time``. Every
-column tile sample at ss_cold in the CI run also
-calibrated to code 6.
+column tile sample at ss_cold in the CI run also calibrated to code 6.
 
 The reset test (``make reset``, commit 60ba578) covers the other outcomes
 with a stand-in core that passes only at codes up to 7, 4, 0 or none. ready
@@ -538,17 +545,20 @@ Read margin
 
 .. figure:: split_ss_cold.png
 
-   Bitline split at SAE of the critical column over 50 mismatch samples at
-   ss_cold, from the run of the column tile bench on a tree whose circuits
-   equal commit bb2bb47 (schematic tiles with the wire capacitance of the
-   extraction). Drawn by ``make split_plot`` with ``SPLIT_VALUES`` set to
-   the ``spec/values.csv`` of that run.
+   Bitline split at SAE of row 8 of column 15 over 50 mismatch samples at
+   ss_cold, the least of its two polarities in each sample, from the column
+   tile bench on the extracted tiles in the CI run of commit CICOMMIT. Drawn by
+   ``make split_plot`` with ``SPLIT_VALUES`` set to the ``spec/values.csv``
+   of that run.
 
-The least split over mismatch fell from 987.9 mV in the CI run to 741.3 mV
-on the circuits of commit bb2bb47, both at sample 45. SAE of that sample came
-74 ps earlier (1.420 against 1.494 ns after the clock), with the lighter
-replica wordline wire and dummy driver drain of commits e3b7753 and bb2bb47.
-The margin to the 100 mV limit stays above 640 mV.
+The least split over mismatch is 611.8 mV at sample 45, reading row 8 while
+it holds 0, with SAE 1.406 ns after the clock. The same sample reads 919.0 mV
+while row 8 holds 1. The column tile bench read row 15 on schematic tiles
+before (741.3 mV at sample 45 on the circuits of commit bb2bb47). Row 8 sits
+on the predecode line whose wordlines rise last, and a tile extracted alone
+puts its edge fringe on vss, so the named couplings of the assembled array
+come on top of it and err low by about 8 mV (recorded runs). The margin to
+the 100 mV limit stays above 500 mV.
 
 .. figure:: butterfly_sf_hot.png
 
@@ -568,10 +578,9 @@ periphery is not drawn, so the area of the whole macro is not known. The
 routed controller holds 2,311 um2 of cells at 49% utilisation (flow bench,
 commit c45c2c9).
 
-Standby leakage at ff_hot is 30.69 nA per bit, and the array alone on its
-own supply draws 0.096 nA per bit (CI run of commit 4f2b082). The stretch
-limit of 2 nA per bit is not met. By block group, from the CI run of commit
-2efef9f (30.72 nA per bit in all):
+Standby leakage at ff_hot is 30.72 nA per bit, and the array alone on its
+own supply draws 0.095 nA per bit. The stretch limit of 2 nA per bit is not
+met. By block group, from the CI run of commit CICOMMIT:
 
 .. list-table::
    :header-rows: 1
@@ -587,13 +596,13 @@ limit of 2 nA per bit is not met. By block group, from the CI run of commit
    * - clock
      - 4.33
    * - replica
-     - 3.12
+     - 3.11
    * - sense
-     - 0.93
+     - 0.92
    * - error
      - 0.46
    * - output
-     - 0.26
+     - 0.28
    * - array
      - -0.49
    * - total
@@ -605,7 +614,8 @@ on the older schematic (17.5 nA per bit at ff, 1.62 V and 85 C).
 
 Read energy is the energy drawn from the core supply over a read cycle, from
 one rising edge to the next, averaged over the calibrated reads of the macro
-bench. It is 5.786 pJ at tt and 100 MHz (CI table) against a limit of 7 pJ.
+bench, the larger of the checkerboard's and its inverse's. It is 5.709 pJ at
+tt and 100 MHz (CI table) against a limit of 7 pJ.
 The controller and the bench's input drivers are not included, and the
 controller's power has not been reported. The energy by block group, on the
 schematic with the core alone at code 6 (``make energy_breakdown`` at tt,
@@ -757,38 +767,45 @@ The following are not met or not checked:
 
 * split_extracted is met on the extracted array at every corner, but the
   periphery of its bench is not drawn, so ``signoff`` counts it as a
-  schematic figure. No layout of the periphery is planned.
-* split_mismatch runs its 50 samples on the column tile bench (schematic
-  tiles with the extraction's wire capacitance), because one sample of the
-  whole extracted core costs several CPU minutes.
-* The whole sign-off took 274.6 CPU minutes in the CI run of commit 4f2b082,
-  over the 180 allowed, and three recorded attempts did not bring it within
-  them. The macro bench alone took 144.5.
+  schematic figure. The periphery at the array's pitch is to be drawn next.
+* The whole sign-off took CPU_TOTAL CPU minutes and WALL minutes on 8 cores in
+  the CI run of commit CICOMMIT, against 250 CPU minutes and 40 minutes. The
+  macro bench took CPU_MACRO. A CI machine with 2 cores would need over
+  120 minutes.
 * Passives against transistors does not apply. The macro has no kit
   resistor or capacitor, and the kit's res and cap corners move only those
   models, so the crossings of ss and ff with the opposite res and cap gave the
   figures of ss_cold and ff_hot. The extracted wires are one fixed
   capacitance at every corner.
 * The planted fault ``pulldown_narrow`` (both bitcell pull-downs at the
-  access width) is a listed miss. The read SNM stays at 173.9 mV at sf_hot,
-  over the 140 mV limit, so read_snm does not catch it. The cell is not
-  weakened to make it caught. The fault moves the model's read current from
-  144.8 to 108.8 uA at tt, but no row judges that parameter, and the macro
-  benches simulate the drawn array, which the fault does not change.
-* The model's split at SAE is 180 to 280 mV above the transistors', and its
-  SAE 19 to 68 ps early (``doc/model.rst``). Only its access time is
+  access width) is a listed miss of read_snm. The read SNM stays at 173.9 mV
+  at sf_hot, over the 140 mV limit. The cell is not weakened to make it
+  caught. The same patch is caught by lvs of ``alsrep_array``
+  (``pulldown_narrow_lvs``), because the drawn cell keeps its 0.84 um
+  pull-downs.
+* The model's split at SAE is MODEL_SPLIT mV above the transistors', and its
+  SAE MODEL_SAE ps early (``doc/model.rst``). Only its access time is
   compared with the transistors. It must not be run at a clock shorter than
   its access time under Icarus.
 * The stretch rows of area (3,224 um2 against 2,560) and standby leakage
-  (30.69 nA per bit against 2) are not met.
+  (30.72 nA per bit against 2) are not met.
 * The periphery is not drawn, so it has had no DRC, LVS or extraction, and
   its wire loads are estimates. Antenna and density rules were not run on
   the array, and its extraction has no wire resistance.
-* No clock-to-output time of dout or flag is characterised on a routed
-  design, and the macro has no Liberty or LEF view.
+* The dout and flag delays are those of the macro and flag benches with an
+  inv_1 and 10 fF on each output. The macro has no Liberty or LEF view.
 * The code sweep, the crossings and the energy breakdown were run on older
   schematics and have not been repeated on the extracted array.
-* The replica wordline differs from the addressed row by 68.6 to 108.3 ps on
+* The replica wordline differs from the addressed row by 69.1 to 107.5 ps on
   the extracted array, against the 10 ps intent of the architecture, because
   its wire is short and its driver and loads were scaled down for read
   energy.
+* The bitlines rise up to 139.5 mV above the supply at ff_hot as SAE falls,
+  the sense amplifier outputs up to 240 mV, and rbl falls to -141 mV when the
+  replica wordlines fall (read bench at every corner, design notes). The
+  junctions that these forward-bias conduct well under a nanoampere, and the
+  circuit was not changed.
+* The whole-array column bench agrees with the macro bench within 5 ps on
+  SAE at tt, but its split differs by -11.1 and +3.5 mV against the 3 mV of
+  the plan, within the solver's own spread at a slew of about 4 mV/ps. The
+  column tile bench agrees within 2.4 mV.

@@ -326,7 +326,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - wl_en_no_wordline, ``tests/test_wlen_plan.py``, fault ``wlen_short``,
        and a recorded run of the same short on row 7
      - 0 risen wordlines at the five corners (commit 332afeb); the short on
-       row 7 is caught at tt and ss_cold (patched copy of 332afeb); CI_WLEN
+       row 7 is caught at tt and ss_cold (patched copy of 332afeb); 0 risen wordlines at the five corners and ``wlen_short`` caught in the
+       CI run of commit CICOMMIT
    * - R20
      - The pull-down fault was entered only against read_snm, which cannot
        see it.
@@ -335,7 +336,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        of alsrep_array. The read_snm entry stays as a listed miss. The cell
        is not weakened.
      - faults ``pulldown_narrow_lvs`` and ``pulldown_narrow``
-     - CI_PULLDOWN
+     - ``pulldown_narrow_lvs`` caught by lvs, ``pulldown_narrow`` a listed miss
+       of read_snm (CI run of commit CICOMMIT)
    * - R21
      - The model's flag window left out the fired latch, miss gate and master
        gate, so at tt with a 3 ns clock it left 45 ps of margin where the
@@ -356,7 +358,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        reads row 0 and reads row 8 again, so each polarity follows a cycle
        that left its high bitline low.
      - split_extracted
-     - CI_SPLIT_EXTRACTED
+     - 734.9 mV at fs_cold, the least over the five corners (CI run of commit
+       CICOMMIT), pending while the periphery is not drawn
    * - R23
      - The model's characterisation decks drove rbl, the sense amplifier
        inputs and the clock generator's controls from ideal sources.
@@ -365,7 +368,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        bitline pair with a cell and its precharge, and the controls come
        through buf_2.
      - model_agreement
-     - CI_MODEL
+     - model_agreement MA_MIN to MA_MAX% at the five corners (CI run of commit
+       CICOMMIT)
    * - R24
      - Two read energies in the datasheet, pending rows for a settled plan
        sentence and for a crossing that does not apply, JOBS from
@@ -402,14 +406,16 @@ names the run that last showed it, or says plainly that it has not run yet.
        rows need and also stops when done, and make check runs both
        configurations side by side.
      - CPU table in the README, cpu_budget
-     - CI_CPU
+     - open: CPU_TOTAL CPU minutes and WALL minutes on 8 cores in the CI run of
+       commit CICOMMIT (cpu_budget)
    * - R27
      - The budget could not be met at 200 CPU minutes or on 2 cores.
      - high
      - Budget restated at 250 CPU minutes and 40 minutes on 8 cores. The
        README states the 2-core shortfall.
      - CPU table in the README, cpu_budget
-     - CI_CPU
+     - open: CPU_TOTAL CPU minutes and WALL minutes on 8 cores in the CI run of
+       commit CICOMMIT (cpu_budget)
    * - R28
      - The column benches read row 15, not the critical row 8, and separate
        tiles lost the couplings of the assembled array.
@@ -419,7 +425,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        assembled array (blb15 to rbl and bl15 to blb14, 0.253 fF each) as
        named capacitors.
      - split_mismatch, split_extracted
-     - CI_SPLIT_MISMATCH
+     - split_mismatch 611.8 mV at sample 45 and split_extracted 734.9 mV at
+       fs_cold (CI run of commit CICOMMIT)
    * - R29
      - A sense amplifier fault planted in its schematic stops being caught
        once the amplifier is drawn.
@@ -429,7 +436,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        +-400 mV so that the faulted samples give figures.
      - fault ``sa_pair_minimum``
      - offset sigma 92.41 mV with the patch (patched copy of commit 1c6350e);
-       CI_SA
+       caught in the CI run of commit CICOMMIT
    * - R30
      - The wire estimates between blocks sat in the leaves, and the clock
        generator's 30 fF on ``pch_b`` repeated the array's extracted wire.
@@ -454,7 +461,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        core_dout is constrained from the rising edge (1.01 to 2.35 ns) and
        core_flag from the falling edge (0.15 to 0.48 ns).
      - flow bench, datasheet pin timing
-     - CI_FLOW
+     - setup slack SETUP ns, hold slack HOLD ns (CI run of commit CICOMMIT)
    * - F1
      - The error gate's low-seen latch took SAE after one guard stage and the
        fired latch after four, so after a 1.2 ns low phase a stale SAE still
@@ -464,7 +471,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Low-seen takes the guarded SAE through one more inverter. The flag
        bench ends with a no-wordline cut after a 1.2 ns low phase.
      - flag_on_miss
-     - CI_F1
+     - flag_on_miss 0 at the five corners (CI run of commit CICOMMIT); with the
+       old gate the last cut at ff_hot was an unflagged miss (recorded runs)
    * - F2
      - The flag bench took a read as nominal only within 2% of the half
        period, while the bench buffers stretch the core pin's high phase by
@@ -472,7 +480,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - medium
      - Nominal within 10%, every cut or short phase being over 60% short.
      - flag_calibrated, ``tests/test_flag.py``
-     - CI_F2
+     - flag_calibrated 0 at the five corners, the nominal reads at ss_cold
+       counted (CI run of commit CICOMMIT)
    * - F3
      - The combined macro run that read both halves from row 0 up had no
        read right after a block of writes, whose dout is the slowest, so its

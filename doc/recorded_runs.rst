@@ -3824,3 +3824,68 @@ reaches the cut. With the changed gate every flag row holds at the five
 corners. The runs read calibrated reads as nominal within 10% of the half
 period, and at ss_cold their high phase at the core pin is 5.11 to 5.12 ns.
 
+
+Sign-off time with one macro run a corner
+-----------------------------------------
+
+The clean-clone ``.ci/run`` of commit b641ce8 ran both configurations side by
+side (``make check``, five job slots for the macro configuration and one for
+the array's). It took 83 minutes and ended with SIGNOFF FAIL for the macro
+configuration, because the model bench stopped at ss_cold (design notes,
+"Model sense deck read the flag before the register had switched"), and
+SIGNOFF OPEN for the array's. Every other row passed, and the planted faults
+were caught but for the listed miss. The ngspice runs took 286 CPU minutes by
+their own ``Total elapsed time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - macro, five corners
+     - 5
+     - 117.8
+   * - macro at 200 MHz, tt
+     - 1
+     - 21.8
+   * - column tile bench, ss_cold
+     - 50
+     - 53.7
+   * - flag
+     - 5
+     - 37.8
+   * - whole-array column (array configuration)
+     - 5
+     - 21.3
+   * - wlen
+     - 5
+     - 12.3
+   * - fault wlen_short
+     - 5
+     - 12.8
+   * - offset and fault sa_pair_minimum
+     - 100
+     - 7.6
+   * - leak
+     - 1
+     - 0.9
+   * - snm and fault pulldown_narrow
+     - 10
+     - under 0.1
+
+The runs start in the order of the locked rows, one at a time as slots free.
+From the run folders' file times: the five macro runs took the first 25
+minutes, the array configuration's five column runs ran beside them in their
+own slot and ended at 22 minutes, the 50 column tile samples ran from 22 to
+34 minutes, then the offset, snm, wlen, flag and model benches until 48
+minutes. The 200 MHz macro run of speed_200, whose row is the second last of
+the lock, started only then and ran alone for 22 minutes to 69 minutes. The
+faults check followed and took 13 minutes, running two fault runs at a time.
+A macro run took 22 to 25 CPU minutes here against 21 on a quieter machine,
+and a column tile sample 64 CPU seconds against 50, because the runs share
+the memory bandwidth of the machine.
+
+The wall time is therefore set by the order of the rows and by the faults
+check, not by the number of slots alone. With the 200 MHz run started among
+the first macro runs, the same work would end about 20 minutes sooner.

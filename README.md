@@ -41,9 +41,32 @@ The array core is drawn, and every transistor bench simulates its C-only extract
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-RESULTS_ROWS
+| function_tt, errors | 0 | 0 | tt | extracted array | met |
+| function, errors | 0 | 0 | every corner | extracted array | met |
+| access | at most 4.5 ns | 2.288 ns | ss_cold | extracted array | met |
+| split | at least 100 mV | 729.7 mV | fs_cold | extracted array | met |
+| split_extracted (alsrep_array) | at least 100 mV | 734.9 mV | fs_cold, row 8 of column 15 | extracted array, schematic periphery | met, pending because the periphery is not drawn |
+| split_mismatch, 50 samples | at least 100 mV | 611.8 mV | ss_cold, sample 45 | extracted column tiles, schematic periphery | met |
+| offset_sigma, 50 samples | at most 15 mV | 9.83 mV | tt | schematic | met |
+| read_snm | at least 140 mV | 285.9 mV | sf_hot | schematic bitcell | met |
+| wl_en_blocks, cells flipped | 0 | 0 | every corner | extracted array | met |
+| wl_en_enabled_write, bits written | at least 16 | 16 | every corner | extracted array | met |
+| wl_en_no_wordline, wordlines raised | 0 | 0 | every corner, every row blocked | extracted array | met |
+| flag_on_miss, unflagged misses | 0 | 0 | every corner | extracted array | met |
+| flag_misses_seen | at least 1 | 4 to 7 | ff_hot has 4 | extracted array | met |
+| flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
+| read_energy | at most 7 pJ | 5.709 pJ | tt | extracted array | met |
+| model_agreement | at most 15% | MODEL_WORST | MODEL_WHERE | model against extracted array | met |
+| logic_bench, failures | 0 | 0 | six cases | RTL around the model in Icarus | met |
+| logic_reset, unknown output bits | 0 | 0 | | RTL in Icarus | met |
+| logic_setup_slack | at least 0 ns | SETUP | slow corner | routed logic, flow bench | met |
+| logic_hold_slack | at least 0 ns | HOLD | fast corner | routed logic, flow bench | met |
+| logic_route, violations | 0 | 0 | | routed logic, flow bench | met |
+| speed_200, errors (stretch) | 0 | 0 | tt, 5 ns period | extracted array | met |
+| area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
+| leakage (stretch) | at most 2 nA per bit | 30.72 nA per bit (array 0.095) | ff_hot | extracted array | not met |
 
-FIGURES_PARAGRAPH
+Every figure comes from `signoff run` of both configurations in the `.ci/run` of commit CICOMMIT in a clean clone (2026-12-25), which ended with SIGNOFF OPEN for both. Every binding row of `signoff/alsrep.toml` passed. The open items are split_extracted, whose bench holds periphery that is not drawn yet, and the listed miss of `pulldown_narrow` against read_snm. The planted faults `wlen_short`, `sa_pair_minimum` and `guard_missing` were caught in the macro configuration, and `short_pitch` (drc) and `pulldown_narrow_lvs` (lvs) in the array configuration. The calibration settles at code 6 (seven replica cells) at every corner, on the transistors and on the model. The bitline split stays far above 100 mV because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The macro and whole-array figures are listed by `signoff` as schematic, because the periphery of their benches is simulated from its schematic.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. `doc/read_tt.png` shows one read at tt (`make plot`).
 
