@@ -347,9 +347,12 @@ names the run that last showed it, or says plainly that it has not run yet.
        error gate with its real SAE and clock drive, to 1 ps. The model's flag
        was compared with every read of a flag bench run at each corner.
      - model bench, ``make model_flag``, ``make model_calibration``
-     - window 0.56 ns (ff_hot) to 1.15 ns (ss_cold); every cut read agrees at
-       every corner (flag bench runs of commit 6341050); calibration rerun
-       (recorded runs)
+     - every cut read agrees at every corner (flag bench runs of commit
+       6341050) and the calibration was rerun (recorded runs), both with the
+       error gate before F1. With F1's extra inverter on the guarded SAE the
+       window is WINDOW_FF ns (ff_hot) to WINDOW_SS ns (ss_cold) in the CI run of
+       commit CICOMMIT, 45 to 135 ps wider, and the comparison and the
+       calibration record have not been repeated
    * - R22
      - split_extracted read its second polarity after a cycle that left the
        high bitline low already.
