@@ -701,3 +701,15 @@ change had left that operating point with the flag high. The first run now
 stops 1.5 ns after the source edge. The same deck run by hand with the model
 bench's start-up file then reads the flag at 0.08 mV, against 1.650 V before.
 
+Macro runs timed out on a slower CI machine
+-------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 3bd71db ended with an error in the spec
+check: the macro runs at ss_cold and fs_cold had not finished after the
+bench's 45 minutes. On that machine (8 cores of a first-generation AMD EPYC
+under KVM) the five macro runs shared the cores with the tile, array column
+and one other run of the lead's, and the tt run took 44.1 minutes against 23.6
+on average in the CI run of commit b641ce8. A column tile sample took 2.8
+minutes against 1.1. Nothing in the design changed: the same work runs about
+twice as long on that machine. The macro bench's time-out is now 90 minutes. The run times and
+CPU minutes of the next CI run are in the README and the recorded runs.
