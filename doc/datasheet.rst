@@ -43,11 +43,11 @@ The error-window gate arms on every enabled read and raises ``flag`` at the
 falling edge that closes a read whose SAE has not risen by that edge less the
 gate's window. The window covers a guard of four long-channel gate delays on
 SAE and the settling of the gate's fired latch and flag register after it.
-From SAE to the last falling edge that is still flagged it is WINDOW_FF ns at
-ff_hot, WINDOW_TT ns at tt and WINDOW_SS ns at ss_cold (model bench of the CI run
-of commit CICOMMIT, bisection on the gate's schematic). A symmetric clock
+From SAE to the last falling edge that is still flagged it is 0.605 ns at
+ff_hot, 0.818 ns at tt and 1.286 ns at ss_cold (model bench of the CI run
+of commit 9a740f7, bisection on the gate's schematic). A symmetric clock
 therefore needs a high phase of at least SAE plus the window, for example
-HIGH_SS ns at ss_cold. The flag holds until the next falling edge.
+2.72 ns at ss_cold. The flag holds until the next falling edge.
 
 Calibration
 -----------
@@ -169,14 +169,14 @@ The dout figures are the ``access_ns`` and ``dout_earliest_ns`` of the macro
 bench at the five corners, and the flag figures the largest
 ``flag_rise_delay_ns`` and ``flag_fall_delay_ns`` and the least
 ``flag_earliest_ns`` of the flag bench at the five corners, all from the CI
-run of commit CICOMMIT. The earliest dout change counts the search's reads as
+run of commit 9a740f7. The earliest dout change counts the search's reads as
 well, since the controller samples dout only in its search. Both benches load
 each output with an inv_1 input and 10 fF, as the timing above assumes.
 
 .. figure:: read_tt.png
 
    First calibrated read of row 5 at tt in the macro bench of the CI run of
-   commit CICOMMIT (extracted array, schematic periphery), drawn by ``make plot
+   commit 9a740f7 (extracted array, schematic periphery), drawn by ``make plot
    READ_RUN=build/signoff/alsrep/spec/macro/tt`` in the clone of that run.
 
 Operating range
@@ -233,7 +233,7 @@ not been repeated on the present circuit (``doc/recorded_runs.rst``).
 Results of the CI run
 ---------------------
 
-Each figure of this table comes from ``.ci/run`` of commit CICOMMIT in a
+Each figure of this table comes from ``.ci/run`` of commit 9a740f7 in a
 clean clone, which ran ``signoff run`` on ``signoff/alsrep.toml`` and
 ``signoff/alsrep_array.toml`` side by side and ended with SIGNOFF OPEN for
 both. The macro rows come from one run a corner that writes and reads the
@@ -425,11 +425,11 @@ column.
      - extracted array
    * - model_agreement, access error (%)
      - at most 15
-     - MA_TT
-     - MA_SS
-     - MA_FF
-     - MA_SF
-     - MA_FS
+     - 1.79
+     - 2.27
+     - 1.08
+     - 1.50
+     - 2.33
      - model against extracted array
    * - area of alsrep_array (um2, stretch)
      - at most 2,560
@@ -455,7 +455,7 @@ their figures as schematic because the periphery is not drawn.
 Results of other runs
 ---------------------
 
-The logic rows come from the CI run of commit CICOMMIT. The other figures come
+The logic rows come from the CI run of commit 9a740f7. The other figures come
 from runs outside CI, each named in the table. Most of them are recorded with
 their commands and full results in ``doc/recorded_runs.rst``.
 
@@ -476,11 +476,11 @@ their commands and full results in ``doc/recorded_runs.rst``.
      - RTL around the real-number model in Icarus
      - logic bench, CI
    * - logic_setup_slack
-     - SETUP ns (slow corner)
+     - 1.273 ns (slow corner)
      - routed controller
      - flow bench, CI
    * - logic_hold_slack
-     - HOLD ns (fast corner)
+     - 0.267 ns (fast corner)
      - routed controller
      - flow bench, CI
    * - logic_route, violations
@@ -513,7 +513,7 @@ The flow times the controller with its own slow
 Calibration at each corner
 --------------------------
 
-Every macro run of the CI run of commit CICOMMIT ended with code 6 and
+Every macro run of the CI run of commit 9a740f7 ended with code 6 and
 without ``fail``, and ``ready`` rose 6 rising edges after reset release
 (60 ns at 100 MHz, 30 ns at 200 MHz). The macro
 bench counts a raised ``fail``, or a ``ready`` later than 20 edges, as an
@@ -547,7 +547,7 @@ Read margin
 
    Bitline split at SAE of row 8 of column 15 over 50 mismatch samples at
    ss_cold, the least of its two polarities in each sample, from the column
-   tile bench on the extracted tiles in the CI run of commit CICOMMIT. Drawn by
+   tile bench on the extracted tiles in the CI run of commit 9a740f7. Drawn by
    ``make split_plot`` with ``SPLIT_VALUES`` set to the ``spec/values.csv``
    of that run.
 
@@ -580,7 +580,7 @@ commit c45c2c9).
 
 Standby leakage at ff_hot is 30.72 nA per bit, and the array alone on its
 own supply draws 0.095 nA per bit. The stretch limit of 2 nA per bit is not
-met. By block group, from the CI run of commit CICOMMIT:
+met. By block group, from the CI run of commit 9a740f7:
 
 .. list-table::
    :header-rows: 1
@@ -654,7 +654,7 @@ Real-number model
 too long for the transistors (``doc/model.rst``). Its parameters come from
 block simulations at each corner in the model bench, which then reads row 15
 on the model and on the whole core with the extracted array at the model's
-code. From the CI run of commit 4f2b082:
+code. From the CI run of commit 9a740f7:
 
 .. list-table::
    :header-rows: 1
@@ -669,41 +669,41 @@ code. From the CI run of commit 4f2b082:
      - c_rbl (fF)
    * - tt
      - 6
-     - 1.4050
-     - 1.4353
-     - 2.11
+     - 1.3852
+     - 1.4104
+     - 1.79
      - 144.8
      - 17.84
      - 18.26
    * - ss_cold
      - 6
-     - 2.2404
-     - 2.3074
-     - 2.90
+     - 2.2128
+     - 2.2643
+     - 2.27
      - 97.0
      - 18.71
      - 19.03
    * - ff_hot
      - 6
-     - 1.0606
-     - 1.0755
-     - 1.38
+     - 1.0448
+     - 1.0562
+     - 1.08
      - 200.5
      - 16.88
      - 17.39
    * - sf_hot
      - 6
-     - 1.7197
-     - 1.7550
-     - 2.01
+     - 1.6967
+     - 1.7226
+     - 1.50
      - 123.7
      - 16.96
      - 17.34
    * - fs_cold
      - 6
-     - 1.7114
-     - 1.7639
-     - 2.98
+     - 1.6900
+     - 1.7303
+     - 2.33
      - 101.2
      - 19.05
      - 19.46
@@ -768,10 +768,10 @@ The following are not met or not checked:
 * split_extracted is met on the extracted array at every corner, but the
   periphery of its bench is not drawn, so ``signoff`` counts it as a
   schematic figure. The periphery at the array's pitch is to be drawn next.
-* The whole sign-off took CPU_TOTAL CPU minutes and WALL minutes on 8 cores in
-  the CI run of commit CICOMMIT, against 250 CPU minutes and 40 minutes. The
-  macro bench took CPU_MACRO. A CI machine with 2 cores would need over
-  120 minutes.
+* The whole sign-off took about 501 CPU minutes and 108.6 minutes on 8 cores
+  in the CI run of commit 9a740f7, against 250 CPU minutes and 40 minutes. The
+  five macro runs took 181.3 CPU minutes and the 200 MHz run 27.9 (README). A
+  CI machine with 2 cores would need over 120 minutes.
 * Passives against transistors does not apply. The macro has no kit
   resistor or capacitor, and the kit's res and cap corners move only those
   models, so the crossings of ss and ff with the opposite res and cap gave the
@@ -783,8 +783,8 @@ The following are not met or not checked:
   caught. The same patch is caught by lvs of ``alsrep_array``
   (``pulldown_narrow_lvs``), because the drawn cell keeps its 0.84 um
   pull-downs.
-* The model's split at SAE is MODEL_SPLIT mV above the transistors', and its
-  SAE MODEL_SAE ps early (``doc/model.rst``). Only its access time is
+* The model's split at SAE is 213 to 303 mV above the transistors', and its
+  SAE 13 to 51 ps early (``doc/model.rst``). Only its access time is
   compared with the transistors. It must not be run at a clock shorter than
   its access time under Icarus.
 * The stretch rows of area (3,224 um2 against 2,560) and standby leakage

@@ -707,9 +707,13 @@ Macro runs timed out on a slower CI machine
 The clean-clone ``.ci/run`` of commit 3bd71db ended with an error in the spec
 check: the macro runs at ss_cold and fs_cold had not finished after the
 bench's 45 minutes. On that machine (8 cores of a first-generation AMD EPYC
-under KVM) the five macro runs shared the cores with the tile, array column
-and one other run of the lead's, and the tt run took 44.1 minutes against 23.6
-on average in the CI run of commit b641ce8. A column tile sample took 2.8
-minutes against 1.1. Nothing in the design changed: the same work runs about
-twice as long on that machine. The macro bench's time-out is now 90 minutes. The run times and
-CPU minutes of the next CI run are in the README and the recorded runs.
+under KVM) the five macro runs shared the cores with the tile and array
+column runs and, for 22 of their minutes, with a fault run of the lead's
+at nice 19 whose clean baseline also ran the column tile bench. The tt run
+took 44.1 minutes, against 23.6 on average in the CI run of commit b641ce8 on
+another machine, and a column tile sample 2.8 minutes against 1.1. Nothing in
+the design changed. The macro bench's time-out is now 90 minutes. In the CI
+run of commit 9a740f7, with nothing else running, the five macro runs took
+33.5 to 37.3 minutes each (ngspice's elapsed time), so the same work still
+runs about one and a half times as long on that machine, and the old
+time-out left 8 minutes of margin.

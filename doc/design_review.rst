@@ -327,7 +327,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        and a recorded run of the same short on row 7
      - 0 risen wordlines at the five corners (commit 332afeb); the short on
        row 7 is caught at tt and ss_cold (patched copy of 332afeb); 0 risen wordlines at the five corners and ``wlen_short`` caught in the
-       CI run of commit CICOMMIT
+       CI run of commit 9a740f7
    * - R20
      - The pull-down fault was entered only against read_snm, which cannot
        see it.
@@ -337,7 +337,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        is not weakened.
      - faults ``pulldown_narrow_lvs`` and ``pulldown_narrow``
      - ``pulldown_narrow_lvs`` caught by lvs, ``pulldown_narrow`` a listed miss
-       of read_snm (CI run of commit CICOMMIT)
+       of read_snm (CI run of commit 9a740f7)
    * - R21
      - The model's flag window left out the fired latch, miss gate and master
        gate, so at tt with a 3 ns clock it left 45 ps of margin where the
@@ -350,8 +350,8 @@ names the run that last showed it, or says plainly that it has not run yet.
      - every cut read agrees at every corner (flag bench runs of commit
        6341050) and the calibration was rerun (recorded runs), both with the
        error gate before F1. With F1's extra inverter on the guarded SAE the
-       window is WINDOW_FF ns (ff_hot) to WINDOW_SS ns (ss_cold) in the CI run of
-       commit CICOMMIT, 45 to 135 ps wider, and the comparison and the
+       window is 0.605 ns (ff_hot) to 1.286 ns (ss_cold) in the CI run of
+       commit 9a740f7, 45 to 135 ps wider, and the comparison and the
        calibration record have not been repeated
    * - R22
      - split_extracted read its second polarity after a cycle that left the
@@ -362,7 +362,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        that left its high bitline low.
      - split_extracted
      - 734.9 mV at fs_cold, the least over the five corners (CI run of commit
-       CICOMMIT), pending while the periphery is not drawn
+       9a740f7), pending while the periphery is not drawn
    * - R23
      - The model's characterisation decks drove rbl, the sense amplifier
        inputs and the clock generator's controls from ideal sources.
@@ -371,8 +371,8 @@ names the run that last showed it, or says plainly that it has not run yet.
        bitline pair with a cell and its precharge, and the controls come
        through buf_2.
      - model_agreement
-     - model_agreement MA_MIN to MA_MAX% at the five corners (CI run of commit
-       CICOMMIT)
+     - model_agreement 1.08 to 2.33% at the five corners (CI run of commit
+       9a740f7)
    * - R24
      - Two read energies in the datasheet, pending rows for a settled plan
        sentence and for a crossing that does not apply, JOBS from
@@ -409,16 +409,20 @@ names the run that last showed it, or says plainly that it has not run yet.
        rows need and also stops when done, and make check runs both
        configurations side by side.
      - CPU table in the README, cpu_budget
-     - open: CPU_TOTAL CPU minutes and WALL minutes on 8 cores in the CI run of
-       commit CICOMMIT (cpu_budget)
+     - open: about 501 CPU minutes and 108.6 minutes on 8 cores in the CI run
+       of commit 9a740f7, on a machine where a macro run takes 1.5 times as
+       long as on that of the CI run of commit b641ce8 (286 CPU minutes and
+       83 minutes there); cpu_budget
    * - R27
      - The budget could not be met at 200 CPU minutes or on 2 cores.
      - high
      - Budget restated at 250 CPU minutes and 40 minutes on 8 cores. The
        README states the 2-core shortfall.
      - CPU table in the README, cpu_budget
-     - open: CPU_TOTAL CPU minutes and WALL minutes on 8 cores in the CI run of
-       commit CICOMMIT (cpu_budget)
+     - open: about 501 CPU minutes and 108.6 minutes on 8 cores in the CI run
+       of commit 9a740f7, on a machine where a macro run takes 1.5 times as
+       long as on that of the CI run of commit b641ce8 (286 CPU minutes and
+       83 minutes there); cpu_budget
    * - R28
      - The column benches read row 15, not the critical row 8, and separate
        tiles lost the couplings of the assembled array.
@@ -429,7 +433,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        named capacitors.
      - split_mismatch, split_extracted
      - split_mismatch 611.8 mV at sample 45 and split_extracted 734.9 mV at
-       fs_cold (CI run of commit CICOMMIT)
+       fs_cold (CI run of commit 9a740f7)
    * - R29
      - A sense amplifier fault planted in its schematic stops being caught
        once the amplifier is drawn.
@@ -439,7 +443,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        +-400 mV so that the faulted samples give figures.
      - fault ``sa_pair_minimum``
      - offset sigma 92.41 mV with the patch (patched copy of commit 1c6350e);
-       caught in the CI run of commit CICOMMIT
+       caught in the CI run of commit 9a740f7
    * - R30
      - The wire estimates between blocks sat in the leaves, and the clock
        generator's 30 fF on ``pch_b`` repeated the array's extracted wire.
@@ -464,7 +468,7 @@ names the run that last showed it, or says plainly that it has not run yet.
        core_dout is constrained from the rising edge (1.01 to 2.35 ns) and
        core_flag from the falling edge (0.15 to 0.48 ns).
      - flow bench, datasheet pin timing
-     - setup slack SETUP ns, hold slack HOLD ns (CI run of commit CICOMMIT)
+     - setup slack 1.273 ns, hold slack 0.267 ns (CI run of commit 9a740f7)
    * - F1
      - The error gate's low-seen latch took SAE after one guard stage and the
        fired latch after four, so after a 1.2 ns low phase a stale SAE still
@@ -474,7 +478,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Low-seen takes the guarded SAE through one more inverter. The flag
        bench ends with a no-wordline cut after a 1.2 ns low phase.
      - flag_on_miss
-     - flag_on_miss 0 at the five corners (CI run of commit CICOMMIT); with the
+     - flag_on_miss 0 at the five corners (CI run of commit 9a740f7); with the
        old gate the last cut at ff_hot was an unflagged miss (recorded runs)
    * - F2
      - The flag bench took a read as nominal only within 2% of the half
@@ -484,7 +488,7 @@ names the run that last showed it, or says plainly that it has not run yet.
      - Nominal within 10%, every cut or short phase being over 60% short.
      - flag_calibrated, ``tests/test_flag.py``
      - flag_calibrated 0 at the five corners, the nominal reads at ss_cold
-       counted (CI run of commit CICOMMIT)
+       counted (CI run of commit 9a740f7)
    * - F3
      - The combined macro run that read both halves from row 0 up had no
        read right after a block of writes, whose dout is the slowest, so its

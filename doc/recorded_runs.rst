@@ -3889,3 +3889,58 @@ the memory bandwidth of the machine.
 The wall time is therefore set by the order of the rows and by the faults
 check, not by the number of slots alone. With the 200 MHz run started among
 the first macro runs, the same work would end about 20 minutes sooner.
+
+Sign-off time after the review's repairs
+----------------------------------------
+
+The clean-clone ``.ci/run`` of commit 3bd71db ended with SIGNOFF FAIL after
+118.7 minutes: the macro runs at ss_cold and fs_cold passed the bench's
+45-minute time-out (design notes, "Macro runs timed out on a slower CI
+machine"). It ran on a first-generation AMD EPYC with 8 cores under KVM,
+and a fault run of the lead's, and later three macro runs for the next issue,
+shared the machine with it, so its times are not used here.
+
+The clean-clone ``.ci/run`` of commit 9a740f7, with the time-out at 90
+minutes and nothing else running, was green: SIGNOFF OPEN for both
+configurations after 108.6 minutes, every binding row met, ``wlen_short``,
+``sa_pair_minimum`` and ``guard_missing`` caught in the macro configuration,
+``short_pitch`` and ``pulldown_narrow_lvs`` in the array's, and
+``pulldown_narrow`` against read_snm the listed miss. The CPU minutes by
+bench are in the README's table, each ngspice run counted by its own elapsed
+time: about 501 in all. From the run folders' file times, counted from the
+start of ``.ci/run``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - From (minutes)
+     - To (minutes)
+   * - the five macro runs, 33.5 to 37.3 minutes each
+     - 1
+     - 38
+   * - the array configuration: drc, lvs, pex and five column runs of 7 to
+       17 minutes, one at a time
+     - 1
+     - 57
+   * - the 50 column tile samples, one slot beside the macro runs and then
+       six
+     - 1
+     - 50
+   * - offset, snm, wlen, flag and model
+     - 48
+     - 69
+   * - the 200 MHz macro run of speed_200, 27.9 minutes
+     - 65
+     - 93
+   * - the faults check; wlen_short's five wlen runs one after another
+     - 93
+     - 109
+
+The same work took 83 minutes in the CI run of commit b641ce8 on another
+machine, where a macro run took 23.6 minutes on average. On this machine a
+column tile sample took 2.2 minutes against 1.1, and the 200 MHz run, alone
+for most of its time, 27.9 minutes. From minute 69 to the end at most two
+runs are active, so the last 40 minutes are the 200 MHz run and the fault
+wlen_short, each one run long. Starting the 200 MHz run among the first
+macro runs would need its row earlier in the locked limits.

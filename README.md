@@ -56,17 +56,17 @@ The array core is drawn, and every transistor bench simulates its C-only extract
 | flag_misses_seen | at least 1 | 4 to 7 | ff_hot has 4 | extracted array | met |
 | flag_calibrated, false flags | 0 | 0 | every corner | extracted array | met |
 | read_energy | at most 7 pJ | 5.709 pJ | tt | extracted array | met |
-| model_agreement | at most 15% | MODEL_WORST | MODEL_WHERE | model against extracted array | met |
+| model_agreement | at most 15% | 2.33% | fs_cold | model against extracted array | met |
 | logic_bench, failures | 0 | 0 | six cases | RTL around the model in Icarus | met |
 | logic_reset, unknown output bits | 0 | 0 | | RTL in Icarus | met |
-| logic_setup_slack | at least 0 ns | SETUP | slow corner | routed logic, flow bench | met |
-| logic_hold_slack | at least 0 ns | HOLD | fast corner | routed logic, flow bench | met |
+| logic_setup_slack | at least 0 ns | 1.273 ns | slow corner | routed logic, flow bench | met |
+| logic_hold_slack | at least 0 ns | 0.267 ns | fast corner | routed logic, flow bench | met |
 | logic_route, violations | 0 | 0 | | routed logic, flow bench | met |
 | speed_200, errors (stretch) | 0 | 0 | tt, 5 ns period | extracted array | met |
 | area (alsrep_array, stretch) | at most 2,560 um2 | 3,224 um2 | | layout | not met |
 | leakage (stretch) | at most 2 nA per bit | 30.72 nA per bit (array 0.095) | ff_hot | extracted array | not met |
 
-Every figure comes from `signoff run` of both configurations in the `.ci/run` of commit CICOMMIT in a clean clone (2026-12-25), which ended with SIGNOFF OPEN for both. Every binding row of `signoff/alsrep.toml` passed. The open items are split_extracted, whose bench holds periphery that is not drawn yet, and the listed miss of `pulldown_narrow` against read_snm. The planted faults `wlen_short`, `sa_pair_minimum` and `guard_missing` were caught in the macro configuration, and `short_pitch` (drc) and `pulldown_narrow_lvs` (lvs) in the array configuration. The calibration settles at code 6 (seven replica cells) at every corner, on the transistors and on the model. The bitline split stays far above 100 mV because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The macro and whole-array figures are listed by `signoff` as schematic, because the periphery of their benches is simulated from its schematic.
+Every figure comes from `signoff run` of both configurations in the `.ci/run` of commit 9a740f7 in a clean clone (2026-12-25), which ended with SIGNOFF OPEN for both. Every binding row of `signoff/alsrep.toml` passed. The open items are split_extracted, whose bench holds periphery that is not drawn yet, and the listed miss of `pulldown_narrow` against read_snm. The planted faults `wlen_short`, `sa_pair_minimum` and `guard_missing` were caught in the macro configuration, and `short_pitch` (drc) and `pulldown_narrow_lvs` (lvs) in the array configuration. The calibration settles at code 6 (seven replica cells) at every corner, on the transistors and on the model. The bitline split stays far above 100 mV because SAE follows the wordline by about 0.3 ns, set by the replica buffer, while a 16-cell bitline discharges fully in that time (`doc/design_notes.rst`). The macro and whole-array figures are listed by `signoff` as schematic, because the periphery of their benches is simulated from its schematic.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. `doc/read_tt.png` shows one read at tt (`make plot`).
 
@@ -81,11 +81,25 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Sign-off time
 
-CPU_PARAGRAPH
+The clean-clone `.ci/run` of commit 9a740f7 took 108.6 minutes on the 8 cores of its machine (a first-generation AMD EPYC under KVM). Its ngspice runs, each counted by its own elapsed time, and the model bench's own log add up to 497.9 CPU minutes, and the flow took about 3 minutes more. That is over the 250 CPU minutes and 40 minutes of the plan and the 30 minutes that the specification aims at, so `cpu_budget` stays in `signoff/pending`. A macro run took 33.5 to 37.3 minutes there beside the other runs, against 23.6 on average on the machine of the CI run of commit b641ce8, where the same runs took 286 CPU minutes and 83 minutes of CI. The wall time follows the order of the locked rows: the five macro runs end at 38 minutes, the tile samples, wlen, flag and model benches at 69, the 200 MHz run of speed_200, queued after every other row, runs from 65 to 93 minutes, alone for most of it, and the faults check ends at 109 minutes, held by the five wlen runs of `wlen_short` one after another. The project depends on CI keeping its 8 cores: a CI machine with 2 cores would need over 120 minutes (about 250 on that machine). `doc/recorded_runs.rst` has the history of these figures.
 
 | Bench | Runs | Cycles a run | CPU minutes |
 |---|---|---|---|
-CPU_ROWS
+| macro, five corners | 5 | 72 | 181.3 |
+| macro at 200 MHz (speed_200), tt | 1 | 72 | 27.9 |
+| column tile, ss_cold | 50 | 3 transients of 1.4 to 1.7 | 108.9 |
+| whole-array column (array configuration) | 5 | 6 | 56.2 |
+| flag | 5 | 22 | 53.5 |
+| wlen | 5 | 19 | 20.1 |
+| offset, tt | 50 | 14 transients of 2 ns | 6.0 |
+| snm | 5 | DC | under 0.1 |
+| leak, ff_hot | 1 | 2 | 1.9 |
+| fault wlen_short (wlen) | 5 | 19 | 15.3 |
+| fault sa_pair_minimum (offset) | 50 | 14 transients of 2 ns | 4.5 |
+| fault pulldown_narrow (snm) | 5 | DC | 0.1 |
+| model, block decks and its own reads (user and system time of its log) | 5 | | 22.2 |
+| flow (OpenROAD; its log gives no CPU time, so this is the wall time of its run folder) | 1 | | about 3 |
+| total | | | about 501 |
 
 ## Layout of the project
 
