@@ -784,7 +784,8 @@ The following are not met or not checked:
   (``pulldown_narrow_lvs``), because the drawn cell keeps its 0.84 um
   pull-downs.
 * The model's split at SAE is 213 to 303 mV above the transistors', and its
-  SAE 13 to 51 ps early (``doc/model.rst``). Only its access time is
+  SAE 13 to 51 ps early, over the five corners of the model bench in the CI
+  run of commit 9a740f7 (``doc/model.rst``). Only its access time is
   compared with the transistors. It must not be run at a clock shorter than
   its access time under Icarus.
 * The stretch rows of area (3,224 um2 against 2,560) and standby leakage

@@ -708,8 +708,8 @@ The clean-clone ``.ci/run`` of commit 3bd71db ended with an error in the spec
 check: the macro runs at ss_cold and fs_cold had not finished after the
 bench's 45 minutes. On that machine (8 cores of a first-generation AMD EPYC
 under KVM) the five macro runs shared the cores with the tile and array
-column runs and, for 22 of their minutes, with a fault run of the lead's
-at nice 19 whose clean baseline also ran the column tile bench. The tt run
+column runs and, for 22 of their minutes, with a separate fault run at
+nice 19 whose clean baseline also ran the column tile bench. The tt run
 took 44.1 minutes, against 23.6 on average in the CI run of commit b641ce8 on
 another machine, and a column tile sample 2.8 minutes against 1.1. Nothing in
 the design changed. The macro bench's time-out is now 90 minutes. In the CI

@@ -3897,8 +3897,8 @@ The clean-clone ``.ci/run`` of commit 3bd71db ended with SIGNOFF FAIL after
 118.7 minutes: the macro runs at ss_cold and fs_cold passed the bench's
 45-minute time-out (design notes, "Macro runs timed out on a slower CI
 machine"). It ran on a first-generation AMD EPYC with 8 cores under KVM,
-and a fault run of the lead's, and later three macro runs for the next issue,
-shared the machine with it, so its times are not used here.
+and a separate fault run, and later three macro runs of the drawn
+periphery, shared the machine with it, so its times are not used here.
 
 The clean-clone ``.ci/run`` of commit 9a740f7, with the time-out at 90
 minutes and nothing else running, was green: SIGNOFF OPEN for both
