@@ -160,8 +160,12 @@ through ``sky130_fd_sc_hd__buf_2`` and load every output with a
    * - flag
      - Set at the falling edge of a missed read and held to the next falling
        edge. It crosses half the supply 0.154 ns (ff_hot) to 0.489 ns
-       (ss_cold, falling) after the falling edge at the core pin. The SDC
-       takes it 0.15 to 0.49 ns after the falling edge.
+       (ss_cold, falling) after the falling edge at the core pin. These
+       delays hold for a read whose SAE is clear of the window's edge (the
+       falling edge less the gate's window). A read whose SAE lands at that
+       edge leaves the flag register near metastability, and flag then
+       settles later. The SDC takes it 0.15 to 0.49 ns after the falling
+       edge.
    * - ready, fail, code
      - Change on the rising edge, and are timed as the request pins.
 
@@ -319,7 +323,7 @@ column.
      - 99.6
      - 88.8
      - extracted array
-   * - offset_sigma, 50 samples (mV)
+   * - offset_sigma, 50 samples, both inputs symmetric about vdd - 0.1 V (mV)
      - at most 15
      - 9.83
      - 
@@ -383,7 +387,7 @@ column.
      - 0
      - 0
      - extracted array
-   * - flag delay from the falling edge, rise and fall (ns)
+   * - flag delay from the falling edge, rise and fall, reads clear of the window's edge (ns)
      - 
      - 0.204, 0.294
      - 0.321, 0.489
@@ -487,7 +491,7 @@ their commands and full results in ``doc/recorded_runs.rst``.
      - 0
      - routed controller
      - flow bench, CI
-   * - offset sigma at ss_cold, 50 samples
+   * - offset sigma at ss_cold, 50 samples, both inputs symmetric about vdd - 0.1 V
      - 8.53 mV
      - schematic
      - ``signoff sim signoff/alsrep.toml offset --corner ss_cold``, commit
@@ -558,7 +562,8 @@ before (741.3 mV at sample 45 on the circuits of commit bb2bb47). Row 8 sits
 on the predecode line whose wordlines rise last, and a tile extracted alone
 puts its edge fringe on vss, so the named couplings of the assembled array
 come on top of it and err low by about 8 mV (recorded runs). The margin to
-the 100 mV limit stays above 500 mV.
+the 100 mV limit stays above 500 mV. A read presents one input of the sense
+amplifier at vdd, where its offset is larger than in the offset rows.
 
 .. figure:: butterfly_sf_hot.png
 
@@ -794,7 +799,9 @@ The following are not met or not checked:
   its wire loads are estimates. Antenna and density rules were not run on
   the array, and its extraction has no wire resistance.
 * The dout and flag delays are those of the macro and flag benches with an
-  inv_1 and 10 fF on each output. The macro has no Liberty or LEF view.
+  inv_1 and 10 fF on each output. No bench measures the flag's delay after a
+  read whose SAE lands at the window's edge. The macro has no Liberty or LEF
+  view.
 * The code sweep, the crossings and the energy breakdown were run on older
   schematics and have not been repeated on the extracted array.
 * The replica wordline differs from the addressed row by 69.1 to 107.5 ps on

@@ -47,7 +47,7 @@ The array core is drawn, and every transistor bench simulates its C-only extract
 | split | at least 100 mV | 729.7 mV | fs_cold | extracted array | met |
 | split_extracted (alsrep_array) | at least 100 mV | 734.9 mV | fs_cold, row 8 of column 15 | extracted array, schematic periphery | met, pending because the periphery is not drawn |
 | split_mismatch, 50 samples | at least 100 mV | 611.8 mV | ss_cold, sample 45 | extracted column tiles, schematic periphery | met |
-| offset_sigma, 50 samples | at most 15 mV | 9.83 mV | tt | schematic | met |
+| offset_sigma, 50 samples | at most 15 mV | 9.83 mV | tt, both inputs symmetric about vdd - 0.1 V | schematic | met |
 | read_snm | at least 140 mV | 285.9 mV | sf_hot | schematic bitcell | met |
 | wl_en_blocks, cells flipped | 0 | 0 | every corner | extracted array | met |
 | wl_en_enabled_write, bits written | at least 16 | 16 | every corner | extracted array | met |
