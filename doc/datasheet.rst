@@ -802,6 +802,8 @@ The following are not met or not checked:
   inv_1 and 10 fF on each output. No bench measures the flag's delay after a
   read whose SAE lands at the window's edge. The macro has no Liberty or LEF
   view.
+* No bench measures the sense amplifier's offset with one input at vdd, as a
+  read presents it.
 * The code sweep, the crossings and the energy breakdown were run on older
   schematics and have not been repeated on the extracted array.
 * The replica wordline differs from the addressed row by 69.1 to 107.5 ps on
